@@ -1,0 +1,32 @@
+* Whole-circuit fixture for the benches (bench only, not part of the IP).
+* The macro horiref with its parents; its code pins driven as a standard cell of the trim register
+* would drive them (VDDD level, ~2 kohm output, 10 ns edges); each IOUT loaded by the standard
+* next-stage load of the plan: a diode-connected sg13_hv_pmos W/L = 4u/2u to VLOAD, through a
+* 0 V ammeter Vamk (i(Vamk) is the delivered sink current).
+* The deck drives the nodes vdd (the VDD pin), vddd and vload, and sets the parameters
+* code (0..31) and tcode (when the code sources step from 0 to their level, s).
+.include $ROOT/cells/hr_bandgap.spice
+.include $ROOT/cells/hr_vtoi.spice
+.include $ROOT/cells/horiref.spice
+.param code=16 tcode=0
+.param b4='floor(code/16)' b3='floor(code/8)-2*floor(code/16)' b2='floor(code/4)-2*floor(code/8)'
+.param b1='floor(code/2)-2*floor(code/4)' b0='code-2*floor(code/2)'
+Vc4 c4 0 DC {b4*vddd} PULSE(0 {b4*vddd} {tcode} 10n 10n 1 2)
+Vc3 c3 0 DC {b3*vddd} PULSE(0 {b3*vddd} {tcode} 10n 10n 1 2)
+Vc2 c2 0 DC {b2*vddd} PULSE(0 {b2*vddd} {tcode} 10n 10n 1 2)
+Vc1 c1 0 DC {b1*vddd} PULSE(0 {b1*vddd} {tcode} 10n 10n 1 2)
+Vc0 c0 0 DC {b0*vddd} PULSE(0 {b0*vddd} {tcode} 10n 10n 1 2)
+Rc4 c4 trim4 2k
+Rc3 c3 trim3 2k
+Rc2 c2 trim2 2k
+Rc1 c1 trim1 2k
+Rc0 c0 trim0 2k
+Xdut vdd 0 vddd trim4 trim3 trim2 trim1 trim0 iout3 iout2 iout1 iout0 horiref
+Vam0 ld0 iout0 0
+Vam1 ld1 iout1 0
+Vam2 ld2 iout2 0
+Vam3 ld3 iout3 0
+XL0 ld0 ld0 vload vload sg13_hv_pmos w=4u l=2u
+XL1 ld1 ld1 vload vload sg13_hv_pmos w=4u l=2u
+XL2 ld2 ld2 vload vload sg13_hv_pmos w=4u l=2u
+XL3 ld3 ld3 vload vload sg13_hv_pmos w=4u l=2u

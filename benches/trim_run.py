@@ -1,0 +1,157 @@
+"""Command benches trim_mc and total: the production trim (horiref/trim.py) on the simulated part.
+
+    python3 benches/trim_run.py trim_mc    rows trimmed_1pct, outputs_1p5pct, untrimmed_spread
+    python3 benches/trim_run.py total      row total_error (and the D7 slope record)
+
+signoff runs it once per corner and mismatch sample, in the project's root, with SIGNOFF_HEADER
+(models, seed, temperature), SIGNOFF_NETLIST (the leaf cells), SIGNOFF_DIR, SIGNOFF_VDD,
+SIGNOFF_TEMP and SIGNOFF_VDDD set. It writes one deck (header, cells, parents, the whole-circuit
+fixture benches/dut.inc with DC supplies) and drives ONE interactive ngspice process on it, so the
+mismatch sample stays the same across every code, supply and temperature (alterparam and reset
+keep it). The code, the supply and the temperature are parameters of the deck: the code reaches
+the macro through its VDDD-level code sources, never by editing a device line.
+
+Each operating point must be a real one: a transient-op fallback, an ngspice error, or a loop out
+of equilibrium (|INP - INN| at the EA pair or |VA - VB| at the bandgap amplifier over 0.1 mV, or
+VTAP outside 0.45..0.75 V) stops the run with a non-zero exit, so that no figure is printed.
+"""
+
+from __future__ import annotations
+
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from horiref.trim import TARGET, NgspiceDut, SimError, trim  # noqa: E402
+
+# Nets that show the loops' equilibrium (flat names of the whole-circuit fixture).
+EA_INP = "v(xdut.xvi.xea.inpf)"
+EA_INN = "v(xdut.xvi.xea.innf)"
+BG_VA = "v(xdut.xbg.va)"
+BG_VB = "v(xdut.xbg.vb)"
+VTAP = "v(xdut.vtap)"
+OUTPUTS = ["i(vam0)", "i(vam1)", "i(vam2)", "i(vam3)"]
+EQ_LIMIT = 1e-4          # V
+VTAP_RANGE = (0.45, 0.75)
+
+TEMPS = [-40.0, 0.0, 27.0, 85.0, 125.0]
+SUPPLIES = [2.7, 3.3, 3.6]
+
+
+def env(name: str) -> str:
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"trim_run: ${name} is not set; signoff runs this bench")
+    return value
+
+
+def write_deck(folder: Path) -> Path:
+    fixture = (ROOT / "benches" / "dut.inc").read_text().replace("$ROOT", str(ROOT))
+    deck = folder / "trim_run.sp"
+    deck.write_text("\n".join([
+        "* trim_run: whole circuit at DC for the production trim",
+        f".include {env('SIGNOFF_HEADER')}",
+        f".include {env('SIGNOFF_NETLIST')}",
+        fixture,
+        f".param vsup={env('SIGNOFF_VDD')} ptemp={env('SIGNOFF_TEMP')}",
+        ".option temp={ptemp}",
+        "Vdd vdd 0 {vsup}",
+        "Vload vload 0 {vsup}",
+        "Vddd vddd 0 {vddd}",
+        ".end",
+        "",
+    ]))
+    return deck
+
+
+class Part(NgspiceDut):
+    """The simulated part: measure(code) is IOUT0 at the present supply and temperature."""
+
+    def __init__(self, deck: Path, log: Path):
+        super().__init__(str(deck), OUTPUTS[0], cwd=str(deck.parent), log=str(log))
+        self.vsup = float(env("SIGNOFF_VDD"))
+        self.temp = float(env("SIGNOFF_TEMP"))
+
+    def at(self, vsup: float, temp: float) -> None:
+        self.vsup, self.temp = vsup, temp
+        self._run(f"alterparam vsup={vsup}")
+        self._run(f"alterparam ptemp={temp}")
+
+    def simulate(self, code: int):
+        out = super().simulate(code)
+        ea = abs(self.value(f"{EA_INP}-{EA_INN}"))
+        bg = abs(self.value(f"{BG_VA}-{BG_VB}"))
+        vtap = self.value(VTAP)
+        if ea > EQ_LIMIT or bg > EQ_LIMIT or not VTAP_RANGE[0] <= vtap <= VTAP_RANGE[1]:
+            raise SimError(f"code {code} at {self.vsup} V, {self.temp} C: loops out of equilibrium "
+                           f"(|INP-INN| = {ea:.3g} V, |VA-VB| = {bg:.3g} V, VTAP = {vtap:.4f} V)")
+        return out
+
+    def outputs(self, code: int) -> list[float]:
+        self.simulate(code)
+        return [self.value(p) for p in OUTPUTS]
+
+
+def err_pct(i: float) -> float:
+    return 100.0 * (i / TARGET - 1.0)
+
+
+def run_trim_mc(part: Part) -> None:
+    i16 = part.outputs(16)
+    result = trim(part.measure, part.set)
+    outs = part.outputs(result.code)
+    print(f"untrimmed_err_pct = {err_pct(i16[0]):.5f}")
+    print(f"trim_code = {result.code}")
+    print(f"lsb_pct = {100 * result.lsb:.5f}")
+    print(f"trimmed_err_abs_pct = {abs(err_pct(outs[0])):.5f}")
+    print(f"outputs_err_abs_pct = {max(abs(err_pct(i)) for i in outs):.5f}")
+    for k, i in enumerate(outs):
+        print(f"iout{k}_trimmed_ua = {i * 1e6:.6f}")
+    # D4: the distribution's mismatch, IOUTk / IOUT0 - 1 for k = 1..3
+    print(f"ratio_worst_pct = {max(abs(100 * (i / outs[0] - 1)) for i in outs[1:]):.5f}")
+    if not result.ok:
+        print(f"trim_run: {result.message}", file=sys.stderr)
+
+
+def run_total(part: Part) -> None:
+    part.at(3.3, 27.0)
+    result = trim(part.measure, part.set)
+    print(f"trim_code = {result.code}")
+    print(f"trimmed_err_pct = {err_pct(result.current):.5f}")
+    worst = 0.0
+    at_33 = {}
+    for temp in TEMPS:
+        for vsup in SUPPLIES:
+            part.at(vsup, temp)
+            outs = part.outputs(result.code)
+            e = max(abs(err_pct(i)) for i in outs)
+            worst = max(worst, e)
+            if vsup == 3.3:
+                at_33[temp] = outs[0]
+            tag = f"{'m' if temp < 0 else ''}{abs(int(temp))}c_{str(vsup).replace('.', 'v')}"
+            print(f"err_{tag}_pct = {e:.5f}")
+    slope = (at_33[125.0] - at_33[-40.0]) / (at_33[27.0] * 165.0) * 1e6
+    print(f"iout0_slope_ppm_per_k = {slope:.3f}")
+    print(f"total_err_abs_pct = {worst:.5f}")
+
+
+def main(argv: list[str]) -> int:
+    if len(argv) != 1 or argv[0] not in ("trim_mc", "total"):
+        print("usage: python3 benches/trim_run.py trim_mc|total", file=sys.stderr)
+        return 2
+    folder = Path(env("SIGNOFF_DIR"))
+    deck = write_deck(folder)
+    try:
+        with Part(deck, folder / "ngspice.log") as part:
+            (run_trim_mc if argv[0] == "trim_mc" else run_total)(part)
+    except SimError as e:
+        print(f"trim_run: simulation failed: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,106 @@
+* hr_ea - EMI-hardened folded-cascode error amplifier of the V-to-I loop (horiref, IHP SG13G2)
+*
+* pMOS input pair (M1a/M1b on INP, M2a/M2b on INN) in its own n-well tied to the common
+* source (tail node TAIL); tail MT from VDD mirrored from the IBN diode MB, whose gate net IBN
+* is bypassed to VDD (CB). NMOS folding sinks MN1/MN2, NMOS cascodes MC1/MC2, wide-swing
+* cascoded pMOS mirror MP3..MP6 as the single-ended load. OUT drives the pass gate.
+* Loop sign (D1): SENSE -> INP, filtered VTAP -> INN. INP up -> M1 current down -> more
+* current through MC1 into the mirror input -> MP4 sources more while MC2 sinks less -> OUT up.
+* With the pMOS pass device, GATE up lowers the string current, so SENSE falls: negative feedback.
+*
+* Currents (tt): IBN diode 2.0 uA (sunk by hr_bgamp), tail 2.0 uA, folded branches 2 x 1 uA,
+* bias branches 3 x 1 uA: 9 uA from VDD (budget 12 uA).
+*
+* Input filter (D2): the SAME RC on both inputs, inside the cell, in front of the pair:
+* rppd 2 x 48 um x 0.5 um (~50 kohm) and cap_cmim 26 um x 26 um (1.0 pF) to VSS: 3.2 MHz
+* alone; the source adds in series (tree Ron + tap on INP, 300 kohm of the divider on INN).
+* It is inside the V-to-I loop on INP: a first cut of 98 kohm (1.6 MHz) left 49 deg at slow,
+* 50 kohm gives 55 deg (stab_vi). 10 MHz is cut >= 3.3x, 100 MHz >= 32x.
+*
+* ---------------------------------------------------------------------------------------------
+* Pair sizing with the EMI offset model (Lavarda, sec. 2.1.1, eqs 2.1-2.18), written for this
+* pMOS pair: RF rides on VDD, both gates sit on filtered nodes held to VSS, the pair's well is
+* on its sources. The common-mode drive is v_CM = v(VDD) - v(gates), 300 mV peak.
+*   C_T (tail node to VDD, eq 2.18 for the well drawn): the pair's source-to-well junctions are
+*   shorted (well = source) and drop out; what ties TAIL to VDD is the tail's drain junction in
+*   its VDD well plus the tail's Cgd (gate bypassed to VDD) and Cds.
+*   Kit PSP junction (sg13g2_moshv_parm.lib, hv pMOS): cjorbot 0.81 fF/um^2, vbirbot 0.726 V,
+*   pbot 0.331; cjorsti 42.6 aF/um (psti 0.224, vbirsti 0.698); cjorgat 31 aF/um (pgat 0.447,
+*   vbirgat 1.199). Reverse bias on the tail drain VDD - V(TAIL) = 3.3 - 1.3 = 2.0 V (tt):
+*   C_j,bot = 0.81/(1 + 2.0/0.726)^0.331 = 0.52 fF/um^2.
+*   Tail drawn as 2 fingers of 2 um with the drain in the middle: A_db,tail = 0.76 um^2 (ad),
+*   pd 4.76 um -> junction 0.40 + 0.02 (STI) + 0.08 (gate edge) = 0.50 fF; Cgd,tail (overlap
+*   lov 34.7 nm x 4 um x 4.97 fF/um^2 + fringe) ~ 1.0 fF.  C_T ~ 1.5 fF.
+*   The joining side (2 C_gs of eq 2.6): with the well on the source, each half's whole gate
+*   capacitance (Cgs + Cgb) ties the gate to TAIL: weak inversion, 0.25 x Cox W L + overlap
+*   = 0.25 x 4.97 fF/um^2 x 40 um^2 + 3.5 fF = 53 fF a side -> 106 fF; the pair drains to
+*   well (4 x ad 3.4 um^2 at 0.8 V reverse) 11 fF; the pair's n-well to substrate (~450 um^2,
+*   not in the device model, extraction adds it) only adds here. C_sum = 2C_gs + C_T ~ 122 fF.
+*   g_m = I_T/(2 n V_t) = 2 uA/(2 x 1.35 x 25.85 mV) = 28.7 uS; g_p = 1/(2 n V_t) = 14.3 /V.
+*   Y(s) = 2 g_m C_T s / (2 g_m + C_sum s): pole 75 MHz.
+*     |Y| = 9.4 nS at 1 MHz (89 deg), 93 nS at 10 MHz (82 deg), 0.56 uS at 100 MHz (37 deg).
+*   (The tail's output conductance, ~50 nS, adds a real part to Y; it dominates at 1 MHz.)
+*   V_OS = (g_p/2) V_D V_CM |Y| / g_m with V_CM = 300 mV:
+*     V_OS / V_D = 0.004 (1 MHz, with g_ds), 0.008 (10 MHz), 0.045 (100 MHz).
+*   RF that reaches the pair: V_D <= 1 mV after the matched input RC (D2) -> V_OS <= 45 uV,
+*   against 1.8 mV allocated (0.3 %). Even 10 mV of differential RF stays under 0.5 mV.
+*   What sets it apart: a small tail drain (2 fingers, centre drain) keeps C_T/C_sum ~ 1/80,
+*   and the large-area weak-inversion pair (40 um^2 a side, also 1.0 mV sigma offset)
+*   makes C_sum large. horiref/emi.py holds the same model.
+* Drawn pair: cross-interleaved 2 x 2 common centroid (row 1: M1a S M2a, row 2: M2b S M1b),
+*   each half W = 10 um, L = 2 um, one finger; a source diffusion (z2 = 0.38 um) shared by the
+*   two halves of a row, drains at the row ends (z1 = 0.34 um):
+*   as = 10 x 0.38/2 = 1.9 um^2, ps = 10 + 0.38 = 10.38 um (half of the shared region);
+*   ad = 10 x 0.34 = 3.4 um^2, pd = 2 x (10 + 0.34) = 20.68 um.
+* Tail (2 fingers, drain shared in the middle): ad 0.76 um^2, pd 4.76 um, as 1.36 um^2, ps 9.36 um.
+* ---------------------------------------------------------------------------------------------
+
+.subckt hr_ea VDD VSS INP INN OUT IBN
+
+* --- matched input RC filters (D2) ---
+XRFP1 INP inpm VSS rppd w=0.5u l=48u  ; 25 kohm, half of the INP filter resistor
+XRFP2 inpm INPF VSS rppd w=0.5u l=48u  ; 25 kohm
+XCFP INPF VSS cap_cmim w=26u l=26u  ; 1.0 pF to VSS: 3.2 MHz with 50 kohm (the tree's Ron adds in series on SENSE)
+XRFN1 INN innm VSS rppd w=0.5u l=48u  ; same as INP: equal RF phase and amplitude on both gates
+XRFN2 innm INNF VSS rppd w=0.5u l=48u  ; 25 kohm
+XCFN INNF VSS cap_cmim w=26u l=26u  ; 1.0 pF, same as XCFP
+
+* --- bias input and tail ---
+XMB IBN IBN VDD VDD sg13_hv_pmos w=4u l=4u  ; IBN diode: 2.0 uA from hr_bgamp, Vsg ~1.03 V (IBN ~1 V below VDD)
+XCB VDD IBN cap_cmim w=15u l=15u  ; 0.34 pF: tail and bias gates bypassed to VDD at RF
+XMT TAIL IBN VDD VDD sg13_hv_pmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; tail 2.0 uA (1:1), centre drain: small C_T
+
+* --- input pair: well (bulk) on TAIL, four half-width instances as drawn ---
+XM1a f1 INPF TAIL TAIL sg13_hv_pmos w=10u l=2u as=1.9p ad=3.4p ps=10.38u pd=20.68u  ; half of M1, weak inversion at 0.5 uA
+XM1b f1 INPF TAIL TAIL sg13_hv_pmos w=10u l=2u as=1.9p ad=3.4p ps=10.38u pd=20.68u  ; half of M1 (diagonal to M1a)
+XM2a f2 INNF TAIL TAIL sg13_hv_pmos w=10u l=2u as=1.9p ad=3.4p ps=10.38u pd=20.68u  ; half of M2
+XM2b f2 INNF TAIL TAIL sg13_hv_pmos w=10u l=2u as=1.9p ad=3.4p ps=10.38u pd=20.68u  ; half of M2 (diagonal to M2a)
+
+* --- folding sinks and NMOS cascodes ---
+XMN1 f1 VBN VSS VSS sg13_hv_nmos w=4u l=8u  ; 2 uA sink (1 uA pair + 1 uA branch), long l for low offset
+XMN2 f2 VBN VSS VSS sg13_hv_nmos w=4u l=8u  ; as MN1
+XMC1 x1 VCN f1 VSS sg13_hv_nmos w=4u l=1u  ; cascode, weak inversion: low Vgs keeps f1 ~0.5 V
+XMC2 OUT VCN f2 VSS sg13_hv_nmos w=4u l=1u  ; as MC1
+
+* --- cascoded pMOS mirror load ---
+XMP3 y1 x1 VDD VDD sg13_hv_pmos w=2u l=8u  ; mirror input, 1 uA, long l for low offset
+XMP4 y2 x1 VDD VDD sg13_hv_pmos w=2u l=8u  ; mirror output
+XMP5 x1 VCPE y1 VDD sg13_hv_pmos w=4u l=1u  ; cascode of the mirror input
+XMP6 OUT VCPE y2 VDD sg13_hv_pmos w=4u l=1u  ; cascode of the output: high Rout at OUT
+
+* --- bias branches (1 uA each) ---
+XMPB1 VBN IBN VDD VDD sg13_hv_pmos w=2u l=4u  ; 1 uA (half of MB) into the sink diode
+XMNB VBN VBN VSS VSS sg13_hv_nmos w=2u l=8u  ; sink diode: MN1/MN2 at 2x its current
+XMPB2 VCN IBN VDD VDD sg13_hv_pmos w=2u l=4u  ; 1 uA into the cascode-bias diode
+XMNCB VCN VCN VSS VSS sg13_hv_nmos w=1u l=20u  ; strong-inversion diode: VCN = Vgs(MC) + ~0.5 V
+XMNS VCPE VBN VSS VSS sg13_hv_nmos w=2u l=8u  ; 1 uA pulled through the pMOS cascode-bias diode
+XMPCB VCPE VCPE VDD VDD sg13_hv_pmos w=1u l=20u  ; VCPE = VDD - Vsg(MPCB): ~0.5 V Vsd for MP3/MP4
+XCBN VBN VSS cap_cmim w=10u l=10u  ; 0.15 pF: sink gates held to VSS at RF
+XCCN VCN VSS cap_cmim w=10u l=10u  ; 0.15 pF: NMOS cascode gates held to VSS at RF
+XCCP VDD VCPE cap_cmim w=10u l=10u  ; 0.15 pF: pMOS cascode gates held to VDD at RF
+
+Cw_TAIL TAIL VSS 5f  ; estimated wire load, leaves the schematic once drawn
+Cw_OUT OUT VSS 20f  ; estimated wire load, leaves the schematic once drawn
+Cw_INPF INPF VSS 5f  ; estimated wire load, leaves the schematic once drawn
+Cw_INNF INNF VSS 5f  ; estimated wire load, leaves the schematic once drawn
+.ends hr_ea

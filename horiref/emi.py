@@ -1,0 +1,267 @@
+"""EMI-induced offset of a MOS differential pair, and the average output shift of a waveform.
+
+The model is that of A. Lavarda, *EMI susceptibility of offset compensated CMOS operational
+amplifiers* (doctoral thesis, Graz University of Technology, 2018), section 2.1.1, equations 2.1
+to 2.18; the tail-current side follows M. Brignone Aimonetto, *Advancement on the Susceptibility of
+Analog Front-Ends to EMI* (doctoral thesis, Politecnico di Torino, 2019), section 2.2.1, whose
+equation 2.17 adds the tail source's output resistance R0.
+
+A pair rectifies when a differential RF voltage v_D and a tail-current fluctuation i_T at the same
+frequency meet in its second-order term g_p * v_D * i_T: the product has a DC part (eq. 2.3)
+
+    i_OS = (g_p / 2) * V_Dpk * V_CMpk * |Y| * cos(phi + angle(Y))                      (2.3)
+    V_OS = i_OS / g_m                                                                  (2.1)
+
+where Y(s) = i_T / v_CM is how the common-mode RF moves the tail current (2.6):
+
+    Y(s) = 2 g_m C_T s / (2 g_m + (2 C_gs + C_T) s)                                    (2.6)
+
+For horiref's error amplifier the RF arrives on the supply: the gates are held to VSS by the
+input filters, the pair's n-well is tied to its common source (the tail node T), and the tail
+pMOS's drain junction sits in the VDD well. Seen from the pair, the supply ripple v_dd is then the
+common-mode disturbance: C_T is the capacitance that ties node T to VDD (tail drain junction plus
+the tail's Cgd and Cds), while the well-to-substrate capacitance of the pair's own well ties T to
+VSS, which is quiet, and so joins 2 C_gs in the denominator of (2.6) (`c_quiet` below).
+
+Functions are written one per equation, in SI units.
+"""
+
+from __future__ import annotations
+
+import cmath
+import math
+from dataclasses import dataclass
+from typing import Sequence
+
+K_B = 1.380649e-23  # J/K, Boltzmann constant (Lavarda, table 2.1)
+Q_E = 1.602176634e-19  # C, electron charge
+EPS0 = 8.854e-12  # F/m, vacuum permittivity (table 2.1)
+K_OX = 3.97  # relative permittivity of SiO2 (table 2.1)
+
+
+class EmiError(ValueError):
+    """A model input or a waveform that cannot give a figure."""
+
+
+def _finite(name: str, value: float, positive: bool = False, nonnegative: bool = False) -> float:
+    try:
+        x = float(value)
+    except (TypeError, ValueError):
+        raise EmiError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(x):
+        raise EmiError(f"{name} is not finite: {value!r}")
+    if positive and x <= 0:
+        raise EmiError(f"{name} must be positive, got {x}")
+    if nonnegative and x < 0:
+        raise EmiError(f"{name} must not be negative, got {x}")
+    return x
+
+
+# ---------------------------------------------------------------- the model, equation by equation
+
+def thermal_voltage(temp_c: float = 27.0) -> float:
+    """V_t = k_B T / q."""
+    return K_B * (_finite("temp_c", temp_c) + 273.15) / Q_E
+
+
+def gm_weak(i_tail: float, n: float, temp_c: float = 27.0) -> float:
+    """(2.2) transconductance of each device of a weakly inverted pair: g_m = I_T / (2 n V_t)."""
+    return _finite("i_tail", i_tail, positive=True) / (2 * _finite("n", n, positive=True) * thermal_voltage(temp_c))
+
+
+def gp_weak(n: float, temp_c: float = 27.0) -> float:
+    """(2.5) g_p = d2 i_D / (d v_D d i_T) = 1 / (2 n V_t) for the tanh law of a weakly inverted pair."""
+    return 1.0 / (2 * _finite("n", n, positive=True) * thermal_voltage(temp_c))
+
+
+def gp_strong(beta: float, i_tail: float) -> float:
+    """Brignone, section 2.2.1: g_p = sqrt(beta / (2 I_0)) for a strongly inverted pair."""
+    return math.sqrt(_finite("beta", beta, positive=True) / (2 * _finite("i_tail", i_tail, positive=True)))
+
+
+def cox(t_ox: float) -> float:
+    """(2.8) C_ox = k_ox eps_0 / t_ox, per unit area."""
+    return K_OX * EPS0 / _finite("t_ox", t_ox, positive=True)
+
+
+def cgs_saturated(w: float, c_ox: float, l_ov: float, l_eff: float) -> float:
+    """(2.7) C_gs = W C_ox (L_ov + 0.67 L_eff)."""
+    return _finite("w", w, positive=True) * _finite("c_ox", c_ox, positive=True) * (
+        _finite("l_ov", l_ov, nonnegative=True) + 0.67 * _finite("l_eff", l_eff, positive=True))
+
+
+def junction_cap(cj0: float, v_reverse: float, phi0: float, m: float = 0.5) -> float:
+    """(2.10) C_j = C_j0 / (1 + V_R / Phi_0)^m, per unit area (m = 1/2 for the abrupt junction of the
+    thesis; the kit's grading coefficient may be given instead)."""
+    v = _finite("v_reverse", v_reverse)
+    p = _finite("phi0", phi0, positive=True)
+    if v <= -p:
+        raise EmiError(f"junction forward-biased beyond its built-in potential: V_R = {v}, Phi_0 = {p}")
+    return _finite("cj0", cj0, nonnegative=True) / (1 + v / p) ** _finite("m", m, positive=True)
+
+
+def junction_area(h: float, t: float, w: float) -> float:
+    """(2.14) area of one source or drain well against the bulk: A = 2 h t + 2 h W + t W."""
+    h, t, w = (_finite(n, x, nonnegative=True) for n, x in (("h", h), ("t", t), ("w", w)))
+    return 2 * h * t + 2 * h * w + t * w
+
+
+def pair_source_area(h: float, t: float, w_half: float, wells: int = 4) -> float:
+    """(2.15) the pair's source junctions: four half-width devices in a cross-interleaved common
+    centroid give A_sb12 = 4 (2 h t + 2 h W + t W). `wells` counts the source wells as drawn (shared
+    sources reduce it)."""
+    if int(wells) != wells or wells < 1:
+        raise EmiError(f"wells must be a whole number of source wells, got {wells!r}")
+    return wells * junction_area(h, t, w_half)
+
+
+def tail_capacitance(cj: float, a_sb_pair: float, a_db_tail: float, c_sidewall: float = 0.0) -> float:
+    """(2.18) C_T = C_j (A_sb12 + A_db3), plus any perimeter or overlap capacitance given apart."""
+    return _finite("cj", cj, nonnegative=True) * (
+        _finite("a_sb_pair", a_sb_pair, nonnegative=True) + _finite("a_db_tail", a_db_tail, nonnegative=True)
+    ) + _finite("c_sidewall", c_sidewall, nonnegative=True)
+
+
+def tail_admittance(freq: float, gm: float, c_gs: float, c_t: float, c_quiet: float = 0.0,
+                    r0: float = math.inf) -> complex:
+    """(2.6) Y(s) = i_T / v_CM = 2 g_m C_T s / (2 g_m + (2 C_gs + C_T) s).
+
+    c_quiet is capacitance from the tail node to a node that the disturbance does not move (for
+    horiref's pMOS pair: its well to the substrate); it joins 2 C_gs. A finite r0 (the tail
+    source's output resistance) gives Brignone's eq. 2.17 with C_T's far end at the disturbed rail:
+    Y = 2 g_m (s C_T R0 + 1) / (s (2 C_gs + C_T) R0 + 2 g_m R0 + 1)."""
+    f = _finite("freq", freq, positive=True)
+    gm = _finite("gm", gm, positive=True)
+    c_gs = _finite("c_gs", c_gs, nonnegative=True)
+    c_t = _finite("c_t", c_t, nonnegative=True)
+    c_quiet = _finite("c_quiet", c_quiet, nonnegative=True)
+    s = 2j * math.pi * f
+    if math.isinf(r0):
+        return 2 * gm * c_t * s / (2 * gm + (2 * c_gs + c_quiet + c_t) * s)
+    r0 = _finite("r0", r0, positive=True)
+    return 2 * gm * (s * c_t * r0 + 1) / (s * (2 * c_gs + c_quiet + c_t) * r0 + 2 * gm * r0 + 1)
+
+
+def offset_current(gp: float, v_d_pk: float, v_cm_pk: float, y: complex, phi: float = 0.0) -> float:
+    """(2.3) i_OS = (g_p / 2) V_Dpk V_CMpk |Y| cos(phi + angle(Y)); phi is the phase of the
+    common-mode disturbance against the differential one, in radians."""
+    return (_finite("gp", gp, positive=True) / 2 * _finite("v_d_pk", v_d_pk, nonnegative=True)
+            * _finite("v_cm_pk", v_cm_pk, nonnegative=True) * abs(y) * math.cos(_finite("phi", phi) + cmath.phase(y)))
+
+
+def offset_voltage(i_os: float, gm: float) -> float:
+    """(2.1) V_OS = i_OS / g_m, input-referred."""
+    return _finite("i_os", i_os) / _finite("gm", gm, positive=True)
+
+
+@dataclass(frozen=True)
+class Pair:
+    """A differential pair as drawn: bias, small-signal figures and the tail node's capacitances."""
+    i_tail: float          # A, DC tail current I_T
+    gm: float              # S, each device's transconductance at I_T/2
+    gp: float              # 1/V, the pair's second-order coefficient (gp_weak or gp_strong)
+    c_gs: float            # F, each device's gate-source capacitance (both halves of it)
+    c_t: float             # F, tail node to the disturbed rail (2.18)
+    c_quiet: float = 0.0   # F, tail node to a quiet node (the pair's well to the substrate)
+    r0: float = math.inf   # ohm, tail source output resistance
+
+    def y(self, freq: float) -> complex:
+        return tail_admittance(freq, self.gm, self.c_gs, self.c_t, self.c_quiet, self.r0)
+
+    def offset(self, freq: float, v_d_pk: float, v_cm_pk: float, phi: float = 0.0) -> float:
+        """Input-referred rectified offset V_OS in volts at one frequency (2.1, 2.3)."""
+        return offset_voltage(offset_current(self.gp, v_d_pk, v_cm_pk, self.y(freq), phi), self.gm)
+
+    def offset_bound(self, freq: float, v_d_pk: float, v_cm_pk: float) -> float:
+        """The largest |V_OS| over the unknown phase (cos = 1)."""
+        return abs(offset_voltage(self.gp / 2 * v_d_pk * v_cm_pk * abs(self.y(freq)), self.gm))
+
+
+# ---------------------------------------------------------------- the measurement of a waveform
+
+@dataclass(frozen=True)
+class Shift:
+    off: float        # average over the RF-off window
+    on: float         # average over the RF-on window
+    shift_pct: float  # 100 (on / off - 1)
+
+
+def _record(t: Sequence[float], y: Sequence[float]) -> tuple[list[float], list[float]]:
+    if t is None or y is None:
+        raise EmiError("the record is missing")
+    t = list(t)
+    y = list(y)
+    if len(t) != len(y):
+        raise EmiError(f"the record's time and value columns differ in length ({len(t)} against {len(y)})")
+    if len(t) < 3:
+        raise EmiError(f"the record holds {len(t)} points, too few to average")
+    t = [_finite("time point", x) for x in t]
+    y = [_finite("sample", x) for x in y]
+    for a, b in zip(t, t[1:]):
+        if not b > a:
+            raise EmiError(f"the record's time does not rise: {a} then {b}")
+    return t, y
+
+
+def window_average(t: Sequence[float], y: Sequence[float], start: float, stop: float) -> float:
+    """Time average of a waveform sampled at uneven steps (trapezoids), over [start, stop], which must
+    lie inside the record; values at the window's edges are interpolated."""
+    t, y = _record(t, y)
+    start = _finite("window start", start)
+    stop = _finite("window stop", stop)
+    if not stop > start:
+        raise EmiError(f"the window [{start}, {stop}] is empty or reversed")
+    if start < t[0] or stop > t[-1]:
+        raise EmiError(f"the window [{start}, {stop}] leaves the record [{t[0]}, {t[-1]}]")
+
+    def at(x: float) -> float:
+        lo, hi = 0, len(t) - 1
+        while hi - lo > 1:
+            mid = (lo + hi) // 2
+            if t[mid] <= x:
+                lo = mid
+            else:
+                hi = mid
+        return y[lo] + (y[hi] - y[lo]) * (x - t[lo]) / (t[hi] - t[lo])
+
+    xs = [start] + [x for x in t if start < x < stop] + [stop]
+    vs = [at(start)] + [v for x, v in zip(t, y) if start < x < stop] + [at(stop)]
+    area = sum((x1 - x0) * (v0 + v1) / 2 for x0, x1, v0, v1 in zip(xs, xs[1:], vs, vs[1:]))
+    return area / (stop - start)
+
+
+def average_shift(t: Sequence[float], y: Sequence[float], off: tuple[float, float],
+                  on: tuple[float, float]) -> Shift:
+    """The average output shift caused by RF: the mean over the RF-on window against the mean over
+    the RF-off window, both after settling, in percent of the RF-off mean (signed: a rise is +)."""
+    a_off = window_average(t, y, *off)
+    a_on = window_average(t, y, *on)
+    if a_off == 0:
+        raise EmiError("the RF-off average is zero; no relative shift exists")
+    return Shift(a_off, a_on, 100.0 * (a_on / a_off - 1.0))
+
+
+def read_wrdata(path: str) -> dict[str, tuple[list[float], list[float]]]:
+    """Read an ngspice `wrdata` file whose first line names its columns (`set wr_vecnames`,
+    `set wr_singlescale`): the first column is time, the others are vectors. Any line that does not
+    parse fails."""
+    try:
+        with open(path) as f:
+            lines = [line.split() for line in f if line.strip()]
+    except OSError as e:
+        raise EmiError(f"cannot read the record {path}: {e}") from None
+    if len(lines) < 2:
+        raise EmiError(f"the record {path} is empty")
+    names = lines[0]
+    if len(names) < 2:
+        raise EmiError(f"the record {path} names no vector beside time")
+    cols: list[list[float]] = [[] for _ in names]
+    for k, row in enumerate(lines[1:], start=2):
+        if len(row) != len(names):
+            raise EmiError(f"line {k} of {path} has {len(row)} fields, not {len(names)}")
+        for c, x in zip(cols, row):
+            try:
+                c.append(float(x))
+            except ValueError:
+                raise EmiError(f"line {k} of {path} holds {x!r}, not a number") from None
+    return {n: (cols[0], c) for n, c in zip(names[1:], cols[1:])}

@@ -1,0 +1,154 @@
+"""Tests of the EMI offset model and the average-shift measurement (horiref/emi.py)."""
+
+import math
+
+import pytest
+
+from horiref import emi as E
+
+
+# ---------------------------------------------------------------- model against a hand-computed case
+# Case: a weakly inverted pair at I_T = 20 uA (the bias of Lavarda's folded-cascode test amplifier,
+# section 2.1.1), n = 1.3, 27 C; C_gs = 100 fF, C_T = 200 fF; 1 mV differential and 300 mV
+# common-mode RF at 100 MHz, in phase. Worked by hand from eqs. 2.2, 2.5, 2.6, 2.3, 2.1:
+#   V_t = 25.8649 mV; g_m = 20e-6 / (2 * 1.3 * V_t) = 297.40 uS; g_p = 14.870 1/V
+#   2 g_m = 594.81 uS; (2 C_gs + C_T) w = 400 fF * 628.32e6 = 251.33 uS
+#   |Y| = 594.81e-6 * 200e-15 * 628.32e6 / sqrt(594.81e-6^2 + 251.33e-6^2) = 115.75 uS
+#   angle(Y) = 90 - atan(251.33 / 594.81) = 67.094 deg
+#   i_OS = 14.870 / 2 * 1e-3 * 0.3 * 115.75e-6 * cos(67.094 deg) = 100.49 nA
+#   V_OS = 100.49e-9 / 297.40e-6 = 0.33789 mV
+
+def test_thermal_voltage():
+    assert E.thermal_voltage(27.0) == pytest.approx(25.8649e-3, rel=1e-5)
+
+
+def test_hand_case():
+    gm = E.gm_weak(20e-6, 1.3)
+    gp = E.gp_weak(1.3)
+    assert gm == pytest.approx(297.40e-6, rel=1e-4)
+    assert gp == pytest.approx(14.870, rel=1e-4)
+    y = E.tail_admittance(100e6, gm, 100e-15, 200e-15)
+    assert abs(y) == pytest.approx(115.75e-6, rel=1e-4)
+    assert math.degrees(math.atan2(y.imag, y.real)) == pytest.approx(67.094, abs=1e-3)
+    i_os = E.offset_current(gp, 1e-3, 0.3, y)
+    assert i_os == pytest.approx(100.49e-9, rel=1e-3)
+    assert E.offset_voltage(i_os, gm) == pytest.approx(0.33789e-3, rel=1e-3)
+    pair = E.Pair(20e-6, gm, gp, 100e-15, 200e-15)
+    assert pair.offset(100e6, 1e-3, 0.3) == pytest.approx(0.33789e-3, rel=1e-3)
+
+
+def test_sign_follows_phase():
+    gm = E.gm_weak(20e-6, 1.3)
+    pair = E.Pair(20e-6, gm, E.gp_weak(1.3), 100e-15, 200e-15)
+    assert pair.offset(100e6, 1e-3, 0.3, math.pi) == pytest.approx(-0.33789e-3, rel=1e-3)
+    assert pair.offset_bound(100e6, 1e-3, 0.3) > pair.offset(100e6, 1e-3, 0.3)
+
+
+def test_high_frequency_limit_and_quiet_capacitance():
+    # |Y| -> 2 g_m C_T / (2 C_gs + C_quiet + C_T) far above the pole.
+    gm = 300e-6
+    y = E.tail_admittance(1e12, gm, 100e-15, 200e-15)
+    assert abs(y) == pytest.approx(2 * gm * 200 / 400, rel=1e-3)
+    y = E.tail_admittance(1e12, gm, 100e-15, 200e-15, c_quiet=400e-15)
+    assert abs(y) == pytest.approx(2 * gm * 200 / 800, rel=1e-3)
+    # no tail capacitance to the disturbed rail, no tail fluctuation
+    assert abs(E.tail_admittance(1e8, gm, 100e-15, 0.0)) == 0.0
+
+
+def test_finite_r0_reaches_low_frequency_conductance():
+    # Brignone eq. 2.17: at low frequency Y -> 2 g_m / (2 g_m R0 + 1)
+    gm, r0 = 300e-6, 1e7
+    assert abs(E.tail_admittance(1.0, gm, 100e-15, 200e-15, r0=r0)) == pytest.approx(2 * gm / (2 * gm * r0 + 1), rel=1e-3)
+
+
+def test_junction_areas():
+    # (2.14): h = 0.2 um, t = 0.5 um, W = 2 um: 2*0.2*0.5 + 2*0.2*2 + 0.5*2 = 2.0 um^2
+    a = E.junction_area(0.2e-6, 0.5e-6, 2e-6)
+    assert a == pytest.approx(2.0e-12)
+    assert E.pair_source_area(0.2e-6, 0.5e-6, 2e-6) == pytest.approx(8.0e-12)
+    assert E.tail_capacitance(1e-3, 8e-12, 2e-12) == pytest.approx(10e-15)
+    # (2.10): at V_R = 3 Phi_0 an abrupt junction keeps half its zero-bias capacitance
+    assert E.junction_cap(1e-3, 2.1, 0.7) == pytest.approx(0.5e-3)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), -1.0, "x", None])
+def test_model_refuses_garbled_input(bad):
+    with pytest.raises(E.EmiError):
+        E.gm_weak(bad, 1.3)
+
+
+def test_model_refuses_forward_junction():
+    with pytest.raises(E.EmiError):
+        E.junction_cap(1e-3, -0.8, 0.7)
+
+
+# ---------------------------------------------------------------- the measurement
+
+def synthetic(shift=0.01, ripple=0.05, f=100e6, t_on=20e-6, stop=40e-6, n=40001, uneven=True):
+    """1.0 with a ripple of 5 % at f; from t_on the mean rises by `shift` (relative)."""
+    t, y = [], []
+    for k in range(n):
+        x = stop * k / (n - 1)
+        if uneven and 0 < k < n - 1:
+            x += 0.3 * stop / (n - 1) * math.sin(k)     # uneven steps, still rising
+        t.append(x)
+        base = 1.0 if x < t_on else 1.0 + shift
+        y.append(base + ripple * math.sin(2 * math.pi * f * x))
+    return t, y
+
+
+def test_known_shift():
+    t, y = synthetic()
+    s = E.average_shift(t, y, (5e-6, 15e-6), (25e-6, 35e-6))
+    assert s.off == pytest.approx(1.0, abs=2e-4)
+    assert s.on == pytest.approx(1.01, abs=2e-4)
+    assert s.shift_pct == pytest.approx(1.0, abs=0.02)   # a factor of 2 (2 % or 0.5 %) fails
+
+
+def test_swapped_windows_give_the_opposite_sign():
+    t, y = synthetic()
+    s = E.average_shift(t, y, (25e-6, 35e-6), (5e-6, 15e-6))
+    assert s.shift_pct == pytest.approx(-0.990, abs=0.02)
+
+
+def test_falling_shift_is_negative():
+    t, y = synthetic(shift=-0.004)
+    assert E.average_shift(t, y, (5e-6, 15e-6), (25e-6, 35e-6)).shift_pct == pytest.approx(-0.4, abs=0.02)
+
+
+def test_window_outside_record_fails():
+    t, y = synthetic()
+    with pytest.raises(E.EmiError, match="leaves the record"):
+        E.average_shift(t, y, (5e-6, 15e-6), (35e-6, 45e-6))
+    with pytest.raises(E.EmiError, match="empty or reversed"):
+        E.window_average(t, y, 15e-6, 5e-6)
+
+
+@pytest.mark.parametrize("mangle", ["nan", "short", "lengths", "time_back"])
+def test_garbled_record_fails(mangle):
+    t, y = synthetic(n=2001)
+    if mangle == "nan":
+        y[100] = float("nan")
+    elif mangle == "short":
+        t, y = t[:2], y[:2]
+    elif mangle == "lengths":
+        y = y[:-1]
+    elif mangle == "time_back":
+        t[500] = t[400]
+    with pytest.raises(E.EmiError):
+        E.average_shift(t, y, (5e-6, 15e-6), (25e-6, 35e-6))
+
+
+def test_wrdata_reader(tmp_path):
+    p = tmp_path / "rec.txt"
+    p.write_text("time v(a) v(b)\n0 1 2\n1e-9 1.5 2.5\n2e-9 2 3\n")
+    rec = E.read_wrdata(str(p))
+    assert rec["v(b)"] == ([0.0, 1e-9, 2e-9], [2.0, 2.5, 3.0])
+    p.write_text("time v(a)\n0 1\n1e-9 oops\n")
+    with pytest.raises(E.EmiError, match="not a number"):
+        E.read_wrdata(str(p))
+    p.write_text("time v(a)\n0 1 3\n")
+    with pytest.raises(E.EmiError):
+        E.read_wrdata(str(p))
+    with pytest.raises(E.EmiError):
+        E.read_wrdata(str(tmp_path / "missing.txt"))
