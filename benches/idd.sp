@@ -11,20 +11,21 @@ Vddd vddd 0 {vddd}
 XL4 ld4 ld4 vload vload sg13_hv_pmos w=4u l=2u
 R5 ld4 iout0 {1/(load5+1e-12)}
 .tran 20n 100u
-.meas tran idd avg i(Vdd) from=80u to=100u
-.meas tran iload avg i(Vload) from=80u to=100u
 .control
 run
+meas tran idd avg i(Vdd) from=80u to=100u
+meas tran iload avg i(Vload) from=80u to=100u
 let idd_ua = -idd*1e6
 let iload_ua = -iload*1e6
+echo "idd_ua = $&idd_ua"
+echo "iload_ua = $&iload_ua"
+set idd_first = "$&idd_ua"
 alterparam load5=1
 reset
 run
 meas tran idd5 avg i(Vdd) from=80u to=100u
 let idd_fifth_ua = -idd5*1e6
-let idd_delta_pct = 100*abs(idd_fifth_ua/idd_ua-1)
-echo "idd_ua = $&idd_ua"
-echo "iload_ua = $&iload_ua"
+let idd_delta_pct = 100*abs(idd_fifth_ua/$idd_first - 1)
 echo "idd_fifth_load_ua = $&idd_fifth_ua"
 echo "idd_fifth_load_delta_pct = $&idd_delta_pct"
 .endc

@@ -10,8 +10,11 @@ Vdd vdd 0 {vdd}
 Vload vload 0 {vdd}
 Vddd vddd 0 {vddd}
 Vforce ld0 0 {vdd}
+.option rshunt=1e10 itl1=1000 itl2=1000
 .csparam vtop={vdd}
 .control
+* turn the transient-op fallback off (D11): a failed operating point is then an error
+optran 1 1 1 0 10u 0
 let bad = 0
 op
 if abs(v(xdut.xvi.xea.inpf) - v(xdut.xvi.xea.innf)) > 1e-4 | abs(v(xdut.xbg.va) - v(xdut.xbg.vb)) > 1e-4 | v(xdut.vtap) < 0.45 | v(xdut.vtap) > 0.75

@@ -6,14 +6,16 @@
 signoff runs it once per corner and mismatch sample, in the project's root, with SIGNOFF_HEADER
 (models, seed, temperature), SIGNOFF_NETLIST (the leaf cells), SIGNOFF_DIR, SIGNOFF_VDD,
 SIGNOFF_TEMP and SIGNOFF_VDDD set. It writes one deck (header, cells, parents, the whole-circuit
-fixture benches/dut.inc with DC supplies) and drives ONE interactive ngspice process on it, so the
-mismatch sample stays the same across every code, supply and temperature (alterparam and reset
+fixture benches/dut.inc, a 10 us supply ramp) and drives ONE interactive ngspice process on it, so
+the mismatch sample stays the same across every code, supply and temperature (alterparam and reset
 keep it). The code, the supply and the temperature are parameters of the deck: the code reaches
 the macro through its VDDD-level code sources, never by editing a device line.
 
 Each operating point must be a real one: a transient-op fallback, an ngspice error, or a loop out
-of equilibrium (|INP - INN| at the EA pair or |VA - VB| at the bandgap amplifier over 0.1 mV, or
-VTAP outside 0.45..0.75 V) stops the run with a non-zero exit, so that no figure is printed.
+of equilibrium (|INP - INN| at the EA pair or |VA - VB| at the bandgap amplifier over the bound
+below, VTAP outside 0.45..0.75 V, or the pass gate within 0.2 V of a rail) stops the run with a
+non-zero exit, so that no figure is printed. ngspice's transient-op fallback is turned off after
+every reset (horiref.trim.NO_OP_FALLBACK), so a failed operating point is an error.
 """
 
 from __future__ import annotations
@@ -25,7 +27,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from horiref.trim import TARGET, NgspiceDut, SimError, trim  # noqa: E402
+from horiref.trim import FAILED, TARGET, NgspiceDut, SimError, trim  # noqa: E402
 
 # Nets that show the loops' equilibrium (flat names of the whole-circuit fixture).
 EA_INP = "v(xdut.xvi.xea.inpf)"
@@ -34,8 +36,16 @@ BG_VA = "v(xdut.xbg.va)"
 BG_VB = "v(xdut.xbg.vb)"
 VTAP = "v(xdut.vtap)"
 OUTPUTS = ["i(vam0)", "i(vam1)", "i(vam2)", "i(vam3)"]
-EQ_LIMIT = 1e-4          # V
+# |INP - INN| and |VA - VB|: 0.1 mV in a nominal run; in a mismatch sample each loop settles at its
+# pair's own offset (sigma ~1.2 mV EA, ~0.6 mV bandgap amplifier), so 10 mV (~8 sigma) there.
+EQ_LIMIT = 10e-3 if os.environ.get("SIGNOFF_SEED") else 1e-4
+GATE = "v(xdut.xvi.gate)"
 VTAP_RANGE = (0.45, 0.75)
+
+FINAL = ("50u", "60u")      # averaging window of a measurement
+EARLIER = ("40u", "50u")    # the window before it, for the settling check
+LAST = ("59u", "60u")       # equilibrium at the end
+SETTLED = 2e-4              # 0.02 %: the outputs may move no more than this between the two windows
 
 TEMPS = [-40.0, 0.0, 27.0, 85.0, 125.0]
 SUPPLIES = [2.7, 3.3, 3.6]
@@ -52,14 +62,14 @@ def write_deck(folder: Path) -> Path:
     fixture = (ROOT / "benches" / "dut.inc").read_text().replace("$ROOT", str(ROOT))
     deck = folder / "trim_run.sp"
     deck.write_text("\n".join([
-        "* trim_run: whole circuit at DC for the production trim",
+        "* trim_run: the whole circuit from a 10 us supply ramp, for the production trim",
         f".include {env('SIGNOFF_HEADER')}",
         f".include {env('SIGNOFF_NETLIST')}",
         fixture,
         f".param vsup={env('SIGNOFF_VDD')} ptemp={env('SIGNOFF_TEMP')}",
         ".option temp={ptemp}",
-        "Vdd vdd 0 {vsup}",
-        "Vload vload 0 {vsup}",
+        "Vdd vdd 0 PWL(0 0 10u {vsup})",
+        "Vload vload 0 PWL(0 0 10u {vsup})",
         "Vddd vddd 0 {vddd}",
         ".end",
         "",
@@ -68,31 +78,59 @@ def write_deck(folder: Path) -> Path:
 
 
 class Part(NgspiceDut):
-    """The simulated part: measure(code) is IOUT0 at the present supply and temperature."""
+    """The simulated part. Each measurement starts it from a 10 us supply ramp (as in use) and runs
+    it to 60 us; the outputs are averaged over 50..60 us and must agree with 40..50 us within
+    SETTLED, and the loops must be in equilibrium at the end, or the run stops (no figure).
+    The whole circuit's DC operating point is not used: Newton with gmin and source stepping does
+    not converge at every supply and temperature (the level shifters' latches sit at their
+    metastable point during gmin stepping; doc/design-notes.md), and the transient-op fallback is
+    off (D11). A measurement is therefore a settled transient, checked to be settled."""
 
     def __init__(self, deck: Path, log: Path):
-        super().__init__(str(deck), OUTPUTS[0], cwd=str(deck.parent), log=str(log))
+        super().__init__(str(deck), OUTPUTS[0], analysis="tran 50n 60u", cwd=str(deck.parent), log=str(log))
         self.vsup = float(env("SIGNOFF_VDD"))
         self.temp = float(env("SIGNOFF_TEMP"))
 
     def at(self, vsup: float, temp: float) -> None:
+        """Supply and temperature of the next measurements (parameters, applied at the reset that
+        each measurement makes)."""
         self.vsup, self.temp = vsup, temp
         self._run(f"alterparam vsup={vsup}")
         self._run(f"alterparam ptemp={temp}")
 
+    def meas(self, name: str, what: str, window: tuple[str, str]) -> float:
+        self._run(f"let w_{name} = {what}")
+        out = self._run(f"meas tran {name} avg w_{name} from={window[0]} to={window[1]}")
+        if any(FAILED.search(line) or "failed" in line.lower() for line in out):
+            raise SimError(f"meas {name} of {what} failed: {''.join(out[-3:])}")
+        return self.value(name)
+
     def simulate(self, code: int):
         out = super().simulate(code)
-        ea = abs(self.value(f"{EA_INP}-{EA_INN}"))
-        bg = abs(self.value(f"{BG_VA}-{BG_VB}"))
-        vtap = self.value(VTAP)
-        if ea > EQ_LIMIT or bg > EQ_LIMIT or not VTAP_RANGE[0] <= vtap <= VTAP_RANGE[1]:
+        ea = abs(self.meas("eq_ea", f"{EA_INP}-{EA_INN}", LAST))
+        bg = abs(self.meas("eq_bg", f"{BG_VA}-{BG_VB}", LAST))
+        vtap = self.meas("vtap", VTAP, LAST)
+        gate = self.meas("gate", GATE, LAST)
+        if (ea > EQ_LIMIT or bg > EQ_LIMIT or not VTAP_RANGE[0] <= vtap <= VTAP_RANGE[1]
+                or not 0.2 <= gate <= self.vsup - 0.2):
             raise SimError(f"code {code} at {self.vsup} V, {self.temp} C: loops out of equilibrium "
-                           f"(|INP-INN| = {ea:.3g} V, |VA-VB| = {bg:.3g} V, VTAP = {vtap:.4f} V)")
+                           f"(|INP-INN| = {ea:.3g} V, |VA-VB| = {bg:.3g} V, VTAP = {vtap:.4f} V, GATE = {gate:.3f} V)")
         return out
 
     def outputs(self, code: int) -> list[float]:
         self.simulate(code)
-        return [self.value(p) for p in OUTPUTS]
+        result = []
+        for k, probe in enumerate(OUTPUTS):
+            late = self.meas(f"late{k}", probe, FINAL)
+            early = self.meas(f"early{k}", probe, EARLIER)
+            if not late > 0 or abs(early / late - 1) > SETTLED:
+                raise SimError(f"code {code} at {self.vsup} V, {self.temp} C: IOUT{k} not settled "
+                               f"({early:.6e} A at 40..50 us, {late:.6e} A at 50..60 us)")
+            result.append(late)
+        return result
+
+    def measure(self, code: int) -> float:
+        return self.outputs(code)[0]
 
 
 def err_pct(i: float) -> float:

@@ -265,3 +265,30 @@ def read_wrdata(path: str) -> dict[str, tuple[list[float], list[float]]]:
             except ValueError:
                 raise EmiError(f"line {k} of {path} holds {x!r}, not a number") from None
     return {n: (cols[0], c) for n, c in zip(names[1:], cols[1:])}
+
+
+# ---------------------------------------------------------------- horiref's EA pair as drawn
+# cells/hr_ea.spice: four half-width sg13_hv_pmos, W = 10 um, L = 2 um each, in a cross-interleaved
+# common centroid; the pair's n-well is tied to the common source (tail node); tail 2.0 uA.
+# Kit PSP junction parameters of the hv pMOS (sg13g2_moshv_parm.lib): bottom 0.81 fF/um^2,
+# built-in 0.726 V, grading 0.331. Reverse bias of the tail's drain junction VDD - V(tail) = 2.0 V
+# at tt.
+EA_I_TAIL = 2.0e-6                                   # A
+EA_N = 1.35                                          # weak-inversion slope factor, hv pMOS
+EA_CJ = junction_cap(0.81e-3, 2.0, 0.726, m=0.331)   # F/m^2, 0.52 fF/um^2
+EA_A_SB_PAIR = 0.0           # m^2: the sources sit in their own well, their junctions are shorted (2.15 -> 0)
+EA_A_DB_TAIL = 0.76e-12      # m^2: the tail's centre drain as drawn (ad of the tail instance), in the VDD well
+EA_C_TAIL_EXTRA = 1.1e-15    # F: tail drain sidewall and gate edge 0.1 fF, tail Cgd (gate on VDD) 1.0 fF
+EA_C_GS = 53e-15             # F: each side's gate capacitance to the tail node (weak inversion, overlap incl.)
+EA_C_QUIET = 11e-15          # F: the pair's drains to their well (quiet nodes); the well-to-substrate adds more
+EA_R0 = 20e6                 # ohm: the tail source's output resistance (~50 nS)
+
+EA_PAIR = Pair(
+    i_tail=EA_I_TAIL,
+    gm=gm_weak(EA_I_TAIL, EA_N),
+    gp=gp_weak(EA_N),
+    c_gs=EA_C_GS,
+    c_t=tail_capacitance(EA_CJ, EA_A_SB_PAIR, EA_A_DB_TAIL, EA_C_TAIL_EXTRA),
+    c_quiet=EA_C_QUIET,
+    r0=EA_R0,
+)

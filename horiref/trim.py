@@ -126,30 +126,48 @@ def trim(measure: Callable[[int], float], set: Callable[[int], None], target: fl
 
 # ---------------------------------------------------------------- ngspice, for the benches
 
+# ngspice-45 falls back to a transient operating point when Newton, gmin and source stepping fail;
+# `optran` with a zero final time (its fourth argument) turns that fallback off and keeps the
+# three ordinary methods (its first three arguments), so a failed operating point is an error.
+NO_OP_FALLBACK = "optran 1 1 1 0 10u 0"
+FAILED = re.compile(r"(?i)^\s*error|simulation\(s\) aborted|could not be simulated|transient op|"
+                    r"timestep too small|too many iterations")
+
+
 class SimError(RuntimeError):
     """ngspice failed or printed no usable figure."""
 
 
 class NgspiceDut:
     """A simulated part: one interactive ngspice process on a deck that sets the code with
-    `.param code=16` (the TRIM sources follow it through their bits) and prints the output current
-    through `.control`-free measurements. measure(code) runs `alterparam code=N`, `reset` and the
-    deck's analysis, and reads the named vector; set(code) records the code the part keeps.
+    `.param code=16` (the TRIM sources follow it through their bits). The transient-op fallback is
+    turned off at the start. measure(code) runs the commands that `code_commands(code)` gives (by
+    default `alterparam code=N` and `reset`; a bench may instead alter the code sources, so that
+    each operating point starts from the last), then the analysis, and reads the probe; any line of
+    ngspice's that says the analysis failed raises SimError. set(code) records the code kept.
 
     The deck must define the parameter `code` and end its netlist with `.end`, without a .control
     block; `analysis` is the analysis command (default `op`) and `probe` the expression to print."""
 
     def __init__(self, deck: str, probe: str, analysis: str = "op", ngspice: str = "ngspice",
-                 cwd: str | None = None, log: str | None = None, extra: list[str] | None = None):
+                 cwd: str | None = None, log: str | None = None, extra: list[str] | None = None,
+                 code_commands: Callable[[int], list[str]] | None = None):
         self.probe = probe
         self.analysis = analysis
+        self.code_commands = code_commands or self.reparse
         self.code = None
         self.log = open(log, "a") if log else None
         self.proc = subprocess.Popen([ngspice, "-p", deck], stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                      stderr=subprocess.STDOUT, text=True, cwd=cwd, bufsize=1)
         self._n = 0
+        self._run(NO_OP_FALLBACK)
         for line in extra or []:
             self._run(line)
+
+    @staticmethod
+    def reparse(code: int) -> list[str]:
+        """Set the deck's parameter `code` and rebuild the circuit (the mismatch sample stays)."""
+        return [f"alterparam code={code}", "reset", NO_OP_FALLBACK]
 
     def _run(self, command: str) -> list[str]:
         """Send one command and read its output up to a unique echoed marker."""
@@ -179,10 +197,10 @@ class NgspiceDut:
 
     def simulate(self, code: int) -> list[str]:
         _check_code(code)
-        self._run(f"alterparam code={code}")
-        self._run("reset")
+        for command in self.code_commands(code):
+            self._run(command)
         out = self._run(self.analysis)
-        bad = [line for line in out if re.search(r"(?i)error|failed|no convergence|transient op", line)]
+        bad = [line for line in out if FAILED.search(line)]
         if bad:
             raise SimError(f"code {code}: {bad[0].strip()}")
         return out

@@ -152,3 +152,13 @@ def test_wrdata_reader(tmp_path):
         E.read_wrdata(str(p))
     with pytest.raises(E.EmiError):
         E.read_wrdata(str(tmp_path / "missing.txt"))
+
+
+def test_ea_pair_as_drawn_matches_the_sizing_argument():
+    # cells/hr_ea.spice's sizing comment: g_m 28.7 uS, C_T ~1.5 fF, |Y| 0.56 uS at 100 MHz,
+    # V_OS/V_D 0.045 at 100 MHz and 300 mV on the supply.
+    p = E.EA_PAIR
+    assert p.gm == pytest.approx(28.7e-6, rel=0.01)
+    assert p.c_t == pytest.approx(1.5e-15, rel=0.02)
+    assert abs(p.y(100e6)) == pytest.approx(0.56e-6, rel=0.05)
+    assert p.offset_bound(100e6, 1e-3, 0.3) / 1e-3 == pytest.approx(0.045, rel=0.1)
