@@ -66,8 +66,7 @@ def write_deck(folder: Path) -> Path:
         f".include {env('SIGNOFF_HEADER')}",
         f".include {env('SIGNOFF_NETLIST')}",
         fixture,
-        f".param vsup={env('SIGNOFF_VDD')} ptemp={env('SIGNOFF_TEMP')}",
-        ".option temp={ptemp}",
+        f".param vsup={env('SIGNOFF_VDD')}",
         "Vdd vdd 0 PWL(0 0 10u {vsup})",
         "Vload vload 0 PWL(0 0 10u {vsup})",
         "Vddd vddd 0 {vddd}",
@@ -87,16 +86,19 @@ class Part(NgspiceDut):
     off (D11). A measurement is therefore a settled transient, checked to be settled."""
 
     def __init__(self, deck: Path, log: Path):
-        super().__init__(str(deck), OUTPUTS[0], analysis="tran 50n 60u", cwd=str(deck.parent), log=str(log))
         self.vsup = float(env("SIGNOFF_VDD"))
         self.temp = float(env("SIGNOFF_TEMP"))
+        super().__init__(str(deck), OUTPUTS[0], analysis="tran 50n 60u", cwd=str(deck.parent), log=str(log),
+                         code_commands=self.commands)
+
+    def commands(self, code: int) -> list[str]:
+        """Code and supply are deck parameters, set before the reset; the temperature is set after
+        it (a reset restores the header's .temp)."""
+        return [f"alterparam vsup={self.vsup}", *self.reparse(code), f"option temp = {self.temp}"]
 
     def at(self, vsup: float, temp: float) -> None:
-        """Supply and temperature of the next measurements (parameters, applied at the reset that
-        each measurement makes)."""
+        """Supply and temperature of the next measurements."""
         self.vsup, self.temp = vsup, temp
-        self._run(f"alterparam vsup={vsup}")
-        self._run(f"alterparam ptemp={temp}")
 
     def meas(self, name: str, what: str, window: tuple[str, str]) -> float:
         self._run(f"let w_{name} = {what}")
