@@ -1,0 +1,41 @@
+"""Tests of the project's own benches (not of signoff's checks).
+
+D11: an op-based deck must fail, not print a figure, when its operating point fails. The planted
+patch tests/faults/crippled_op.patch cripples the output-compliance deck's operating point (two
+Newton iterations, no gmin or source stepping, the transient-op fallback off); the bench is run on
+a copy at the typical corner and must print no figure, while the clean bench prints one.
+Both runs simulate the whole circuit with ngspice (about 15 s together).
+"""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"change_abs_pct=\s*[-+0-9.eE]+")
+
+
+def copy_project(tmp_path):
+    dest = tmp_path / "horiref"
+    for part in ("cells", "benches", "signoff", "tests", "horiref"):
+        shutil.copytree(ROOT / part, dest / part, ignore=shutil.ignore_patterns("__pycache__"))
+    return dest
+
+
+def sim(project, bench="rout"):
+    done = subprocess.run(["signoff", "sim", "signoff/horiref.toml", bench, "--corner", "tt"],
+                          cwd=project, capture_output=True, text=True, timeout=900)
+    return done.stdout + done.stderr
+
+
+def test_crippled_operating_point_prints_no_figure(tmp_path):
+    project = copy_project(tmp_path)
+    clean = sim(project)
+    assert FIGURE.search(clean), clean[-2000:]
+    patch = (project / "tests" / "faults" / "crippled_op.patch").read_text()
+    assert patch.splitlines()[0].startswith("Deliberate test bug")
+    subprocess.run(["patch", "-p1"], input=patch, cwd=project, text=True, check=True, capture_output=True)
+    crippled = sim(project)
+    assert not FIGURE.search(crippled), crippled[-2000:]
+    assert "operating point could not be simulated" in crippled

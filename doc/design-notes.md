@@ -1,0 +1,82 @@
+# horiref — design notes
+
+Each design failure met while building the first cut, with its cause and its fix. Figures name
+the run that showed them (`signoff sim signoff/horiref.toml BENCH --corner C`, or a block bench of
+the same name run on its leaves).
+
+## Bandgap (hr_bandgap: hr_startup, hr_bgamp, hr_bgcore)
+
+1. **Systematic offset left the loop out of equilibrium.** The first cut settled at VA − VB = −46 µV
+   at tt and 102 µV at fast, 125 C (benches/bandgap.sp), over the 0.1 mV equilibrium bound. Cause:
+   the second-stage sink M6 at 3× did not match its real current (channel-length effects in M7 and
+   M3C) and the first stage's gain was low. Fix: pair L 4 → 8 µm, mirror L 8 → 16 µm, M6 at 4.75×,
+   M7 at 1:17; worst case over −40..125 C now 50 µV.
+2. **The quasi-static supply sweep stopped below VDD ≈ 0.3 V** and failed for 9 of 10 mismatch
+   samples at tt (benches/bg_startup.sp). Cause: sub-threshold nodes that are nearly floating.
+   Fix: `.option rshunt=1e10` (0.1 nA/V per node, under 1e-4 of any branch) in the sweep decks,
+   and a check that the sweep reached its last point.
+3. **The 10 µs ramp started from the full-VDD operating point** (bg_startup). Cause: a PWL source's
+   DC value was used for the transient's operating point. Fix: `alter vdd dc = 0` before `tran`.
+4. **The start-up's slow release at the slow corner.** The core comes up about 8 µs after the ramp
+   ends at ss, −40 C: the 80 nA start-up bias has to discharge the injector's gate capacitor, which
+   held the gate at VDD during the ramp. Not a failure of the row (startup at slow: see the README),
+   but the margin is moderate; noted for the next pass.
+
+## V-to-I loop (hr_vtoi: hr_ea, hr_pass, hr_trim)
+
+5. **Phase margin 36° at tt with CG = 5.4 pF** (stab_vi, unity gain 694 kHz). Cause: the unity
+   gain sat too close to the pole of the EA's input filter plus the switch tree. Fix: CG 15 pF:
+   63° at tt.
+6. **Phase margin 49° at slow with a 98 kΩ input filter resistor** (stab_vi). Cause: the on-
+   resistance of five tree switches at ss, −40 C adds in series on SENSE and moves the filter pole
+   near 1 MHz. Fix: filter resistor 50 kΩ with the same 1 pF: 55° at slow, 71° at fast.
+7. **The plan's tilt target was +170 ppm/K.** The drawn string, contact heads included, has a TC
+   of R(tap 16 → VSS) of 158.6 ppm/K at 27 C and TC2 0.40 ppm/K² (benches/trim_rt.sp): the heads
+   are 2.63 % of each segment. The bandgap's tilt follows the drawn string (D7).
+
+## Level shifters and distribution (hr_lshift, hr_dist)
+
+8. **False operating point at IIN.** A 10 µA fixture into IIN settled with IIN at −1.3e14 V and no
+   warning (benches/dist.sp). Cause: rppd was the only DC path from IIN, and its r3_cmc model's
+   current saturates, which gives the solver a bogus branch to land on. Fix: a two-diode nMOS clamp
+   across RB, a MOS path that is off in use.
+9. **Output compliance 1.04 % at fast, 3.6 V** (dist). Cause: impact ionisation in the HV nMOS
+   cascode above about 2.6 V of Vds (a lone device reaches 2.3 % of Id at 3.6 V). Fix: a drain
+   shield (nMOS, gate on VDD) above each cascode keeps the cascode's Vds ≤ 2.1 V: 0.013 %.
+10. **Matching σ 0.31–0.36 % at 576 µm², W/L = 4** (dist, 30 samples). Cause: gm/Id is about 8/V,
+    not the 5.5/V estimated. Fix: 800 µm² at W/L = 2: σ 0.20–0.23 %.
+11. **Wrong power-up state at fast with a symmetric keeper pair** (lshift, VDDD absent). Cause: a
+    0.3 V residue on the node that must end low turned on the other node's keeper. Fix: no keeper
+    on the node that must end high.
+12. **Limitation kept: VDDD lost while VDD stays up.** The latches keep the last code (a valid code
+    on solid rails, not a metastable level) and return to code 16 only on a VDD power-up. A latch
+    with zero static current cannot tell a missing VDDD from D = 0; a ratioed leaker would cost
+    static current. D10 asks for the power-up case, which passes.
+
+## Whole circuit and benches
+
+13. **The whole circuit's DC operating point does not converge everywhere.** At tt, 0 C, 3.6 V the
+    op failed with Newton, gmin and source stepping, for itl1 from 15 to 1000 (a scratch deck of
+    the total bench). The level shifters' latch nodes sit at their metastable point (~1.47 V)
+    during gmin stepping. Fix: the trim and total-error benches (benches/trim_run.py) measure each
+    point as a settled transient from a 10 µs supply ramp (as in use), averaged over 50..60 µs and
+    checked against 40..50 µs to 0.02 %, with the loops' equilibrium checked at the end. The op
+    decks that do converge at the three corners (rout, linereg, startup_static) keep their op,
+    with rshunt = 1e10 and itl1 = itl2 = 1000.
+14. **ngspice's transient-op fallback (D11).** `.option noopiter gminsteps=0 srcsteps=0`, `set
+    nooptran`, `option nooptran` and `optran 0 0 0 …` all left it on (scratch decks). What turns it
+    off in this ngspice-45 is the control command `optran 1 1 1 0 10u 0`: its first flag non-zero
+    keeps the direct Newton attempt, the next two keep gmin and source stepping, and a zero final
+    time deselects the transient op. Every op deck and horiref/trim.py's ngspice driver give it;
+    the crippled-op fault then fails its bench (tests/faults/crippled_op.patch).
+15. **D11's 0.1 mV equilibrium bound cannot hold in a mismatch sample.** Each loop settles at its
+    pair's own offset: σ ≈ 1.2 mV at the EA (worst of 30 samples 3.56 mV, benches/vtoi.sp) and
+    ≈ 0.6 mV at the bandgap amplifier. The nominal op benches (rout, startup_static) keep 0.1 mV;
+    the mismatch benches (linereg, trim_mc) use 10 mV (~8σ, far inside the pairs' linear range)
+    together with the rail checks (VTAP 0.45..0.75 V, the pass gate 0.2 V off both rails), so an
+    unsettled or railed loop still fails.
+16. **Temperature in one ngspice process.** `.option temp={ptemp}` with `alterparam` and `reset`
+    did not move the temperature under the sign-off header's `.temp` (total bench, every point gave
+    the 27 C figure). Fix: `option temp = T` as a command after each reset.
+17. **A control-mode vector dies with its plot.** idd, linereg and startup_static lost their first
+    figures after the next analysis (a new plot); they are now kept in `set` variables.
