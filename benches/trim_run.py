@@ -150,6 +150,8 @@ def run_trim_mc(part: Part) -> None:
     print(f"outputs_err_abs_pct = {max(abs(err_pct(i)) for i in outs):.5f}")
     for k, i in enumerate(outs):
         print(f"iout{k}_trimmed_ua = {i * 1e6:.6f}")
+    # the macro's supply current at the trimmed code (the loads run from VLOAD), from the transient
+    print(f"idd_trimmed_ua = {-1e6 * part.meas('idd', 'i(vdd)', FINAL):.4f}")
     # D4: the distribution's mismatch, IOUTk / IOUT0 - 1 for k = 1..3
     print(f"ratio_worst_pct = {max(abs(100 * (i / outs[0] - 1)) for i in outs[1:]):.5f}")
     if not result.ok:
