@@ -2,6 +2,7 @@
 CONFIG  ?= signoff/horiref.toml
 CORNER  ?= tt
 PYTHON  ?= python3
+JOBS    ?= 4
 BENCHES := whole idd rout linereg startup startup_static emi trim_mc total trimdac stab_bg stab_vi
 
 .PHONY: all test pytest signoff pending run $(BENCHES) emi-sweep mc300 startup-slow clean
@@ -36,7 +37,7 @@ emi-sweep:
 	  --at f_emi=1.5e5,3e5,1e6,3e6,1e7,3e7,1e8,3e8,1e9 2>&1 | tee doc/records/emi-sweep-$(CORNER).txt
 
 mc300:
-	signoff sim sweeps/long.toml trim_mc --corner tt --samples 300 2>&1 | tee doc/records/mc300.txt
+	signoff sim sweeps/long.toml trim_mc --corner tt --samples 300 -j $(JOBS) --out build/mc300 2>&1 | tee doc/records/mc300.txt
 
 startup-slow:
 	for c in tt slow fast; do signoff sim sweeps/long.toml startup_slow --corner $$c; done 2>&1 \

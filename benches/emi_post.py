@@ -11,6 +11,7 @@ amplifier's inputs), and prints, with horiref/emi.py:
   ea_vos_tran_mv     the EA pair's rectified offset in the transient: mean(INP - INN), on - off
   ea_vos_model_mv    emi.py's bound for the same pair (|cos| = 1) from the measured ea_rf and the
                      pin's RF, with the pair as drawn (horiref.emi.EA_PAIR)
+  bg_vos_model_mv    the same for the bandgap amplifier's pair (horiref.emi.BG_PAIR, D3)
 Any missing or garbled record fails the run.
 """
 
@@ -71,6 +72,7 @@ def main() -> int:
     print(f"bg_rf_mv = {1e3 * bg_rf:.5f}")
     print(f"ea_vos_tran_mv = {1e3 * ea_vos:.5f}")
     print(f"ea_vos_model_mv = {1e3 * emi.EA_PAIR.offset_bound(f, ea_rf, pin):.5f}")
+    print(f"bg_vos_model_mv = {1e3 * emi.BG_PAIR.offset_bound(f, bg_rf, pin):.5f}")
     print(f"shift_abs_pct = {max(abs(s) for s in shifts):.5f}")
     return 0
 

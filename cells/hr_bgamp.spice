@@ -18,6 +18,20 @@
 *   plus the 2.0 uA sunk at IBN. Own budget (without the core and IBN): ~5 uA <= 8 uA.
 * EMI: tail gate NP, M7 gate P7 bypassed to VDD, MB gate NB to VSS (cap_cmim), pair well on
 *   its common source so that the tail node moves with the sources.
+* Pair sizing with the EMI offset model (Lavarda, sec. 2.1.1, eqs 2.1-2.18; D3), for this pMOS
+*   pair with its well on the common source and RF on VDD (v_CM = 300 mV, the gates on VA/VB are
+*   held to VSS by the diodes): an input-referred rectified offset reaches VBG x(1 + R2/R1) ~ 8.4,
+*   so the pair must keep it <= 0.1 mV (0.2 % VTAP allocation).
+*   C_T (tail node to VDD, eq 2.18 for the well drawn): the sources' junctions are shorted (well on
+*   TAIL); the tail MPT's centre drain, ad = 1.52 um^2 (2 fingers of 4 um, z2 = 0.38 um), at
+*   C_j = 0.81 fF/um^2 / (1 + 2.0 V / 0.726 V)^0.331 = 0.52 fF/um^2 gives 0.8 fF; with its
+*   sidewall and gate edge 0.2 fF and its Cgd (gate on VDD) 1.4 fF, C_T ~ 2.4 fF.
+*   2 C_gs: weak inversion, 0.25 Cox W L + overlap = 0.25 x 4.97 fF/um^2 x 256 um^2 + 5.6 fF
+*   = 324 fF a side. g_m = I_T/(2 n V_t) = 1 uA / (2 x 1.35 x 25.85 mV) = 14.3 uS, g_p = 14.3 /V.
+*   |Y| = 2 g_m C_T w / |2 g_m + (2 C_gs + C_T) j w| = 0.09 uS at 10 MHz, 0.11 uS at 100 MHz.
+*   V_OS / V_D = (g_p/2) V_CM |Y| / g_m = 0.013 (10 MHz), 0.016 (100 MHz): the ~1 mV of RF that
+*   reaches VA - VB (emi bench, bg_rf_mv) gives <= 16 uV, six times under the 0.1 mV bound, so no
+*   RC is added at VA/VB (it would sit inside the loop). horiref/emi.py holds this pair as BG_PAIR.
 * Compensation: CC (cap_cmim, ~1 pF) from N1 to OUT; loop UGF ~ beta gm1 / (2 pi CC) with
 *   beta = (VB - VA)/VBG ~ 0.05 small-signal, so the loop is slow and easy; stab_bg measures it.
 
@@ -35,7 +49,7 @@ XMBP NP NB VSS VSS sg13_hv_nmos w=20u l=2u ng=2
 * MPB: PMOS bias diode, W/L 8/4 at 1 uA (VSG ~ 0.85 V).
 XMPB NP NP VDD VDD sg13_hv_pmos w=8u l=4u ng=2
 * MPT: tail, 1x MPB -> 1.0 uA; long L for output resistance (tail R0 in the EMI model).
-XMPT TAIL NP VDD VDD sg13_hv_pmos w=8u l=4u ng=2
+XMPT TAIL NP VDD VDD sg13_hv_pmos w=8u l=4u ng=2 as=3.04p ad=1.52p ps=9.44u pd=5.52u  ; centre drain: small C_T
 * --- stage 1 ---
 * M1, M2: pMOS pair, W/L 32/8 at 0.5 uA each (weak inversion, gm ~ 14 uS); bulk on TAIL.
 * L = 8u for output resistance: the first-stage gain sets the systematic VA - VB.

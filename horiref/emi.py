@@ -292,3 +292,17 @@ EA_PAIR = Pair(
     c_quiet=EA_C_QUIET,
     r0=EA_R0,
 )
+
+
+# ---------------------------------------------------------------- horiref's bandgap amplifier pair
+# cells/hr_bgamp.spice: M1/M2 sg13_hv_pmos W/L = 32/8 um (4 fingers), well on the common source,
+# tail MPT 1.0 uA with a centre drain (ad = 1.52 um^2). Its offset reaches VBG x(1 + R2/R1) ~ 8.4.
+BG_I_TAIL = 1.0e-6
+BG_PAIR = Pair(
+    i_tail=BG_I_TAIL,
+    gm=gm_weak(BG_I_TAIL, EA_N),
+    gp=gp_weak(EA_N),
+    c_gs=0.25 * 4.97e-3 * 256e-12 + 5.6e-15,     # F: 0.25 Cox W L + overlap, weak inversion
+    c_t=tail_capacitance(EA_CJ, 0.0, 1.52e-12, 1.6e-15),
+    r0=20e6,
+)

@@ -162,3 +162,13 @@ def test_ea_pair_as_drawn_matches_the_sizing_argument():
     assert p.c_t == pytest.approx(1.5e-15, rel=0.02)
     assert abs(p.y(100e6)) == pytest.approx(0.56e-6, rel=0.05)
     assert p.offset_bound(100e6, 1e-3, 0.3) / 1e-3 == pytest.approx(0.045, rel=0.1)
+
+
+def test_bg_pair_as_drawn_meets_the_d3_bound():
+    # cells/hr_bgamp.spice's sizing comment: |Y| 0.09 uS at 10 MHz, V_OS/V_D 0.013 (10 MHz) and
+    # 0.016 (100 MHz) at 300 mV; 1 mV of differential RF stays under the 0.1 mV of D3.
+    p = E.BG_PAIR
+    assert abs(p.y(10e6)) == pytest.approx(0.09e-6, rel=0.05)
+    assert p.offset_bound(10e6, 1e-3, 0.3) / 1e-3 == pytest.approx(0.013, rel=0.1)
+    assert p.offset_bound(100e6, 1e-3, 0.3) / 1e-3 == pytest.approx(0.016, rel=0.1)
+    assert p.offset_bound(100e6, 1e-3, 0.3) < 0.1e-3
