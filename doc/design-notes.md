@@ -80,3 +80,11 @@ the same name run on its leaves).
     the 27 C figure). Fix: `option temp = T` as a command after each reset.
 17. **A control-mode vector dies with its plot.** idd, linereg and startup_static lost their first
     figures after the next analysis (a new plot); they are now kept in `set` variables.
+18. **The quasi-static .dc sweep stopped short in mismatch samples at ff, −40 C**, and the
+    zero-state op of some samples landed on a root that draws amperes (startup_static at a scratch
+    corner ff, 3.6 V, −40 C, 10 samples: 4 sweeps stopped short, 3 ops at ~3e7 % error). Cause:
+    the .dc continuation of the whole circuit from 0 V meets the same convergence trouble as note
+    13, and Newton from an all-zero nodeset can reach a root of the models' extrapolation. Fix: the
+    quasi-static sweep is a 1 ms supply ramp (3.6 nA of displacement current per pF, three orders
+    under the core's branch currents: no capacitive help), and a zero-state solution that draws
+    over 1 mA from VDD gives no figure (so the row fails rather than pass on it).
