@@ -9,7 +9,22 @@
 * With the pMOS pass device, GATE up lowers the string current, so SENSE falls: negative feedback.
 *
 * Currents (tt): IBN diode 2.0 uA (sunk by hr_bgamp), tail 2.0 uA, folded branches 2 x 1 uA,
-* bias branches 3 x 1 uA: 9 uA from VDD (budget 12 uA).
+* bias branches 3 x 1 uA, slew-assist detector 0.5 uA and replica 0.5 uA: 10.4 uA from VDD
+* (an operating point of the whole circuit at tt in a scratch deck; budget 12 uA).
+*
+* Slew assist (start-up; off in steady state). The pass gate starts at VDD (CG holds it there
+* through the ramp) and must fall ~1.1 V into ~20 pF; the folding sink alone gives 2 uA (1.45 uA
+* at slow), ~9 us: the first cut's outputs settled only at ~34 us at slow (startup row). A
+* detector pair MA1 (INPF) / MA2 (INNF) with a 1:8 NMOS load sends I(MA1) - 8 I(MA2) into the
+* diode MA5 only while INPF < INNF - n VT ln 8 (56 mV at -40 C, 96 mV at 125 C: far outside the
+* loop's steady-state error, pair offset sigma 1.2 mV); MAP mirrors it 16x onto OUT (up to 8 uA
+* at tt, ~6 uA at slow). A replica of the pass device (MXR, 1/16 of MP1, gate OUT) against a
+* 0.5 uA sink (MXN) ends the assist (MAK shorts XA) once the gate has reached the region where
+* the pass carries ~60..80 % of its current, whether or not SENSE has caught up (the pass
+* cascode bias lags the gate by ~1 us). In steady state XA sits at ~1 mV (MA4 in triode, MAK on):
+* MAP's off-current into OUT is 0.16 nA at fast, 125 C (the same scratch deck), 6 uV input-referred.
+* Detector gates: 2 um x 2 um on each filtered input, equal on both, so the matched input RC
+* (D2) stays matched.
 *
 * Input filter (D2): the SAME RC on both inputs, inside the cell, in front of the pair:
 * rppd 2 x 48 um x 0.5 um (~50 kohm) and cap_cmim 26 um x 26 um (1.0 pF) to VSS: 3.2 MHz
@@ -99,6 +114,17 @@ XCBN VBN VSS cap_cmim w=10u l=10u  ; 0.15 pF: sink gates held to VSS at RF
 XCCN VCN VSS cap_cmim w=10u l=10u  ; 0.15 pF: NMOS cascode gates held to VSS at RF
 XCCP VDD VCPE cap_cmim w=10u l=10u  ; 0.15 pF: pMOS cascode gates held to VDD at RF
 
+* --- slew assist (start-up): off in steady state ---
+XMAT TA IBN VDD VDD sg13_hv_pmos w=1u l=4u  ; detector tail, 1/4 of MB: 0.5 uA (0.36 uA at slow)
+XMA1 XA INPF TA TA sg13_hv_pmos w=2u l=2u  ; detector, SENSE side; small (4 um^2) so the filter load stays ~15 fF; well on TA
+XMA2 DA INNF TA TA sg13_hv_pmos w=2u l=2u  ; detector, VTAP side, equal to MA1 (same load on both filtered inputs)
+XMA3 DA DA VSS VSS sg13_hv_nmos w=1u l=4u  ; load diode of MA2
+XMA4 XA DA VSS VSS sg13_hv_nmos w=8u l=4u ng=2  ; 8x MA3: holds XA low unless I(MA1) > 8 I(MA2) (threshold n VT ln 8)
+XMA5 XA XA VSS VSS sg13_hv_nmos w=1u l=4u  ; takes the excess I(MA1) - 8 I(MA2) <= the 0.5 uA tail
+XMAP OUT XA VSS VSS sg13_hv_nmos w=16u l=4u ng=4  ; 16x MA5: up to 8 uA pull-down on OUT, 4x the folding sink
+XMXR XE OUT VDD VDD sg13_hv_pmos w=2u l=8u  ; replica of the pass MP1 (32u/8u) at 1/16: 0.63 uA at the operating point
+XMXN XE VBN VSS VSS sg13_hv_nmos w=1u l=8u  ; half of MNB: 0.5 uA (0.36 uA at slow): XE rises at ~80 % (63 % slow) of the pass current
+XMAK XA XE VSS VSS sg13_hv_nmos w=1u l=1u  ; XE high shorts XA: assist off once the gate is in range
 Cw_TAIL TAIL VSS 5f  ; estimated wire load, leaves the schematic once drawn
 Cw_OUT OUT VSS 20f  ; estimated wire load, leaves the schematic once drawn
 Cw_INPF INPF VSS 5f  ; estimated wire load, leaves the schematic once drawn
