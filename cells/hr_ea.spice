@@ -21,8 +21,15 @@
 * at tt, ~6 uA at slow). A replica of the pass device (MXR, 1/16 of MP1, gate OUT) against a
 * 0.5 uA sink (MXN) ends the assist (MAK shorts XA) once the gate has reached the region where
 * the pass carries ~60..80 % of its current, whether or not SENSE has caught up (the pass
-* cascode bias lags the gate by ~1 us). In steady state XA sits at ~1 mV (MA4 in triode, MAK on):
-* MAP's off-current into OUT is 0.16 nA at fast, 125 C (the same scratch deck), 6 uV input-referred.
+* cascode bias VCP lags the gate by ~1..2 us at start-up). Start-up at slow (startup row,
+* nominal): the gate reaches its operating point ~2.5 us after VTAP (was ~12 us); outputs within
+* 1 % by ~23.5 us, limited by the bandgap's own VBG overshoot (VTAP +20..30 % at 15..19 us)
+* and its decay. IOUT peaks at ~1.5x (slow) to ~1.7x (tt) for ~1 us on the way.
+* stab_vi with the assist: 62.8 deg tt, 55.1 deg slow, 70.6 deg fast (unchanged).
+* In steady state XA sits at ~1 mV (MA4 in triode, MAK on): MAP's off-current into OUT is
+* 0.16 nA at fast, 125 C (a scratch operating-point deck), 6 uV input-referred.
+* EMI (emi bench, fast, 10 MHz): shift 0.028 % with the assist, as without it (the pair and
+* its tail are unchanged).
 * Detector gates: 2 um x 2 um on each filtered input, equal on both, so the matched input RC
 * (D2) stays matched.
 *
@@ -125,6 +132,7 @@ XMAP OUT XA VSS VSS sg13_hv_nmos w=16u l=4u ng=4  ; 16x MA5: up to 8 uA pull-dow
 XMXR XE OUT VDD VDD sg13_hv_pmos w=2u l=8u  ; replica of the pass MP1 (32u/8u) at 1/16: 0.63 uA at the operating point
 XMXN XE VBN VSS VSS sg13_hv_nmos w=1u l=8u  ; half of MNB: 0.5 uA (0.36 uA at slow): XE rises at ~80 % (63 % slow) of the pass current
 XMAK XA XE VSS VSS sg13_hv_nmos w=1u l=1u  ; XE high shorts XA: assist off once the gate is in range
+Cw_XA XA VSS 5f  ; estimated wire load, leaves the schematic once drawn
 Cw_TAIL TAIL VSS 5f  ; estimated wire load, leaves the schematic once drawn
 Cw_OUT OUT VSS 20f  ; estimated wire load, leaves the schematic once drawn
 Cw_INPF INPF VSS 5f  ; estimated wire load, leaves the schematic once drawn

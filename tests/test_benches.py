@@ -1,7 +1,7 @@
 """Tests of the project's own benches (not of signoff's checks).
 
-D11: an op-based deck must fail, not print a figure, when its operating point fails. The planted
-patch tests/faults/crippled_op.patch cripples the output-compliance deck's operating point (two
+D11: an op-based bench must fail, not print a figure, when its operating point fails. The planted
+patch tests/faults/crippled_op.patch cripples the output-compliance bench's operating point (two
 Newton iterations, no gmin or source stepping, the transient-op fallback off); the bench is run on
 a copy at the typical corner and must print no figure, while the clean bench prints one.
 Both runs simulate the whole circuit with ngspice (about 15 s together).

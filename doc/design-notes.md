@@ -88,3 +88,48 @@ the same name run on its leaves).
     quasi-static sweep is a 1 ms supply ramp (3.6 nA of displacement current per pF, three orders
     under the core's branch currents: no capacitive help), and a zero-state solution that draws
     over 1 mA from VDD gives no figure (so the row fails rather than pass on it).
+19. **The whole circuit started too late at the slow corner** (startup row: every one of 10
+    samples at ss, 2.7 V, −40 C still at ~0 µA 20 µs after the ramp; the outputs settled at
+    ~34 µs). Cause, from `.meas … when` probes of a scratch copy of the startup deck: the start-up's
+    ~80 nA bias switched the injector on only at 14.6 µs and the 0.5 µA kick brought VBG to 0.9 V at
+    18.7 µs; then the V-to-I loop slewed: the pass gate starts at VDD (its 15 pF CG to VDD holds it
+    there through the ramp) and the EA's folding sink (1.45 µA at slow) needed ~9 µs to pull it
+    ~1 V down. Fix: hr_startup's bias reaches the injector at 2× and the kick is 5× (2.5 µA),
+    VBG = 0.9 V at 14.5 µs; hr_ea has a slew assist — a small detector pair on the filtered inputs
+    that pulls the pass gate down with up to 8 µA only while SENSE is more than n·VT·ln 8 below
+    VTAP, ended by a 1/16 replica of the pass device once the gate nears its operating point; its
+    off-current into OUT is 0.16 nA at fast, 125 C. The startup row then met at tt, slow and fast
+    with 10 samples each (worst 0.012 % at slow).
+20. **Re-kick at slow** (first try of the faster start-up). The 0.5 µA kick released at
+    VBG − VA ≈ 75 mV; as the bgamp's bias came up, VBG − VA dipped to 47 mV, the injector fired
+    again and VBG went to 1.31 V, decaying until ~30 µs. Fix: the 5× kick brings the core up in one
+    kick (no re-kick in 30 samples of the startup bench).
+21. **Hysteresis in the start-up comparator broke the quasi-static sweep.** Switching its mirror
+    from 4× to 1× after release stopped the (then .dc) sweep at VDD ≈ 1.4 V in 5 of 10 samples at
+    ff, −40 C: the fold of a hysteretic comparator leaves the continuation no path. Fix: no
+    hysteresis; the stronger kick does not need it.
+22. **The slew assist alone overshot** (pass gate to 1.06 V against 1.55 V at slow, ~2.8× the
+    current): the pass cascode bias, held at VDD by its bypass and discharged only by its 0.6 µA
+    branch, kept the cascodes off for 1–2 µs, so SENSE read zero and the assist kept pulling. Fix:
+    a replica of the pass device ends the assist on the gate's own level.
+23. **Moving hr_pass's cascode-gate bypass from VDD to GATE hurt EMI.** It made the cascode bias
+    follow the gate (faster start), but the EMI shift at fast, 10 MHz rose from 0.028 % to 0.138 %
+    (the EA's mean input shift −0.09 → −0.69 mV) and stab_vi lost ~2°. Reverted: the bypass stays
+    to VDD.
+24. **Open: start-up overshoot.** On the way up the outputs peak at ~1.5× (slow) and 1.7× (tt) for
+    ~1 µs: the bgamp's VBG overshoots (VTAP 20–30 % high at 14–19 µs) while N1 charges M6's
+    ~1.5 pF gate from the first-stage current. Not a failure of any row; noted for hr_bgamp's
+    next pass.
+25. **Open: the zero-state operating point at ff, −40 C does not converge** (startup_static at
+    a scratch corner ff, 3.6 V, −40 C, bcs: nominal and 4 of 10 samples, with the first-cut and the
+    present start-up alike), so the project's row startup_static_ff_cold prints no figure there
+    and stands in signoff/pending; the 1 ms-ramp part of the same bench starts every sample
+    (8.9..14.6 % untrimmed, the centring of VTAP, not the start-up).
+26. **Op benches moved to seeded operating points.** With the slew assist in hr_ea, linereg's op
+    (Newton with gmin and source stepping, from ngspice's own start) failed in 21 of 30 samples at
+    slow (CI run of commit 5961d31). Fix: benches/op_run.py starts the circuit from a 10 µs ramp,
+    writes the settled node voltages (wrnodev) and seeds the operating point with them as .nodeset:
+    Newton then converges to the real operating point, with the fallback off. The same run showed
+    the EA's systematic offset at fast (0.102 mV with the assist, under 0.1 mV without; scratch
+    variants removing each part of the assist gave 0.086–0.102 mV) tripping rout's nominal
+    equilibrium bound: open, in signoff/pending.
