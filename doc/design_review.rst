@@ -26,3 +26,8 @@ scratch corner ff, 3.6 V, -40 C: every sample starts (quasi-static sweep, zero-s
 10 us ramp). In the project's own configuration the row ``startup_static_ff_cold`` runs the whole
 circuit's startup_static bench at the fast corner (ff, bcs) moved to -40 C, with 10 mismatch
 samples, against the same 15 % window.
+
+*State.* Fixed in the circuit. The row ``startup_static_ff_cold`` stands in ``signoff/pending``:
+its 1 ms supply ramp starts every sample, but the zero-state operating point of the whole circuit
+does not converge in 5 of the 10 samples at ff, -40 C (with the first-cut start-up as well), so
+those samples give no figure (doc/design-notes.md, note 25).
