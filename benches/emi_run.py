@@ -28,8 +28,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
-from horiref.trim import FAILED, NO_OP_FALLBACK  # noqa: E402
+import ngbatch  # noqa: E402
+from horiref.trim import NO_OP_FALLBACK  # noqa: E402
 
 
 def env(name: str) -> str:
@@ -92,15 +94,7 @@ wrnodev start.ic
 
 
 def run(folder: Path, name: str, text: str) -> str:
-    deck = folder / f"{name}.sp"
-    deck.write_text(f"* emi_run: {name}\n{text}")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=3600)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.splitlines() if FAILED.search(line)]
-    if done.returncode != 0 or bad:
-        raise SystemExit(f"emi_run: the {name} run failed: {bad[0] if bad else done.returncode}; see {folder}/{name}.log")
-    return log
+    return ngbatch.run(folder, name, text, "emi_run")
 
 
 def start(folder: Path, vdd: str) -> list[str]:

@@ -18,14 +18,15 @@ mismatch sample (each loop then settles at its pair's own offset; note 15). Othe
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
-from horiref.trim import FAILED, NO_OP_FALLBACK  # noqa: E402
+import ngbatch  # noqa: E402
+from horiref.trim import NO_OP_FALLBACK  # noqa: E402
 
 EQ = 10e-3 if os.environ.get("SIGNOFF_SEED") else 1e-4
 CHECK = (f"if abs(v(xdut.xvi.xea.inpf) - v(xdut.xvi.xea.innf)) > {EQ} | abs(v(xdut.xbg.va) - v(xdut.xbg.vb)) > {EQ}"
@@ -48,15 +49,7 @@ def circuit(vdd: str, extra: str = "") -> str:
 
 
 def run(folder: Path, name: str, text: str) -> str:
-    deck = folder / f"{name}.sp"
-    deck.write_text(f"* op_run: {name}\n{text}\n.end\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=3600)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.splitlines() if FAILED.search(line)]
-    if done.returncode != 0 or bad:
-        raise SystemExit(f"op_run: the {name} run failed: {bad[0] if bad else done.returncode}; see {folder}/{name}.log")
-    return log
+    return ngbatch.run(folder, name, text, "op_run")
 
 
 def seeds(folder: Path, vdd: float) -> str:

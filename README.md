@@ -80,8 +80,9 @@ response, not the pair's rectification, sets the mean. At 100 MHz the shift is t
 
 The 300-sample trim Monte Carlo (`make mc300`, doc/records/mc300.txt, cells of commit a3414e9,
 before the start-up change): all 300 samples met, trimmed IOUT0 ≤ 0.70 %, worst output 1.33 %.
-The full EMI sweep (`make emi-sweep`) and the slow-ramp start-up (`make startup-slow`) have not
-been run yet.
+The slow-ramp start-up (`make startup-slow`, doc/records/startup-slow.txt, 1 ms ramp): every
+corner within 4e-7 % of its final value 20 µs after the ramp. The full EMI sweep
+(`make emi-sweep`, 150 kHz–1 GHz) has not been run yet.
 
 Project rows (signoff/horiref.toml): `startup_static_ff_cold` (the second review's case 1) and
 `kick_off_effect` (D8: KICK connected against opened at ff/125 C, at DC and under 10 MHz RF).
