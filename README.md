@@ -30,8 +30,8 @@ mid-code, the current rises 1.4 % a code); with VDDD absent the macro powers up 
 
 Every figure below is from the **schematic** (no layout is drawn yet; the rows that the
 specification marks "extracted" are judged on the schematic until it is), from one CI run:
-`bash .ci/run` in a clean clone of commit 7f75f80 on 2026-12-23 (its `signoff run
-signoff/horiref.toml` ended `SIGNOFF OPEN`; the whole CI took 14.5 min wall on 8 cores). Corners:
+`bash .ci/run` in a clean clone of commit ddcecea on 2026-12-23 (its `signoff run
+signoff/horiref.toml` ended `SIGNOFF OPEN`; the whole CI took 12.9 min wall on 8 cores). Corners:
 tt (3.3 V, 27 C), slow (ss, 2.7 V, −40 C, wcs) and fast (ff, 3.6 V, 125 C, bcs).
 
 | row | limit | figure (worst) | where | state |

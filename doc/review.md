@@ -4,7 +4,7 @@ The findings of the plan's design review (D1–D11) and of its second review (ca
 `doc/design_review.rst`), each with the test or run that shows it and its state. "Run" names a
 bench of `signoff/horiref.toml` (`signoff sim signoff/horiref.toml BENCH --corner C`, or the CI
 run `signoff run signoff/horiref.toml`); every figure here is from the schematic (no layout is
-drawn yet). Figures are those of the CI run recorded in the README (commit 7f75f80) unless a bench is named.
+drawn yet). Figures are those of the CI run recorded in the README (commit ddcecea) unless a bench is named.
 
 | finding | test or run that shows it | state |
 |---|---|---|
@@ -16,7 +16,7 @@ drawn yet). Figures are those of the CI run recorded in the README (commit 7f75f
 | D6 — trim span margin | `trimdac` at tt/slow/fast: span 43.12–43.14 %, steps 1.3985–1.4012 % (segments of equal length, equal head share) | met |
 | D7 — contact-head TC moves the tilt target | `benches/trim_rt.sp` (hr_trim alone): TC of R(tap 16) 158.6 ppm/K at 27 C, TC2 0.40 ppm/K²; `total` prints `iout0_slope_ppm_per_k` at the trimmed code | shown; the slope at tt is −21 ppm/K (VTAP tilted to +149 ppm/K against the string's 158.6): total error met, the tilt is retuned on the next pass |
 | D8 — start-up off-current and RF in the injector | bench `kick` (benches/kick_run.py), the project's row `kick_off_effect`: the whole circuit at ff, 125 C with hr_startup's KICK connected and opened, from the same settled state, at DC and under 300 mV RF at 10 MHz at the pin: worst output difference (limit 0.1 %); the injector's off-current into KICK, 29 fA at fast, 125 C (a scratch op deck; limit 3 nA) | met (figure in the README) |
-| D9 — start-up row could not fail with a dead start-up | `startup_static` (quasi-static sweep and zero-state op); planted fault `kick_left_open` (tests/faults/kick_open.patch) | met: with the fault, the 1 ms-ramp part gives 99.99 % at every corner and the row fails (CI run of commit 7f75f80); note: the zero-state op alone does not catch it (Newton lands on the working point) |
+| D9 — start-up row could not fail with a dead start-up | `startup_static` (quasi-static sweep and zero-state op); planted fault `kick_left_open` (tests/faults/kick_open.patch) | met: with the fault, the 1 ms-ramp part gives 99.99 % at every corner and the row fails (CI run of commit ddcecea); note: the zero-state op alone does not catch it (Newton lands on the working point) |
 | D10 — level shifters with VDDD absent or weak | `benches/lshift.sp`: VDD ramp with VDDD = 0 from each latch state, 10 of 10 at tt/slow/fast; toggle ≤ 41 ns at ss, −40 C, 3.6 V, VDDD = 1.08 V; static current < 5 nA | met; limitation kept: VDDD lost while VDD stays up keeps the last valid code (design note 12) |
 | D11 — transient-op fallback | every op deck, the trim driver and the seeded op benches (benches/op_run.py: linereg, rout; emi_run.py; kick_run.py) give `optran 1 1 1 0 10u 0` (fallback off); equilibrium checked (0.1 mV nominal, 10 mV in mismatch runs, with rail checks: design note 15); tests/test_benches.py runs a crippled-op copy of `rout` (tests/faults/crippled_op.patch: itl1=2, no gmin or source stepping, no seeding), which prints no figure | met; the equilibrium bound in mismatch runs departs from the plan's 0.1 mV, with its reason; at fast the EA's systematic offset (0.102 mV) now trips the nominal bound in `rout` (signoff/pending) |
 | Second review, case 1 — start-up lets go at −40 C on ff | hr_startup ends its kick on VBG − VA (~0.1 V), not on VBG; `bg_startup` at ff, 3.6 V, −40 C, 10 samples: all start; own row `startup_static_ff_cold` (fast corner at −40 C, 10 samples) | fixed; the own row is run by CI |
