@@ -9,7 +9,7 @@ drawn yet). Figures are those of the CI run recorded in the README (commit ddcec
 | finding | test or run that shows it | state |
 |---|---|---|
 | D1 — V-to-I loop sign | `whole` at tt: 9.95 µA on every output (not 0 or 40 µA); `stab_vi`: loop-gain phase at low frequency 178.8° (negative feedback), 99 dB | met |
-| D2 — differential RF at the EA inputs | `emi` records `ea_rf_mv`, the peak RF of v(INP) − v(INN) at the pair's gates, beside the shift and emi.py's prediction (`ea_vos_model_mv`) at 1/10/100 MHz; matched RC (rppd + cap_cmim) on both EA inputs, tree gates RC-filtered to VSS | shown; the differential RF is above the plan's ~1 mV at 10 MHz (6.1 mV at fast, 5.0 mV at tt) yet the rectified offset stays ~0.05 mV (model) and the shift ≤ 0.03 % at 10 MHz: see the README's EMI figures |
+| D2 — differential RF at the EA inputs | `emi` records `ea_rf_mv`, the peak RF of v(INP) − v(INN) at the pair's gates, beside the shift and emi.py's prediction (`ea_vos_model_mv`) at 1/10/100 MHz; matched RC (rppd + cap_cmim) on both EA inputs, tree gates RC-filtered to VSS | shown, and the plan's ~1 mV is missed below 100 MHz: 16.2–16.6 mV at 1 MHz and 4.0–6.1 mV at 10 MHz (0.14–0.20 mV at 100 MHz); the rectified offset stays ≤ 0.064 mV by the model (≤ 0.38 mV in the transient at 1 MHz, where the loop still follows the RF) and the shift ≤ 0.071 %: open as a plan target, not a row (README, EMI table) |
 | D3 — bgamp rectification ×11 onto VBG | hr_bgamp's pair sized with the EMI model beside the devices (well on the common source, centre-drain tail, C_T ≈ 2.4 fF against 2 C_gs ≈ 650 fF: V_OS/V_D 0.013 at 10 MHz, 0.016 at 100 MHz; horiref/emi.py BG_PAIR, tests/test_emi.py); `emi` records `bg_rf_mv` (peak RF of v(VA) − v(VB)), `bg_vos_model_mv` and `vtap_shift_pct` | met: ~1 mV of RF at VA − VB gives ≤ 16 µV by the model, under the 0.1 mV bound, so no RC was added at VA/VB |
 | D4 — output sinks for 1.5 % matching | `trim_mc` prints `ratio_worst_pct` (IOUTk/IOUT0) for each of 30 samples; `benches/dist.sp` alone, 30 samples: σ(IOUTk/IOUT0) 0.199/0.221/0.232 % (800 µm² per device) | met (outputs_1p5pct met, worst 0.97 % in 30 samples; 1.33 % in the 300-sample record) |
 | D5 — idd counted the outputs | `idd`: loads from VLOAD; a fifth standard load on IOUT0 moves idd by 7e-5 % (`idd_fifth_load_delta_pct`) | met |
