@@ -5,9 +5,15 @@ PYTHON  ?= python3
 JOBS    ?= 4
 BENCHES := whole idd rout linereg startup startup_static emi trim_mc total trimdac stab_bg stab_vi
 
-.PHONY: all test pytest signoff pending run $(BENCHES) emi-sweep mc300 startup-slow clean
+.PHONY: all test pytest signoff pending run layout $(BENCHES) emi-sweep mc300 startup-slow headroom crossings blocks clean
 
 all: test
+
+# The drawn reference core: one GDS per drawn leaf under build/layout/ (layout/core.py).
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+layout:
+	klayout -zz -r layout/core.py
 
 # The main job on the embedded default: the whole circuit at tt, trimmed by the production procedure.
 run:
@@ -46,6 +52,29 @@ mc300:
 startup-slow:
 	{ $(STAMP); for c in tt slow fast; do signoff sim sweeps/long.toml startup_slow --corner $$c --out build/startup-slow-$$c; done; } \
 	  2>&1 | tee doc/records/startup-slow.txt
+
+# The crossings of the specification's ranges (sweeps/crossings.toml) and the headroom record (R1).
+CROSSINGS = ss_cold_3v6,ff_hot_2v7,ss_bcs,ff_wcs,sf_cold_2v7,fs_hot_2v7,ss_hot_2v7
+XSIM = signoff sim sweeps/crossings.toml -j $(JOBS)
+
+headroom:
+	{ $(STAMP); $(XSIM) headroom --schematic --corner tt,slow,fast,$(CROSSINGS) --out build/headroom; \
+	  for f in build/headroom/spec/headroom/*/command.log; do echo "== $$f"; cat $$f; done; } 2>&1 | tee doc/records/headroom.txt
+
+crossings:
+	{ $(STAMP); \
+	  $(XSIM) whole stab_bg stab_vi --corner $(CROSSINGS) --out build/crossings-a; \
+	  $(XSIM) startup --corner $(CROSSINGS) --samples 10 --out build/crossings-b; \
+	  $(XSIM) emi --corner $(CROSSINGS) --at vdd=3.3 --at f_emi=1e6,1e8 --out build/crossings-c; \
+	  $(XSIM) headroom --schematic --corner $(CROSSINGS) --out build/crossings-d; } 2>&1 | tee doc/records/crossings.txt
+
+# Block benches whose figures the docs cite (D4, D7, D10, the second review's case 1).
+blocks:
+	{ $(STAMP); \
+	  $(XSIM) dist --corner tt --samples 30 --out build/blocks-a; \
+	  $(XSIM) trim_rt --corner tt,slow,fast --out build/blocks-b; \
+	  $(XSIM) lshift --corner ss_cold_3v6 --out build/blocks-c; \
+	  $(XSIM) bg_startup --corner fast --at temp=-40 --samples 10 --out build/blocks-d; } 2>&1 | tee doc/records/blocks.txt
 
 clean:
 	rm -rf build

@@ -1,21 +1,22 @@
 * Whole-circuit fixture for the benches (bench only, not part of the IP).
 * The macro horiref with its parents; its code pins driven as a standard cell of the trim register
-* would drive them (VDDD level, ~2 kohm output, 10 ns edges); each IOUT loaded by the standard
+* would drive them (VDDD level, ~2 kohm output); each IOUT loaded by the standard
 * next-stage load of the plan: a diode-connected sg13_hv_pmos W/L = 4u/2u to VLOAD, through a
 * 0 V ammeter Vamk (i(Vamk) is the delivered sink current).
 * The deck drives the nodes vdd (the VDD pin), vddd and vload, and sets the parameters
-* code (0..31) and tcode (when the code sources step from 0 to their level, s).
+* code (0..31). The code sources sit at their DC level from t = 0 (R3): a transient's operating
+* point is at the code that the deck names (the register holds its code through a supply ramp).
 .include $ROOT/cells/hr_bandgap.spice
 .include $ROOT/cells/hr_vtoi.spice
 .include $ROOT/cells/horiref.spice
-.param code=16 tcode=0
+.param code=16
 .param b4='floor(code/16)' b3='floor(code/8)-2*floor(code/16)' b2='floor(code/4)-2*floor(code/8)'
 .param b1='floor(code/2)-2*floor(code/4)' b0='code-2*floor(code/2)'
-Vc4 c4 0 DC {b4*vddd} PULSE(0 {b4*vddd} {tcode} 10n 10n 1 2)
-Vc3 c3 0 DC {b3*vddd} PULSE(0 {b3*vddd} {tcode} 10n 10n 1 2)
-Vc2 c2 0 DC {b2*vddd} PULSE(0 {b2*vddd} {tcode} 10n 10n 1 2)
-Vc1 c1 0 DC {b1*vddd} PULSE(0 {b1*vddd} {tcode} 10n 10n 1 2)
-Vc0 c0 0 DC {b0*vddd} PULSE(0 {b0*vddd} {tcode} 10n 10n 1 2)
+Vc4 c4 0 DC {b4*vddd}
+Vc3 c3 0 DC {b3*vddd}
+Vc2 c2 0 DC {b2*vddd}
+Vc1 c1 0 DC {b1*vddd}
+Vc0 c0 0 DC {b0*vddd}
 Rc4 c4 trim4 2k
 Rc3 c3 trim3 2k
 Rc2 c2 trim2 2k

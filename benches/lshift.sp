@@ -2,7 +2,7 @@
 * either latch state, (c) static supply current in each state (from the transient, not .op)
 * Fixtures (ideal, bench only): supplies, the D drivers (VDDD-level pulses, 10 ns edges, through
 * 10 kohm as the trim register's output resistance); the load on each output is hr_trim's tree
-* gate filter, modelled as 10 kohm + 1 pF to VSS.
+* gate filter as drawn there: 100 kohm (rppd 2 x 98u x 0.5u) into 0.34 pF (cmim 15u x 15u) to VSS.
 *
 * --- (a) and (c): VDD steady, VDDD = {vddd}; all D rise at 2 us and fall at 12 us
 VDA VDDA 0 {vdd}
@@ -14,26 +14,26 @@ RD2 DIN DA2 10k
 RD1 DIN DA1 10k
 RD0 DIN DA0 10k
 XA VDDA VDDDA 0 DA4 DA3 DA2 DA1 DA0 QA4 QA3 QA2 QA1 QA0 QBA4 QBA3 QBA2 QBA1 QBA0 hr_lshift
-RLQA4 QA4 FQA4 10k
-CLQA4 FQA4 0 1p
-RLQA3 QA3 FQA3 10k
-CLQA3 FQA3 0 1p
-RLQA2 QA2 FQA2 10k
-CLQA2 FQA2 0 1p
-RLQA1 QA1 FQA1 10k
-CLQA1 FQA1 0 1p
-RLQA0 QA0 FQA0 10k
-CLQA0 FQA0 0 1p
-RLQBA4 QBA4 FQBA4 10k
-CLQBA4 FQBA4 0 1p
-RLQBA3 QBA3 FQBA3 10k
-CLQBA3 FQBA3 0 1p
-RLQBA2 QBA2 FQBA2 10k
-CLQBA2 FQBA2 0 1p
-RLQBA1 QBA1 FQBA1 10k
-CLQBA1 FQBA1 0 1p
-RLQBA0 QBA0 FQBA0 10k
-CLQBA0 FQBA0 0 1p
+RLQA4 QA4 FQA4 100k
+CLQA4 FQA4 0 0.34p
+RLQA3 QA3 FQA3 100k
+CLQA3 FQA3 0 0.34p
+RLQA2 QA2 FQA2 100k
+CLQA2 FQA2 0 0.34p
+RLQA1 QA1 FQA1 100k
+CLQA1 FQA1 0 0.34p
+RLQA0 QA0 FQA0 100k
+CLQA0 FQA0 0 0.34p
+RLQBA4 QBA4 FQBA4 100k
+CLQBA4 FQBA4 0 0.34p
+RLQBA3 QBA3 FQBA3 100k
+CLQBA3 FQBA3 0 0.34p
+RLQBA2 QBA2 FQBA2 100k
+CLQBA2 FQBA2 0 0.34p
+RLQBA1 QBA1 FQBA1 100k
+CLQBA1 FQBA1 0 0.34p
+RLQBA0 QBA0 FQBA0 100k
+CLQBA0 FQBA0 0 0.34p
 *
 * --- (b) VDD ramp 0 -> vdd in 10 us with VDDD = 0 and D = 0; two copies start from opposite
 *     latch states (.ic below); the loads as in (a)
@@ -41,46 +41,46 @@ VRB VDDR 0 pwl(0 0 10u {vdd})
 VDDB VDDDB 0 0
 XB1 VDDR VDDDB 0 0 0 0 0 0 R1Q4 R1Q3 R1Q2 R1Q1 R1Q0 R1QB4 R1QB3 R1QB2 R1QB1 R1QB0 hr_lshift
 XB2 VDDR VDDDB 0 0 0 0 0 0 R2Q4 R2Q3 R2Q2 R2Q1 R2Q0 R2QB4 R2QB3 R2QB2 R2QB1 R2QB0 hr_lshift
-RL1Q4 R1Q4 F1Q4 10k
-CL1Q4 F1Q4 0 1p
-RL1Q3 R1Q3 F1Q3 10k
-CL1Q3 F1Q3 0 1p
-RL1Q2 R1Q2 F1Q2 10k
-CL1Q2 F1Q2 0 1p
-RL1Q1 R1Q1 F1Q1 10k
-CL1Q1 F1Q1 0 1p
-RL1Q0 R1Q0 F1Q0 10k
-CL1Q0 F1Q0 0 1p
-RL1QB4 R1QB4 F1QB4 10k
-CL1QB4 F1QB4 0 1p
-RL1QB3 R1QB3 F1QB3 10k
-CL1QB3 F1QB3 0 1p
-RL1QB2 R1QB2 F1QB2 10k
-CL1QB2 F1QB2 0 1p
-RL1QB1 R1QB1 F1QB1 10k
-CL1QB1 F1QB1 0 1p
-RL1QB0 R1QB0 F1QB0 10k
-CL1QB0 F1QB0 0 1p
-RL2Q4 R2Q4 F2Q4 10k
-CL2Q4 F2Q4 0 1p
-RL2Q3 R2Q3 F2Q3 10k
-CL2Q3 F2Q3 0 1p
-RL2Q2 R2Q2 F2Q2 10k
-CL2Q2 F2Q2 0 1p
-RL2Q1 R2Q1 F2Q1 10k
-CL2Q1 F2Q1 0 1p
-RL2Q0 R2Q0 F2Q0 10k
-CL2Q0 F2Q0 0 1p
-RL2QB4 R2QB4 F2QB4 10k
-CL2QB4 F2QB4 0 1p
-RL2QB3 R2QB3 F2QB3 10k
-CL2QB3 F2QB3 0 1p
-RL2QB2 R2QB2 F2QB2 10k
-CL2QB2 F2QB2 0 1p
-RL2QB1 R2QB1 F2QB1 10k
-CL2QB1 F2QB1 0 1p
-RL2QB0 R2QB0 F2QB0 10k
-CL2QB0 F2QB0 0 1p
+RL1Q4 R1Q4 F1Q4 100k
+CL1Q4 F1Q4 0 0.34p
+RL1Q3 R1Q3 F1Q3 100k
+CL1Q3 F1Q3 0 0.34p
+RL1Q2 R1Q2 F1Q2 100k
+CL1Q2 F1Q2 0 0.34p
+RL1Q1 R1Q1 F1Q1 100k
+CL1Q1 F1Q1 0 0.34p
+RL1Q0 R1Q0 F1Q0 100k
+CL1Q0 F1Q0 0 0.34p
+RL1QB4 R1QB4 F1QB4 100k
+CL1QB4 F1QB4 0 0.34p
+RL1QB3 R1QB3 F1QB3 100k
+CL1QB3 F1QB3 0 0.34p
+RL1QB2 R1QB2 F1QB2 100k
+CL1QB2 F1QB2 0 0.34p
+RL1QB1 R1QB1 F1QB1 100k
+CL1QB1 F1QB1 0 0.34p
+RL1QB0 R1QB0 F1QB0 100k
+CL1QB0 F1QB0 0 0.34p
+RL2Q4 R2Q4 F2Q4 100k
+CL2Q4 F2Q4 0 0.34p
+RL2Q3 R2Q3 F2Q3 100k
+CL2Q3 F2Q3 0 0.34p
+RL2Q2 R2Q2 F2Q2 100k
+CL2Q2 F2Q2 0 0.34p
+RL2Q1 R2Q1 F2Q1 100k
+CL2Q1 F2Q1 0 0.34p
+RL2Q0 R2Q0 F2Q0 100k
+CL2Q0 F2Q0 0 0.34p
+RL2QB4 R2QB4 F2QB4 100k
+CL2QB4 F2QB4 0 0.34p
+RL2QB3 R2QB3 F2QB3 100k
+CL2QB3 F2QB3 0 0.34p
+RL2QB2 R2QB2 F2QB2 100k
+CL2QB2 F2QB2 0 0.34p
+RL2QB1 R2QB1 F2QB1 100k
+CL2QB1 F2QB1 0 0.34p
+RL2QB0 R2QB0 F2QB0 100k
+CL2QB0 F2QB0 0 0.34p
 * copy 1 starts in code 15 (every latch against its code-16 state), copy 2 in code 16, at full swing
 .ic v(xb1.a4)={vdd} v(xb1.b4)=0 v(xb1.a3)=0 v(xb1.b3)={vdd} v(xb1.a2)=0 v(xb1.b2)={vdd}
 + v(xb1.a1)=0 v(xb1.b1)={vdd} v(xb1.a0)=0 v(xb1.b0)={vdd}

@@ -8,9 +8,12 @@ sample (doc/design-notes.md, notes 13 and 26). So each operating point here is s
 ramps the supply 0 -> V in 10 us and runs to 40 us (benches/dut.inc, code 16), its settled node
 voltages are written out (wrnodev), and the operating point at V is then solved by Newton with
 those as .nodeset, the transient-op fallback off (D11): it converges to a real operating point or
-the bench fails. Each operating point's loops must be in equilibrium: VTAP 0.45..0.75 V, the pass
-gate 0.2 V off both rails, |INP - INN| and |VA - VB| under 0.1 mV in a nominal run or 10 mV in a
-mismatch sample (each loop then settles at its pair's own offset; note 15). Otherwise no figure.
+the bench fails. The operating point must then be the state that seeded it (R4): its outputs
+IOUT0..3, INP - INN at the EA pair and VA - VB at the bandgap amplifier are compared with their
+averages over the start run's last 2 us (within SAME_OUT and SAME_DIFF below), and its rails hold:
+VTAP 0.45..0.75 V, the pass gate 0.2 V off both rails. Otherwise no figure. (A fixed bound on
+|INP - INN| would reject the EA's physical offset; the comparison with the settled transient
+catches an unsettled or fallback state, whatever the offset.)
   linereg: shift_abs_pct = worst of IOUT0..3 of |I(3.6 V) / I(2.7 V) - 1|, in %
   rout:    change_abs_pct = 100 (max - min) / mean of IOUT0 over a .dc of its voltage 0.8 V -> vdd
            (the load node forced by a bench source; the other outputs keep their standard loads)
@@ -28,10 +31,17 @@ sys.path.insert(0, str(ROOT / "benches"))
 import ngbatch  # noqa: E402
 from horiref.trim import NO_OP_FALLBACK  # noqa: E402
 
-EQ = 10e-3 if os.environ.get("SIGNOFF_SEED") else 1e-4
-CHECK = (f"if abs(v(xdut.xvi.xea.inpf) - v(xdut.xvi.xea.innf)) > {EQ} | abs(v(xdut.xbg.va) - v(xdut.xbg.vb)) > {EQ}"
-         " | v(xdut.vtap) < 0.45 | v(xdut.vtap) > 0.75 | v(xdut.xvi.gate) < 0.2 | v(xdut.xvi.gate) > v(vdd) - 0.2\n"
+# The seeded operating point against the settled start run: outputs within 0.05 %, INP - INN and
+# VA - VB within 50 uV (the start run's own settling residue at 38..40 us is ~10x smaller).
+SAME_OUT = 5e-4
+SAME_DIFF = 50e-6
+EA_D = "v(xdut.xvi.xea.inpf) - v(xdut.xvi.xea.innf)"
+BG_D = "v(xdut.xbg.va) - v(xdut.xbg.vb)"
+RAILS = ("if v(xdut.vtap) < 0.45 | v(xdut.vtap) > 0.75 | v(xdut.xvi.gate) < 0.2 | v(xdut.xvi.gate) > v(vdd) - 0.2\n"
          "  set bad = 1\nend")
+STATE = (f"let s_ea = {EA_D}\nlet s_bg = {BG_D}\n"
+         "let s_i0 = i(vam0)\nlet s_i1 = i(vam1)\nlet s_i2 = i(vam2)\nlet s_i3 = i(vam3)\n")
+SHOW = "".join(f'echo "{n} = $&{n}"\n' for n in ("s_ea", "s_bg", "s_i0", "s_i1", "s_i2", "s_i3"))
 
 
 def env(name: str) -> str:
@@ -52,16 +62,20 @@ def run(folder: Path, name: str, text: str) -> str:
     return ngbatch.run(folder, name, text, "op_run")
 
 
-def seeds(folder: Path, vdd: float) -> str:
-    """Start the circuit from a 10 us ramp to vdd; its settled node voltages as .nodeset lines."""
+def seeds(folder: Path, vdd: float) -> tuple[str, dict]:
+    """Start the circuit from a 10 us ramp to vdd; its settled node voltages as .nodeset lines, and
+    its settled state (outputs, INP - INN, VA - VB averaged over 38..40 us)."""
     name = f"start_{vdd:g}".replace(".", "v")
-    run(folder, name, circuit(f"PWL(0 0 10u {vdd})") + f"\n.control\n{NO_OP_FALLBACK}\ntran 50n 40u\nwrnodev {name}.ic\n.endc")
+    control = (f"\n.control\n{NO_OP_FALLBACK}\ntran 50n 40u\nwrnodev {name}.ic\n{STATE}"
+               + "".join(f"meas tran m_{n} avg s_{n} from=38u to=40u\n" for n in ("ea", "bg", "i0", "i1", "i2", "i3"))
+               + "".join(f'echo "s_{n} = $&m_{n}"\n' for n in ("ea", "bg", "i0", "i1", "i2", "i3")) + ".endc")
+    log = run(folder, name, circuit(f"PWL(0 0 10u {vdd})") + control)
     lines = [f".nodeset {m.group(1)}={m.group(2)}" for m in
              (re.match(r"\.ic\s+(v\([^)]*\))\s*=\s*(\S+)", x) for x in (folder / f"{name}.ic").read_text().splitlines())
              if m and "#branch" not in m.group(1)]
     if len(lines) < 50:
         raise SystemExit(f"op_run: the start run at {vdd} V left only {len(lines)} node voltages")
-    return "\n".join(lines)
+    return "\n".join(lines), state(values(log), f"the start run at {vdd} V")
 
 
 def values(log: str) -> dict:
@@ -73,16 +87,36 @@ def values(log: str) -> dict:
     return out
 
 
-def op_at(folder: Path, vdd: float) -> dict:
-    control = (f".control\n{NO_OP_FALLBACK}\nset bad = 0\nop\n{CHECK}\n"
-               "let i0 = i(vam0)\nlet i1 = i(vam1)\nlet i2 = i(vam2)\nlet i3 = i(vam3)\n"
-               "print i0\nprint i1\nprint i2\nprint i3\nif $bad = 1\n  echo EQUILIBRIUM FAILED\nend\n.endc")
+def state(v: dict, what: str) -> dict:
+    """The state printed by a run (s_ea, s_bg, s_i0..3); a missing value stops the bench."""
+    missing = [k for k in ("s_ea", "s_bg", "s_i0", "s_i1", "s_i2", "s_i3") if k not in v]
+    if missing:
+        raise SystemExit(f"op_run: {what} printed no {', '.join(missing)}")
+    return {k: v[k] for k in ("s_ea", "s_bg", "s_i0", "s_i1", "s_i2", "s_i3")}
+
+
+def same_state(op: dict, settled: dict, what: str) -> None:
+    """R4: the operating point is the settled state that seeded it, or the bench stops."""
+    dev_out = max(abs(op[f"s_i{k}"] / settled[f"s_i{k}"] - 1) for k in range(4))
+    dev_ea, dev_bg = abs(op["s_ea"] - settled["s_ea"]), abs(op["s_bg"] - settled["s_bg"])
+    print(f"{what}: operating point against the settled start: outputs {100 * dev_out:.4f} %, "
+          f"INP-INN {1e6 * dev_ea:.2f} uV, VA-VB {1e6 * dev_bg:.2f} uV", file=sys.stderr)
+    if dev_out > SAME_OUT or dev_ea > SAME_DIFF or dev_bg > SAME_DIFF:
+        raise SystemExit(f"op_run: {what}: the operating point is not the settled state that seeded it "
+                         f"(outputs {100 * dev_out:.4f} %, INP-INN {1e6 * dev_ea:.2f} uV, VA-VB {1e6 * dev_bg:.2f} uV)")
+
+
+def op_at(folder: Path, vdd: float) -> list:
+    control = (f".control\n{NO_OP_FALLBACK}\nset bad = 0\nop\n{RAILS}\n{STATE}{SHOW}"
+               "if $bad = 1\n  echo RAILS FAILED\nend\n.endc")
     name = f"op_{vdd:g}".replace(".", "v")
-    log = run(folder, name, circuit(str(vdd), seeds(folder, vdd)) + "\n" + control)
-    if "EQUILIBRIUM FAILED" in log:
-        raise SystemExit(f"op_run: the operating point at {vdd} V is out of equilibrium; see {folder}/{name}.log")
-    v = values(log)
-    return [v[f"i{k}"] for k in range(4)]
+    nodesets, settled = seeds(folder, vdd)
+    log = run(folder, name, circuit(str(vdd), nodesets) + "\n" + control)
+    if "RAILS FAILED" in log:
+        raise SystemExit(f"op_run: the operating point at {vdd} V is off its rails; see {folder}/{name}.log")
+    op = state(values(log), f"the operating point at {vdd} V")
+    same_state(op, settled, f"{vdd} V")
+    return [op[f"s_i{k}"] for k in range(4)]
 
 
 def linereg(folder: Path) -> None:
@@ -93,15 +127,21 @@ def linereg(folder: Path) -> None:
 
 def rout(folder: Path) -> None:
     vdd = float(env("SIGNOFF_VDD"))
-    control = (f".control\n{NO_OP_FALLBACK}\nset bad = 0\nop\n{CHECK}\n"
+    control = (f".control\n{NO_OP_FALLBACK}\nset bad = 0\nop\n{RAILS}\n{STATE}{SHOW}"
                f"dc Vforce 0.8 {vdd} 0.02\n"
                "let imax = maximum(i(vam0))\nlet imin = minimum(i(vam0))\nlet iavg = mean(i(vam0))\n"
                "let change_pct = 100*(imax-imin)/iavg\nprint iavg\nprint change_pct\n"
-               f"alter Vforce = 0.8\nop\n{CHECK}\nif $bad = 1\n  echo EQUILIBRIUM FAILED\nend\n.endc")
-    log = run(folder, "rout", circuit(str(vdd), seeds(folder, vdd) + f"\nVforce ld0 0 {vdd}") + "\n" + control)
-    if "EQUILIBRIUM FAILED" in log:
-        raise SystemExit(f"op_run: an operating point of the sweep is out of equilibrium; see {folder}/rout.log")
+               f"alter Vforce = 0.8\nop\n{RAILS}\nif $bad = 1\n  echo RAILS FAILED\nend\n.endc")
+    nodesets, settled = seeds(folder, vdd)
+    log = run(folder, "rout", circuit(str(vdd), nodesets + f"\nVforce ld0 0 {vdd}") + "\n" + control)
+    if "RAILS FAILED" in log:
+        raise SystemExit(f"op_run: an operating point of the sweep is off its rails; see {folder}/rout.log")
     v = values(log)
+    # the first operating point (output at vdd, where the start run's load diode held it near
+    # vdd - Vsg) is compared with the settled start: its outputs differ only by IOUT0's own
+    # compliance, so the comparison takes the other three and the loops' differences
+    op = state(v, "the operating point at the supply")
+    same_state({**op, "s_i0": settled["s_i0"]}, settled, f"{vdd} V")
     print(f"iout0_ua = {1e6 * v['iavg']:.5f}")
     print(f"change_abs_pct = {v['change_pct']:.6f}")
 

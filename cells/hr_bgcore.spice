@@ -42,6 +42,14 @@ XQ2H VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
 * material, so the ratio holds over process and temperature; drawn as unit segments.
 XRDT VBG VTAP VSS rppd w=0.5u l={ldt}
 XRDB VTAP VSS VSS rppd w=0.5u l={ldb}
+* CVA, CVB: matched RF decoupling of the diode nodes (R2). Supply RF reaches VA and VB as common
+* mode through the amplifier's tail and its pair's Cgs (~0.3 pF a side); each diode rectifies
+* it, v^2/4VT, and VA's shift reaches VBG x(1 + R2/R1) ~ 8.4. 4.5 mV peak at 100 MHz spent
+* 90 % of the 0.2 % VTAP line. 2 pF (0.8 kohm at 100 MHz) against ~12 kohm (VA) and ~25 kohm
+* (VB) cuts it >10x at 100 MHz; the poles it adds (6.6 MHz at VA, 3.2 MHz at VB) sit >20x
+* above the loop's crossover (stab_bg). Equal on both nodes, so the pair sees equal loads.
+XCVA VA VSS cap_cmim w=36.5u l=36.5u
+XCVB VB VSS cap_cmim w=36.5u l=36.5u
 Cw_VBG VBG VSS 20f    $ estimated wire load, leaves the schematic once drawn
 Cw_VA VA VSS 5f       $ estimated wire load, leaves the schematic once drawn
 Cw_VB VB VSS 5f       $ estimated wire load, leaves the schematic once drawn

@@ -105,18 +105,32 @@ XMC1 x1 VCN f1 VSS sg13_hv_nmos w=4u l=1u  ; cascode, weak inversion: low Vgs ke
 XMC2 OUT VCN f2 VSS sg13_hv_nmos w=4u l=1u  ; as MC1
 
 * --- cascoded pMOS mirror load ---
-XMP3 y1 x1 VDD VDD sg13_hv_pmos w=2u l=8u  ; mirror input, 1 uA, long l for low offset
-XMP4 y2 x1 VDD VDD sg13_hv_pmos w=2u l=8u  ; mirror output
-XMP5 x1 VCPE y1 VDD sg13_hv_pmos w=4u l=1u  ; cascode of the mirror input
-XMP6 OUT VCPE y2 VDD sg13_hv_pmos w=4u l=1u  ; cascode of the output: high Rout at OUT
+XMP3 y1 x1 VDD VDD sg13_hv_pmos w=8u l=8u  ; mirror input, 1 uA; W/L 1 keeps Vdsat <= ~0.3 V at ff/125 C (2/8 needed 0.51 V, R1), long l for low offset
+XMP4 y2 x1 VDD VDD sg13_hv_pmos w=8u l=8u  ; mirror output, as MP3
+XMP5 x1 VCPE y1 VDD sg13_hv_pmos w=16u l=1u  ; cascode of the mirror input; W/L 16, near weak inversion: small Vdsat
+XMP6 OUT VCPE y2 VDD sg13_hv_pmos w=16u l=1u  ; cascode of the output: high Rout at OUT; Vsd = Vsg(pass) - I*RCB >= 0.38 V
 
 * --- bias branches (1 uA each) ---
 XMPB1 VBN IBN VDD VDD sg13_hv_pmos w=2u l=4u  ; 1 uA (half of MB) into the sink diode
 XMNB VBN VBN VSS VSS sg13_hv_nmos w=2u l=8u  ; sink diode: MN1/MN2 at 2x its current
 XMPB2 VCN IBN VDD VDD sg13_hv_pmos w=2u l=4u  ; 1 uA into the cascode-bias diode
 XMNCB VCN VCN VSS VSS sg13_hv_nmos w=1u l=20u  ; strong-inversion diode: VCN = Vgs(MC) + ~0.5 V
-XMNS VCPE VBN VSS VSS sg13_hv_nmos w=2u l=8u  ; 1 uA pulled through the pMOS cascode-bias diode
-XMPCB VCPE VCPE VDD VDD sg13_hv_pmos w=1u l=20u  ; VCPE = VDD - Vsg(MPCB): ~0.5 V Vsd for MP3/MP4
+XMNS VCPE VBN VSS VSS sg13_hv_nmos w=2u l=8u  ; 1 uA pulled through the pMOS cascode-bias stack
+* pMOS cascode bias (R1): VCPE = VDD - I*RCB - Vsg(MPCB), MPCB a copy of the cascodes MP5/MP6 at
+* their current (same W/L, same body), so y1 = y2 = VDD - I*RCB: the mirror's Vsd is I*RCB.
+* I (MNS, mirrored from IBN) is set by hr_bgamp's RB: I ~ (VBG - Vgs(MB))/RB, an rppd of the same
+* width, so I*RCB = (RCB/RB)(VBG - Vgs) is free of the sheet resistance and grows with
+* temperature as the mirror's Vdsat does (headroom record). The first
+* cut's strong-inversion diode (1/20 um) dropped 2.2 V at ff/125 C and put MP6 in triode.
+XRCB1 VDD vcr1 VSS rppd w=0.5u l=96u  ; RCB = 8 x 96 um (768 um ~ 0.68 RB) in straight unit segments
+XRCB2 vcr1 vcr2 VSS rppd w=0.5u l=96u  ; RCB segment
+XRCB3 vcr2 vcr3 VSS rppd w=0.5u l=96u  ; RCB segment
+XRCB4 vcr3 vcr4 VSS rppd w=0.5u l=96u  ; RCB segment
+XRCB5 vcr4 vcr5 VSS rppd w=0.5u l=96u  ; RCB segment
+XRCB6 vcr5 vcr6 VSS rppd w=0.5u l=96u  ; RCB segment
+XRCB7 vcr6 vcr7 VSS rppd w=0.5u l=96u  ; RCB segment
+XRCB8 vcr7 vcr VSS rppd w=0.5u l=96u  ; RCB segment
+XMPCB VCPE VCPE vcr VDD sg13_hv_pmos w=16u l=1u  ; copy of MP5/MP6 at 1 uA: Vsg(MPCB) = Vsg(MP5)
 XCBN VBN VSS cap_cmim w=10u l=10u  ; 0.15 pF: sink gates held to VSS at RF
 XCCN VCN VSS cap_cmim w=10u l=10u  ; 0.15 pF: NMOS cascode gates held to VSS at RF
 XCCP VDD VCPE cap_cmim w=10u l=10u  ; 0.15 pF: pMOS cascode gates held to VDD at RF
