@@ -5,7 +5,7 @@ PYTHON  ?= python3
 JOBS    ?= 4
 BENCHES := whole idd rout linereg startup startup_static emi trim_mc total trimdac stab_bg stab_vi
 
-.PHONY: all test pytest signoff pending run layout $(BENCHES) emi-sweep mc300 startup-slow headroom crossings blocks clean
+.PHONY: all test pytest signoff pending run layout views $(BENCHES) emi-sweep mc300 startup-slow headroom crossings blocks clean
 
 all: test
 
@@ -14,6 +14,10 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 layout:
 	klayout -zz -r layout/core.py
+
+# Small PNG views of the drawn leaves in doc/ (generated; committed with this generator).
+views: layout
+	klayout -zz -r layout/views.py
 
 # The main job on the embedded default: the whole circuit at tt, trimmed by the production procedure.
 run:
@@ -25,7 +29,7 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@set -e; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c; done
 

@@ -5,19 +5,20 @@ SIGNOFF_VDD). The network of the specification: the generator (50 ohm) feeds the
 6.8 nF; the DC supply feeds it through a 1 uH choke whose loss gives Q = 10 at f_emi. VLOAD is the
 RF-ridden VDD pin itself (the loads are used so), through its own 0 V ammeter.
 
-Two ngspice runs on the same netlist, sample and corner (SIGNOFF_HEADER, SIGNOFF_NETLIST):
- 1. start: the supply ramps 0 -> vdd in 10 us, RF off, run to 40 us; the settled node voltages
-    are written out (wrnodev). The whole circuit's operating point does not converge from
-    ngspice's own start at every corner (doc/design-notes.md, note 13), so
- 2. main: the same circuit at DC, its operating point seeded by .nodeset from run 1 (the fallback
-    to a transient operating point is off, so the op either converges or the bench fails).
-    Calibration: an .ac of this same circuit at f_emi gives |v(vdd)| per volt of generator; the
-    generator is set to 0.3 V over that; the pin amplitude is measured again in the transient and
-    printed beside the figure (pin_rf_mv). Timeline: RF off 0..12 us (average 2..12 us), RF on
-    from 12 us, settle 10 us, average 22..32 us.
+No DC operating point of the whole circuit is on the bench's path (R5): one transient from the
+supply ramp (0 -> vdd in 10 us through the choke, code 16 from t = 0, no operating point: uic),
+settled to 30 us, RF off 30..40 us (the RF-off average; each half is printed, R3), RF on from
+40 us, settled 10 us, the RF-on average 50..60 us; a fixed step of 1/25 of the RF period. The generator is calibrated without an operating point of the macro:
+its first amplitude comes from an .ac of the RF network alone, with the macro's pin as C_PIN_EST;
+the pin amplitude is then measured in the transient (peak over the last 20 periods of the RF-on
+window), and if it lies outside PIN_OK (300 mV to 4 % over: never less than the specification's
+amplitude, and a rectified shift grows with it) the generator is scaled by 0.306 V over it and the
+transient runs again (at most twice). The pin amplitude is printed (pin_rf_mv).
 benches/emi_post.py then takes the averages from the record with horiref/emi.py and prints the
-figure shift_abs_pct (worst of IOUT0..3), the D2/D3 records and emi.py's prediction.
+figure shift_abs_pct (worst of IOUT0..3), the D2/D3/R2 records and emi.py's predictions.
 Exits non-zero when a run fails or a figure is missing.
+
+kick_run.py uses circuit(), start() and run() below (its own seeded operating point, D8).
 """
 
 import os
@@ -110,14 +111,71 @@ def start(folder: Path, vdd: str) -> list[str]:
     return seeds
 
 
+# --- the bench itself (R5): one transient from the supply ramp ---
+T_ON = 40e-6            # RF on
+T_END = 60e-6
+PIN_TARGET = 0.306      # V, the aim of a recalibration
+PIN_OK = (0.300, 0.312)  # V, the pin amplitude accepted: at least the specification's 300 mV
+C_PIN_EST = 10e-12      # F, the macro's pin to ground, a first guess for the generator only
+RECORD = ["i(vam0)", "i(vam1)", "i(vam2)", "i(vam3)", "v(vdd)", "v(xdut.vtap)", "ea_d", "bg_d",
+          "v(xdut.xbg.va)", "v(xdut.xbg.vb)", "v(xdut.xbg.xcore.ve2)"]
+
+
+def network_gain(folder: Path, f: float) -> float:
+    """|v(pin)| per volt of generator from an .ac of the RF network alone, the macro as C_PIN_EST."""
+    text = "\n".join([
+        f".param f_emi={f} pi=3.14159265358979",
+        "Vsup vsup 0 0",
+        "Lch vsup nch 1u",
+        "Rch nch vdd {2*pi*f_emi*1u/10}",
+        "Vgen g 0 DC 0 AC 1",
+        "Rgen g gs 50",
+        "Cc gs vdd 6.8n",
+        f"Cpin vdd 0 {C_PIN_EST}",
+        ".control", f"ac lin 1 {f} {f}", "let h = mag(v(vdd))", 'echo "gain = $&h"', ".endc", ".end"])
+    log = run(folder, "network", text)
+    m = re.search(r"^gain = ([-+0-9.eE]+)\s*$", log, re.M)
+    if not m or not float(m.group(1)) > 0:
+        raise SystemExit(f"emi_run: the network's .ac gave no gain; see {folder}/network.log")
+    return float(m.group(1))
+
+
+def transient(folder: Path, vdd: str, f: float, amp: float, name: str) -> None:
+    """The whole circuit from the supply ramp, RF of generator amplitude amp from T_ON."""
+    text = circuit(f"PWL(0 0 10u {vdd})").replace(
+        "Vgen g 0 DC 0 AC 1 SIN(0 0 {f_emi} 12u 0 0)", f"Vgen g 0 DC 0 SIN(0 {amp:.6g} {{f_emi}} {T_ON:g} 0 0)")
+    tmax = 1.0 / (25.0 * f)
+    control = "\n".join([
+        ".control", NO_OP_FALLBACK, "set wr_singlescale", "set wr_vecnames",
+        "save i(vam0) i(vam1) i(vam2) i(vam3) v(vdd) v(xdut.vtap) v(xdut.xvi.xea.inpf) v(xdut.xvi.xea.innf)"
+        " v(xdut.xbg.va) v(xdut.xbg.vb) v(xdut.xbg.xcore.ve2)",
+        f"tran {tmax:.4g} {T_END:g} 0 {tmax:.4g} uic",
+        "let ea_d = v(xdut.xvi.xea.inpf) - v(xdut.xvi.xea.innf)",
+        "let bg_d = v(xdut.xbg.va) - v(xdut.xbg.vb)",
+        f"wrdata {name}.txt " + " ".join(RECORD), ".endc", ".end"])
+    run(folder, name, text + "\n" + control)
+
+
 def main() -> int:
     folder = Path(env("SIGNOFF_DIR"))
     vdd = env("SIGNOFF_VDD")
-    seeds = start(folder, vdd)
-    log = run(folder, "main", circuit(vdd) + "\n" + "\n".join(seeds) + MAIN)
-    for line in log.splitlines():
-        if line.startswith("generator_v"):
-            print(line.strip())
+    f = float(env("SIGNOFF_F_EMI"))
+    import emi_post  # noqa: E402  (the record's reader and peak measure)
+    amp = 0.3 / network_gain(folder, f)
+    for attempt in range(3):
+        name = f"emi_rec_{attempt}"
+        transient(folder, vdd, f, amp, name)
+        rec = emi_post.load(folder / f"{name}.txt")
+        pin = emi_post.peak(*rec["v(vdd)"], emi_post.ON, f)
+        print(f"calibration {attempt}: generator {amp:.5g} V gives {1e3 * pin:.2f} mV at the pin", file=sys.stderr)
+        if PIN_OK[0] <= pin <= PIN_OK[1]:
+            break
+        amp *= PIN_TARGET / pin
+    else:
+        raise SystemExit(f"emi_run: the pin amplitude stays off {PIN_OK} V after three runs")
+    (folder / "emi_rec.txt").write_bytes((folder / f"{name}.txt").read_bytes())
+    print(f"generator_v = {amp:.6g}")
+    print(f"calibration_runs = {attempt + 1}")
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "emi_post.py")], capture_output=True, text=True)
     sys.stdout.write(done.stdout)
     sys.stderr.write(done.stderr)

@@ -9,13 +9,16 @@ startup_static: start-up with no ramp to help
 *      circuit (a root of the device models' extrapolation) and gives no figure.
 * The sweep is a slow transient rather than a .dc: the .dc continuation stopped short in mismatch
 * samples at ff, -40 C (doc/design-notes.md, note 18).
+* gmin = 1e-10 S (the kit's default 1e-12, and the same order as rshunt): with the core still off
+* at VDD ~1.2 V, its junctions carry nothing and the Jacobian of source stepping is near-singular;
+* Newton's iterates then overflowed to NaN at tt on the extracted core (doc/design-notes.md, note 30).
 * Figure: the worst of IOUT0..3 from 10 uA over both starts (untrimmed window: 15 %).
 .include $ROOT/benches/dut.inc
 Vdd vdd 0 DC {vdd} PWL(0 0 1m {vdd})
 Vload vload 0 DC {vdd} PWL(0 0 1m {vdd})
 Vddd vddd 0 {vddd}
 .nodeset all=0
-.option rshunt=1e10 itl1=1000 itl2=1000
+.option rshunt=1e10 gmin=1e-10 itl1=1000 itl2=1000
 .control
 * turn the transient-op fallback off (D11): a failed operating point is then an error
 optran 1 1 1 0 10u 0

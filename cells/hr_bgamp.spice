@@ -39,7 +39,18 @@
 * --- bias from VBG ---
 * RB: (1.09 - 0.57) V / 1 uA ~ 580 kohm, rppd w=0.5u (~2250 squares, drawn folded);
 * l = 1130u gave IB = 1.0 uA, IBN = 2.0 uA at tt.
-XRB OUT NB VSS rppd w=0.5u l=1130u
+* Drawn: RB as 10 equal straight rppd segments of 113u in series, joined by metal (a bent
+* resistor differs in LVS); the nine extra contact-head pairs add ~1.3 kohm (0.2 %).
+XRB1 OUT RB1 VSS rppd w=0.5u l=113u
+XRB2 RB1 RB2 VSS rppd w=0.5u l=113u
+XRB3 RB2 RB3 VSS rppd w=0.5u l=113u
+XRB4 RB3 RB4 VSS rppd w=0.5u l=113u
+XRB5 RB4 RB5 VSS rppd w=0.5u l=113u
+XRB6 RB5 RB6 VSS rppd w=0.5u l=113u
+XRB7 RB6 RB7 VSS rppd w=0.5u l=113u
+XRB8 RB7 RB8 VSS rppd w=0.5u l=113u
+XRB9 RB8 RB9 VSS rppd w=0.5u l=113u
+XRB10 RB9 NB VSS rppd w=0.5u l=113u
 * MB: bias diode, W/L 20/2 (moderate inversion at 1 uA, VGS ~ 0.57 V leaves ~0.5 V on RB).
 XMB NB NB VSS VSS sg13_hv_nmos w=20u l=2u ng=2
 * MBI: IBN sink for hr_ea, 2x MB -> 2.0 uA; IBN sits ~1 V below VDD (well in saturation).
@@ -49,21 +60,31 @@ XMBP NP NB VSS VSS sg13_hv_nmos w=20u l=2u ng=2
 * MPB: PMOS bias diode, W/L 8/4 at 1 uA (VSG ~ 0.85 V).
 XMPB NP NP VDD VDD sg13_hv_pmos w=8u l=4u ng=2
 * MPT: tail, 1x MPB -> 1.0 uA; long L for output resistance (tail R0 in the EMI model).
-XMPT TAIL NP VDD VDD sg13_hv_pmos w=8u l=4u ng=2 as=3.04p ad=1.52p ps=9.44u pd=5.52u  ; centre drain: small C_T
+XMPT TAIL NP VDD VDD sg13_hv_pmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; centre drain: small C_T; junctions as drawn (extraction of layout/hr_bgamp.py)
 * --- stage 1 ---
 * M1, M2: pMOS pair, W/L 32/8 at 0.5 uA each (weak inversion, gm ~ 14 uS); bulk on TAIL.
 * L = 8u for output resistance: the first-stage gain sets the systematic VA - VB.
-XM1 KICK INN TAIL TAIL sg13_hv_pmos w=32u l=8u ng=4
-XM2 N1 INP TAIL TAIL sg13_hv_pmos w=32u l=8u ng=4
+* Drawn: M1 as two halves W/L 16/8 ng=2 (drain in the centre), placed ABBA with the other side.
+XM1A KICK INN TAIL TAIL sg13_hv_pmos w=16u l=8u ng=2
+XM1B KICK INN TAIL TAIL sg13_hv_pmos w=16u l=8u ng=2
+* Drawn: M2 as two halves W/L 16/8 ng=2 (drain in the centre), placed ABBA with the other side.
+XM2A N1 INP TAIL TAIL sg13_hv_pmos w=16u l=8u ng=2
+XM2B N1 INP TAIL TAIL sg13_hv_pmos w=16u l=8u ng=2
 * M3, M4: NMOS mirror load, W/L 4/16 at 0.5 uA; long L for gain (ro4) and matching.
-XM3 KICK KICK VSS VSS sg13_hv_nmos w=4u l=16u
-XM4 N1 KICK VSS VSS sg13_hv_nmos w=4u l=16u
+* Drawn: M3 as two halves W/L 2/16, interleaved with M3/M4/M3C in one centroid column.
+XM3A KICK KICK VSS VSS sg13_hv_nmos w=2u l=16u
+XM3B KICK KICK VSS VSS sg13_hv_nmos w=2u l=16u
+* Drawn: M4 as two halves W/L 2/16, interleaved with M3/M4/M3C in one centroid column.
+XM4A N1 KICK VSS VSS sg13_hv_nmos w=2u l=16u
+XM4B N1 KICK VSS VSS sg13_hv_nmos w=2u l=16u
 * --- stage 2 ---
 * M6: NMOS common source, 4.75x M4 (W/L 19/16): it carries M7 - core - RB, 4.2x (slow) to
 * 5.1x (fast) the M4 current, so N1 sits near the M3 diode voltage (small systematic offset).
 XM6 OUT N1 VSS VSS sg13_hv_nmos w=19u l=16u ng=2
 * M3C: 1x M3 -> 0.5 uA (the M1 current, plus any kick) into MP7D.
-XM3C P7 KICK VSS VSS sg13_hv_nmos w=4u l=16u
+* Drawn: M3C as two halves W/L 2/16, interleaved with M3/M4/M3C in one centroid column.
+XM3CA P7 KICK VSS VSS sg13_hv_nmos w=2u l=16u
+XM3CB P7 KICK VSS VSS sg13_hv_nmos w=2u l=16u
 * MP7D / M7: PMOS 1:17, 0.5 uA -> 8.7 uA: core + RB (6.2 uA at tt, 8.4 uA at fast) plus M6.
 * The ratio keeps M6's share of M7 nearly constant over corners (M6 ratio above).
 XMP7D P7 P7 VDD VDD sg13_hv_pmos w=2u l=4u
@@ -75,7 +96,4 @@ XCC N1 OUT cap_cmim w=26u l=26u
 XCNP NP VDD cap_cmim w=15u l=15u
 XCP7 P7 VDD cap_cmim w=15u l=15u
 XCNB NB VSS cap_cmim w=15u l=15u
-Cw_N1 N1 VSS 10f      $ estimated wire load, leaves the schematic once drawn
-Cw_TAIL TAIL VSS 10f  $ estimated wire load, leaves the schematic once drawn
-Cw_KICK KICK VSS 10f    $ estimated wire load, leaves the schematic once drawn
 .ends hr_bgamp

@@ -20,11 +20,36 @@
 
 .subckt hr_bgcore VBG VA VB VTAP VSS
 .param l1=53u l2=392u ldt=880u ldb=1066u
+* Drawn (layout/hr_bgcore.py): every resistor is straight rppd segments in series (LVS merges
+* them; the split is listed here so that the schematic simulates the contact heads as drawn).
+* Divider: 31 equal units of ldu = (ldt + ldb)/31 = 62.77u, RDT 14 and RDB 17 (880:1066 ->
+* 14:17: RDT -0.14 %, RDB +0.10 %, VTAP/VBG = 17/31 = 0.5484 against 0.5478, +0.11 %); every
+* unit carries its own two heads, so the ratio is 17/31 to the heads too. ldt + ldb now sets
+* the divider current; the ratio is fixed by the drawing (14:17).
+.param ldu={(ldt+ldb)/31}
 * R2a, R2b: 2 uA branch resistors, ~775 squares (~200 kohm), w=0.5u; matched pair (drawn
 * interdigitated), their ratio sets the branch-current ratio.
-XR2A VBG VA VSS rppd w=0.5u l={l2}
-XR2B VBG VB VSS rppd w=0.5u l={l2}
-* R1: dVBE = VT ln 8 = 54 mV at 2 uA -> ~27 kohm.
+* Drawn: R2a and R2b as 8 series segments of l2/8 = 49u each (XR2A1..8, XR2B1..8), interdigitated
+* ABAB.., with a dummy segment at each row end (both heads on VSS: LVS drops shorted dummies, so
+* they are not listed). The seven extra head pairs add ~1 kohm (+0.5 %) to each of R2a and R2b
+* (VBG +2 mV at tt; with the divider's 17/31, VTAP +1.7 mV: benches/core_hr_bgcore.sp).
+XR2A1 VBG r2a_1 VSS rppd w=0.5u l={l2/8}
+XR2A2 r2a_1 r2a_2 VSS rppd w=0.5u l={l2/8}
+XR2A3 r2a_2 r2a_3 VSS rppd w=0.5u l={l2/8}
+XR2A4 r2a_3 r2a_4 VSS rppd w=0.5u l={l2/8}
+XR2A5 r2a_4 r2a_5 VSS rppd w=0.5u l={l2/8}
+XR2A6 r2a_5 r2a_6 VSS rppd w=0.5u l={l2/8}
+XR2A7 r2a_6 r2a_7 VSS rppd w=0.5u l={l2/8}
+XR2A8 r2a_7 VA VSS rppd w=0.5u l={l2/8}
+XR2B1 VBG r2b_1 VSS rppd w=0.5u l={l2/8}
+XR2B2 r2b_1 r2b_2 VSS rppd w=0.5u l={l2/8}
+XR2B3 r2b_2 r2b_3 VSS rppd w=0.5u l={l2/8}
+XR2B4 r2b_3 r2b_4 VSS rppd w=0.5u l={l2/8}
+XR2B5 r2b_4 r2b_5 VSS rppd w=0.5u l={l2/8}
+XR2B6 r2b_5 r2b_6 VSS rppd w=0.5u l={l2/8}
+XR2B7 r2b_6 r2b_7 VSS rppd w=0.5u l={l2/8}
+XR2B8 r2b_7 VB VSS rppd w=0.5u l={l2/8}
+* R1: dVBE = VT ln 8 = 54 mV at 2 uA -> ~27 kohm. Drawn as one segment beside R2b, same width.
 XR1 VB VE2 VSS rppd w=0.5u l={l1}
 * Q1: unit emitter (Nx=1) at 2 uA, centre of the 3x3 centroid.
 XQ1 VA VA VSS VSS npn13G2 Nx=1 selft=0
@@ -40,8 +65,38 @@ XQ2H VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
 * Divider VBG -> VTAP -> VSS: 1 Mohm of rppd in one width, split 0.452 : 0.548 so that
 * VTAP = 0.6 V from VBG = 1.095 V (1.1 uA; Thevenin 248 kohm <= 300 kohm). Same width and
 * material, so the ratio holds over process and temperature; drawn as unit segments.
-XRDT VBG VTAP VSS rppd w=0.5u l={ldt}
-XRDB VTAP VSS VSS rppd w=0.5u l={ldb}
+* Drawn: RDT as 14 units (XRDT1..14), RDB as 17 (XRDB1..17), common centroid in one row of 31.
+XRDT1 VBG rdt_1 VSS rppd w=0.5u l={ldu}
+XRDT2 rdt_1 rdt_2 VSS rppd w=0.5u l={ldu}
+XRDT3 rdt_2 rdt_3 VSS rppd w=0.5u l={ldu}
+XRDT4 rdt_3 rdt_4 VSS rppd w=0.5u l={ldu}
+XRDT5 rdt_4 rdt_5 VSS rppd w=0.5u l={ldu}
+XRDT6 rdt_5 rdt_6 VSS rppd w=0.5u l={ldu}
+XRDT7 rdt_6 rdt_7 VSS rppd w=0.5u l={ldu}
+XRDT8 rdt_7 rdt_8 VSS rppd w=0.5u l={ldu}
+XRDT9 rdt_8 rdt_9 VSS rppd w=0.5u l={ldu}
+XRDT10 rdt_9 rdt_10 VSS rppd w=0.5u l={ldu}
+XRDT11 rdt_10 rdt_11 VSS rppd w=0.5u l={ldu}
+XRDT12 rdt_11 rdt_12 VSS rppd w=0.5u l={ldu}
+XRDT13 rdt_12 rdt_13 VSS rppd w=0.5u l={ldu}
+XRDT14 rdt_13 VTAP VSS rppd w=0.5u l={ldu}
+XRDB1 VTAP rdb_1 VSS rppd w=0.5u l={ldu}
+XRDB2 rdb_1 rdb_2 VSS rppd w=0.5u l={ldu}
+XRDB3 rdb_2 rdb_3 VSS rppd w=0.5u l={ldu}
+XRDB4 rdb_3 rdb_4 VSS rppd w=0.5u l={ldu}
+XRDB5 rdb_4 rdb_5 VSS rppd w=0.5u l={ldu}
+XRDB6 rdb_5 rdb_6 VSS rppd w=0.5u l={ldu}
+XRDB7 rdb_6 rdb_7 VSS rppd w=0.5u l={ldu}
+XRDB8 rdb_7 rdb_8 VSS rppd w=0.5u l={ldu}
+XRDB9 rdb_8 rdb_9 VSS rppd w=0.5u l={ldu}
+XRDB10 rdb_9 rdb_10 VSS rppd w=0.5u l={ldu}
+XRDB11 rdb_10 rdb_11 VSS rppd w=0.5u l={ldu}
+XRDB12 rdb_11 rdb_12 VSS rppd w=0.5u l={ldu}
+XRDB13 rdb_12 rdb_13 VSS rppd w=0.5u l={ldu}
+XRDB14 rdb_13 rdb_14 VSS rppd w=0.5u l={ldu}
+XRDB15 rdb_14 rdb_15 VSS rppd w=0.5u l={ldu}
+XRDB16 rdb_15 rdb_16 VSS rppd w=0.5u l={ldu}
+XRDB17 rdb_16 VSS VSS rppd w=0.5u l={ldu}
 * CVA, CVB: matched RF decoupling of the diode nodes (R2). Supply RF reaches VA and VB as common
 * mode through the amplifier's tail and its pair's Cgs (~0.3 pF a side); each diode rectifies
 * it, v^2/4VT, and VA's shift reaches VBG x(1 + R2/R1) ~ 8.4. 4.5 mV peak at 100 MHz spent
@@ -50,7 +105,5 @@ XRDB VTAP VSS VSS rppd w=0.5u l={ldb}
 * above the loop's crossover (stab_bg). Equal on both nodes, so the pair sees equal loads.
 XCVA VA VSS cap_cmim w=36.5u l=36.5u
 XCVB VB VSS cap_cmim w=36.5u l=36.5u
-Cw_VBG VBG VSS 20f    $ estimated wire load, leaves the schematic once drawn
-Cw_VA VA VSS 5f       $ estimated wire load, leaves the schematic once drawn
-Cw_VB VB VSS 5f       $ estimated wire load, leaves the schematic once drawn
+* Cw_VBG, Cw_VA, Cw_VB (estimated wire loads) left out: the drawn wires are extracted.
 .ends hr_bgcore

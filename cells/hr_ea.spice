@@ -56,8 +56,11 @@
 *   The joining side (2 C_gs of eq 2.6): with the well on the source, each half's whole gate
 *   capacitance (Cgs + Cgb) ties the gate to TAIL: weak inversion, 0.25 x Cox W L + overlap
 *   = 0.25 x 4.97 fF/um^2 x 40 um^2 + 3.5 fF = 53 fF a side -> 106 fF; the pair drains to
-*   well (4 x ad 3.4 um^2 at 0.8 V reverse) 11 fF; the pair's n-well to substrate (~450 um^2,
-*   not in the device model, extraction adds it) only adds here. C_sum = 2C_gs + C_T ~ 122 fF.
+*   well (4 x ad 3.4 um^2 at 0.8 V reverse) 11 fF; the pair's n-well to substrate (407 um^2 as
+*   drawn, in neither the device model nor the C-only extraction) would only add here.
+*   C_sum = 2C_gs + C_T ~ 122 fF. Drawn: the extraction adds ~1.0 fF of wiring from TAIL to VDD
+*   (and to IBN, bypassed to VDD) to C_T, and ~16 fF from TAIL to the gates and f1/f2 on the
+*   quiet side; horiref/emi.py holds both versions (EA_PAIR, EA_PAIR_DRAWN).
 *   g_m = I_T/(2 n V_t) = 2 uA/(2 x 1.35 x 25.85 mV) = 28.7 uS; g_p = 1/(2 n V_t) = 14.3 /V.
 *   Y(s) = 2 g_m C_T s / (2 g_m + C_sum s): pole 75 MHz.
 *     |Y| = 9.4 nS at 1 MHz (89 deg), 93 nS at 10 MHz (82 deg), 0.56 uS at 100 MHz (37 deg).
@@ -146,9 +149,6 @@ XMAP OUT XA VSS VSS sg13_hv_nmos w=16u l=4u ng=4  ; 16x MA5: up to 8 uA pull-dow
 XMXR XE OUT VDD VDD sg13_hv_pmos w=2u l=8u  ; replica of the pass MP1 (32u/8u) at 1/16: 0.63 uA at the operating point
 XMXN XE VBN VSS VSS sg13_hv_nmos w=1u l=8u  ; half of MNB: 0.5 uA (0.36 uA at slow): XE rises at ~80 % (63 % slow) of the pass current
 XMAK XA XE VSS VSS sg13_hv_nmos w=1u l=1u  ; XE high shorts XA: assist off once the gate is in range
-Cw_XA XA VSS 5f  ; estimated wire load, leaves the schematic once drawn
-Cw_TAIL TAIL VSS 5f  ; estimated wire load, leaves the schematic once drawn
-Cw_OUT OUT VSS 20f  ; estimated wire load, leaves the schematic once drawn
-Cw_INPF INPF VSS 5f  ; estimated wire load, leaves the schematic once drawn
-Cw_INNF INNF VSS 5f  ; estimated wire load, leaves the schematic once drawn
+* Drawn (layout/hr_ea.py): the estimated wire loads left the schematic; the extraction carries
+* the wiring (OUT 36 fF, INPF/INNF 34 fF each, TAIL 17 fF in the C-only extraction).
 .ends hr_ea

@@ -23,6 +23,17 @@ common-mode disturbance: C_T is the capacitance that ties node T to VDD (tail dr
 the tail's Cgd and Cds), while the well-to-substrate capacitance of the pair's own well ties T to
 VSS, which is quiet, and so joins 2 C_gs in the denominator of (2.6) (`c_quiet` below).
 
+The bandgap core's diodes rectify too (first cut's review, R2): a diode held at a DC current by a
+high-impedance source and driven by an RF voltage v_pk across it draws, at fixed V, a mean current
+I_S exp(V/V_T) I0(v_pk/V_T) (I0 the modified Bessel function of order zero); with the current held,
+its DC voltage falls instead by
+
+    dV = V_T ln I0(v_pk / V_T)  ~  v_pk^2 / (4 V_T)                                    (diode)
+
+In the Kuijk core, VBG = VBE1 (1 + R2/R1) - VBE2 R2/R1, so a fall dV1 at Q1 (node VA) and dV2 at the
+Q2 bank (node VE2, below R1) move VBG by -(1 + R2/R1) dV1 + (R2/R1) dV2, and VTAP by the same
+fraction of itself.
+
 Functions are written one per equation, in SI units.
 """
 
@@ -177,6 +188,41 @@ class Pair:
         return abs(offset_voltage(self.gp / 2 * v_d_pk * v_cm_pk * abs(self.y(freq)), self.gm))
 
 
+# ---------------------------------------------------------------- the bandgap core's diodes (R2)
+
+def bessel_i0(x: float) -> float:
+    """Modified Bessel function of the first kind, order zero: sum of (x^2/4)^k / (k!)^2."""
+    x = _finite("x", x)
+    term, total, k = 1.0, 1.0, 0
+    while term > 1e-17 * total:
+        k += 1
+        term *= (x * x / 4.0) / (k * k)
+        total += term
+        if k > 500:
+            raise EmiError(f"I0({x}) does not converge")
+    return total
+
+
+def diode_rectified_shift(v_pk: float, temp_c: float) -> float:
+    """(diode) dV = V_T ln I0(v_pk / V_T): the fall of a current-fed diode's DC voltage under an RF
+    voltage of peak v_pk across it, at temp_c degrees C. Positive: the DC voltage falls."""
+    v_pk = _finite("v_pk", v_pk, nonnegative=True)
+    vt = thermal_voltage(temp_c)
+    return vt * math.log(bessel_i0(v_pk / vt))
+
+
+def kuijk_vbg_shift(v_q1_pk: float, v_q2_pk: float, r2_over_r1: float, temp_c: float) -> float:
+    """The Kuijk core's VBG shift in volts (signed) from the RF across Q1 (node VA) and across the
+    Q2 bank (node VE2): -(1 + R2/R1) dV1 + (R2/R1) dV2."""
+    k = _finite("r2_over_r1", r2_over_r1, positive=True)
+    return -(1.0 + k) * diode_rectified_shift(v_q1_pk, temp_c) + k * diode_rectified_shift(v_q2_pk, temp_c)
+
+
+# cells/hr_bgcore.spice: R2 = 392 um, R1 = 53 um of rppd, both w = 0.5 um; with their contact heads
+# (2 x 35 ohm um / w) and a sheet of ~260 ohm: (260 x 784 + 140) / (260 x 106 + 140) = 7.36.
+BG_R2_OVER_R1 = 7.36
+
+
 # ---------------------------------------------------------------- the measurement of a waveform
 
 @dataclass(frozen=True)
@@ -290,6 +336,26 @@ EA_PAIR = Pair(
     c_gs=EA_C_GS,
     c_t=tail_capacitance(EA_CJ, EA_A_SB_PAIR, EA_A_DB_TAIL, EA_C_TAIL_EXTRA),
     c_quiet=EA_C_QUIET,
+    r0=EA_R0,
+)
+
+
+# The same pair with what the C-only extraction of the drawn cell (layout/hr_ea.py) adds: the
+# pair's and the tail's junction areas came out as the schematic states them (as 1.9 p, ad 3.4 p
+# per half; tail ad 0.76 p), and the wiring adds ~1.0 fF from TAIL to VDD (0.28 fF direct, 0.71 fF
+# to IBN, which CB holds to VDD) to C_T, and ~15.9 fF from TAIL to quiet nodes (11.3 fF to the two
+# gates' nets INPF/INNF, 4.6 fF to f1/f2). The pair's well-to-substrate capacitance (407 um^2) is
+# in neither version: the extraction leaves it out, and it would only add to the quiet side.
+EA_C_TAIL_WIRING = 1.0e-15   # F, TAIL to VDD (extraction)
+EA_C_QUIET_WIRING = 15.9e-15  # F, TAIL to quiet nodes (extraction)
+
+EA_PAIR_DRAWN = Pair(
+    i_tail=EA_I_TAIL,
+    gm=gm_weak(EA_I_TAIL, EA_N),
+    gp=gp_weak(EA_N),
+    c_gs=EA_C_GS,
+    c_t=tail_capacitance(EA_CJ, EA_A_SB_PAIR, EA_A_DB_TAIL, EA_C_TAIL_EXTRA + EA_C_TAIL_WIRING),
+    c_quiet=EA_C_QUIET + EA_C_QUIET_WIRING,
     r0=EA_R0,
 )
 

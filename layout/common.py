@@ -9,7 +9,9 @@ LAYERS = {
     "Metal2": (10, 0), "Metal2.pin": (10, 2), "Metal2.text": (10, 25), "Via2": (29, 0),
     "Metal3": (30, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25), "NWell": (31, 0),
     "ThickGateOx": (44, 0), "Via3": (49, 0), "Metal4": (50, 0), "Metal4.pin": (50, 2),
-    "Metal4.text": (50, 25), "EXTBlock": (111, 0), "TEXT": (63, 0),
+    "Metal4.text": (50, 25), "Via4": (66, 0), "Metal5": (67, 0), "Metal5.pin": (67, 2),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopMetal1.pin": (126, 2),
+    "EXTBlock": (111, 0), "TEXT": (63, 0),
 }
 UM = 1000  # database units per um (dbu = 1 nm)
 
@@ -31,7 +33,8 @@ def box(x1, y1, x2, y2):
 
 
 def pcell(ly, name, **params):
-    """One device of the kit's SG13_dev library; parameters as the PCell takes them ('2u' strings)."""
+    """One device of the kit's SG13_dev library; parameters as the PCell takes them: sizes as strings
+    ('2u'), counts as the PCell's own type (via_stack's vn_columns, vn_rows: integers)."""
     c = ly.create_cell(name, "SG13_dev", {k: v for k, v in params.items()})
     if c is None:
         raise RuntimeError(f"SG13_dev has no PCell {name} (is KLAYOUT_PATH set?)")

@@ -24,7 +24,7 @@ def copy_project(tmp_path):
 
 
 def sim(project, bench="rout"):
-    done = subprocess.run(["signoff", "sim", "signoff/horiref.toml", bench, "--corner", "tt"],
+    done = subprocess.run(["signoff", "sim", "signoff/horiref.toml", bench, "--corner", "tt", "--schematic"],
                           cwd=project, capture_output=True, text=True, timeout=900)
     return done.stdout + done.stderr
 

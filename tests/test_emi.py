@@ -172,3 +172,58 @@ def test_bg_pair_as_drawn_meets_the_d3_bound():
     assert p.offset_bound(10e6, 1e-3, 0.3) / 1e-3 == pytest.approx(0.013, rel=0.1)
     assert p.offset_bound(100e6, 1e-3, 0.3) / 1e-3 == pytest.approx(0.016, rel=0.1)
     assert p.offset_bound(100e6, 1e-3, 0.3) < 0.1e-3
+
+
+# ---------------------------------------------------------------- the core diodes' term (R2)
+
+def test_bessel_i0_known_values():
+    # I0(1) and I0(2) from Abramowitz and Stegun, table 9.8
+    assert E.bessel_i0(0.0) == 1.0
+    assert abs(E.bessel_i0(1.0) - 1.2660658777520082) < 1e-12
+    assert abs(E.bessel_i0(2.0) - 2.2795853023360673) < 1e-12
+
+
+def test_diode_shift_known_answer_at_minus_40c():
+    # By hand: V_T(-40 C) = 20.087 mV, x = 4.5 / 20.087 = 0.22403; ln I0(x) = x^2/4 - x^4/64
+    # = 0.012547 - 0.000039 = 0.012508; dV = 0.012508 x 20.087 mV = 0.25125 mV.
+    dv = E.diode_rectified_shift(4.5e-3, -40.0)
+    assert abs(dv - 0.25125e-3) < 0.002e-3
+    # a factor of 2 in the amplitude is a factor of ~4 in the shift
+    assert abs(E.diode_rectified_shift(9.0e-3, -40.0) / dv - 3.98) < 0.03
+
+
+def test_diode_shift_uses_the_temperature():
+    # at 27 C: V_T = 25.852 mV, dV ~ v^2 / (4 V_T) = 0.19583 mV (less 0.1 % for the x^4 term)
+    dv27 = E.diode_rectified_shift(4.5e-3, 27.0)
+    assert abs(dv27 - 0.19563e-3) < 0.001e-3
+    assert E.diode_rectified_shift(4.5e-3, -40.0) > 1.2 * dv27
+
+
+def test_kuijk_signs_and_gain_both_orders():
+    dv = E.diode_rectified_shift(3e-3, 27.0)
+    # RF on Q1 alone lowers VBG by (1 + R2/R1) dV; on the Q2 bank alone it raises VBG by (R2/R1) dV
+    assert abs(E.kuijk_vbg_shift(3e-3, 0.0, 7.36, 27.0) + 8.36 * dv) < 1e-12
+    assert abs(E.kuijk_vbg_shift(0.0, 3e-3, 7.36, 27.0) - 7.36 * dv) < 1e-12
+    # equal RF on both leaves -dV: the terms do not cancel
+    assert abs(E.kuijk_vbg_shift(3e-3, 3e-3, 7.36, 27.0) + dv) < 1e-12
+
+
+@pytest.mark.parametrize("args", [(-1e-3, 27.0), (float("nan"), 27.0), (1e-3, float("inf")), ("1m", 27.0)])
+def test_diode_shift_refuses_garbled_input(args):
+    with pytest.raises((E.EmiError, TypeError, ValueError)):
+        E.diode_rectified_shift(*args)
+
+
+def test_kuijk_refuses_a_zero_ratio():
+    with pytest.raises(E.EmiError):
+        E.kuijk_vbg_shift(1e-3, 1e-3, 0.0, 27.0)
+
+
+def test_drawn_pair_adds_only_the_extracted_wiring():
+    # the drawn EA pair differs from the schematic's by the extraction's wiring alone
+    assert abs((E.EA_PAIR_DRAWN.c_t - E.EA_PAIR.c_t) - 1.0e-15) < 1e-21
+    assert abs((E.EA_PAIR_DRAWN.c_quiet - E.EA_PAIR.c_quiet) - 15.9e-15) < 1e-21
+    assert E.EA_PAIR_DRAWN.gm == E.EA_PAIR.gm and E.EA_PAIR_DRAWN.c_gs == E.EA_PAIR.c_gs
+    # more C_T to the disturbed rail rectifies more at 100 MHz (C_T 2.5 fF against 1.5 fF)
+    ratio = E.EA_PAIR_DRAWN.offset_bound(1e8, 1e-3, 0.3) / E.EA_PAIR.offset_bound(1e8, 1e-3, 0.3)
+    assert 1.4 < ratio < 1.7

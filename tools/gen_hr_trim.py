@@ -93,8 +93,6 @@ for lev in range(2,6):
         a("XS%d_%d %s ftb%d n%d_%d VSS sg13_hv_nmos w=1u l=1u  ; bit%d = 0"%(lev,2*m,out,lev-1,lev-1,2*m,lev-1))
         a("XS%d_%d %s ft%d n%d_%d VSS sg13_hv_nmos w=1u l=1u  ; bit%d = 1"%(lev,2*m+1,out,lev-1,lev-1,2*m+1,lev-1))
 a("")
-a("Cw_SENSE SENSE VSS 20f  ; estimated wire load, leaves the schematic once drawn")
-a("Cw_TOP TOP VSS 20f  ; estimated wire load, leaves the schematic once drawn")
 a(".ends hr_trim")
 import sys
 open(sys.argv[1] if len(sys.argv) > 1 else "cells/hr_trim.spice","w").write("\n".join(L)+"\n")

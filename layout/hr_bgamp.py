@@ -1,0 +1,373 @@
+# hr_bgamp -- drawing of the bandgap loop's two-stage Miller amplifier (cells/hr_bgamp.spice).
+#
+# Floor plan, bottom to top (um):
+#   RB: ten straight 113u rppd segments, turned horizontal along the bottom, joined by M1 at
+#       their heads; substrate (bn = VSS) taps below and above.
+#   NMOS: M3/M4/M3C column (halves, common centroid, dummies at both ends) on the left, M6 and
+#       the MB/MBI/MBP bias mirror beside it; the M3 signal band (one horizontal track a net)
+#       above M6, with the bypass caps CNP, CP7, CNB over the band (their bottom plates are
+#       VDD/VSS, a quiet shield over the tracks).
+#   TAIL well: pair M1/M2 as ABBA halves (drain in each half's centre, sources on top), one
+#       n-well tied to TAIL through an ntap1 at its left end.
+#   VDD well: M7 (ng=17), then MPB/MPT/MP7D flipped (sources up to the VDD ntap rail); MPT has
+#       its drain finger in the centre.
+#   CC at the right, apart from the input tracks (its bottom plate is OUT).
+# Routing: M1 inside a device (a source bar, a drain bar and a poly gate bar for each), M2
+# vertical only, M3 horizontal only, so that crossings of different nets never touch.
+import klayout.db as db
+
+from common import layer, pcell, place, rect, wire, pin, shapes_um, um
+
+# --- device sizes, named as in the schematic (cells/hr_bgamp.spice and the LVS copy) ---
+RB_SEG_L, RB_W, RB_NSEG = 113.0, 0.5, 10        # RB = 10 x 113u = 1130u, w 0.5u
+MB = dict(w=20.0, l=2.0, ng=2)
+MBI = dict(w=40.0, l=2.0, ng=4)
+MBP = dict(w=20.0, l=2.0, ng=2)
+MPB = dict(w=8.0, l=4.0, ng=2)
+MPT = dict(w=8.0, l=4.0, ng=2)                 # centre finger = drain (ad 1.52p, small C_T)
+M12_HALF = dict(w=16.0, l=8.0, ng=2)           # M1, M2: two halves each of 32u/8u ng=4
+M34_HALF = dict(w=2.0, l=16.0, ng=1)           # M3, M4, M3C: two halves each of 4u/16u
+M6 = dict(w=19.0, l=16.0, ng=2)
+MP7D = dict(w=2.0, l=4.0, ng=1)
+M7 = dict(w=34.0, l=4.0, ng=17)
+CC = dict(w=26.0, l=26.0)
+CBYP = dict(w=15.0, l=15.0)                    # CNP, CP7, CNB
+
+# --- drawing constants ---
+BAR = 0.4        # M1 source/drain/gate bar height
+GAP_SD = 0.3     # Activ edge to S/D bar
+GAP_G = 1.05     # Activ edge to poly gate bar (over the drain bar)
+TRK = 0.9        # pitch of the M3 signal band
+WT = 0.3         # M2/M3 signal width
+
+
+def tbox(inst, lname):
+    """Boxes (um) of a layer of the placed instance, in the top cell's coordinates."""
+    ly = inst.cell.layout()
+    child = ly.cell(inst.cell_index)
+    r = db.Region(child.begin_shapes_rec(layer(ly, lname))).merged().transformed(inst.trans)
+    return sorted([(p.bbox().left / 1000, p.bbox().bottom / 1000, p.bbox().right / 1000, p.bbox().top / 1000)
+                   for p in r.each()])
+
+
+def cont_row(top, x1, x2, yc):
+    """A row of contacts between x1 and x2 centred on yc (0.16 squares at 0.36 pitch)."""
+    n = max(1, int((x2 - x1 - 0.16) / 0.36) + 1)
+    span = (n - 1) * 0.36 + 0.16
+    x0 = (x1 + x2 - span) / 2
+    for i in range(n):
+        rect(top, "Cont", x0 + i * 0.36, yc - 0.08, x0 + i * 0.36 + 0.16, yc + 0.08)
+
+
+class Mos:
+    """One MOS PCell with its three M1 bars: source bar on one side, drain bar and the poly gate
+    bar (with contacts) on the other. flip=False: drain/gate above the channel; True: below."""
+
+    def __init__(self, top, kind, x, y, w, l, ng, flip=False):
+        ly = top.layout()
+        self.c = pcell(ly, kind, w=f"{w:g}u", l=f"{l:g}u", ng=str(ng))
+        wf = w / ng
+        # flipped: mirror about the x axis, Activ spans y..y+wf either way
+        self.inst = place(top, self.c, x, y + wf, mirror=True) if flip else place(top, self.c, x, y)
+        a = tbox(self.inst, "Activ")[0]
+        self.x0, self.y0, self.x1, self.y1 = a
+        strips = [s for s in tbox(self.inst, "Metal1")]
+        xs = sorted((s[0] + s[2]) / 2 for s in strips)
+        gates = [g for g in tbox(self.inst, "GatPoly")]
+        s = -1 if flip else 1
+        ya, yb = (self.y0, self.y1) if not flip else (self.y1, self.y0)   # source side, drain side
+        # source bar
+        sb = yb - s * wf - s * (GAP_SD + BAR), ya - s * GAP_SD
+        sb = (min(sb), max(sb))
+        db_ = (yb + s * GAP_SD, yb + s * (GAP_SD + BAR))
+        db_ = (min(db_), max(db_))
+        gb = (yb + s * GAP_G, yb + s * (GAP_G + BAR))
+        gb = (min(gb), max(gb))
+        self.sbar, self.dbar, self.gbar = sb, db_, gb
+        self.xs_s, self.xs_d = xs[0::2], xs[1::2]
+        rect(top, "Metal1", self.x0, sb[0], self.x1, sb[1])
+        rect(top, "Metal1", self.x0, db_[0], self.x1, db_[1])
+        for xc in self.xs_s:
+            rect(top, "Metal1", xc - 0.08, min(sb[0], ya), xc + 0.08, max(sb[1], ya))
+        for xc in self.xs_d:
+            rect(top, "Metal1", xc - 0.08, min(db_[0], yb), xc + 0.08, max(db_[1], yb))
+        # gate poly: each finger carried past the drain bar into one poly bar with contacts
+        gx0 = min(g[0] for g in gates)
+        gx1 = max(g[2] for g in gates)
+        for g in gates:
+            rect(top, "GatPoly", g[0], min(yb, gb[0]), g[2], max(yb, gb[1]))
+            cont_row(top, g[0] + 0.07, g[2] - 0.07, (gb[0] + gb[1]) / 2)
+        rect(top, "GatPoly", gx0, gb[0], gx1, gb[1])
+        rect(top, "Metal1", min(gx0, self.x0), gb[0], max(gx1, self.x1), gb[1])
+        self.gx0, self.gx1 = min(gx0, self.x0), max(gx1, self.x1)
+
+    def yc(self, bar):
+        b = {"s": self.sbar, "d": self.dbar, "g": self.gbar}[bar]
+        return (b[0] + b[1]) / 2
+
+    def diode(self, top, right=True):
+        """Gate to drain with an M1 strap at one end of the bars."""
+        x = self.x1 - 0.4 if right else self.x0
+        y0, y1 = min(self.dbar[0], self.gbar[0]), max(self.dbar[1], self.gbar[1])
+        rect(top, "Metal1", x, y0, x + 0.4, y1)
+
+
+def via1(top, x, y):
+    rect(top, "Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    rect(top, "Metal1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+    rect(top, "Metal2", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+
+def via2(top, x, y):
+    rect(top, "Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    rect(top, "Metal2", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+    rect(top, "Metal3", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+
+class Router:
+    """M2 verticals from pins to one M3 horizontal trunk per net; records the verticals so that
+    two nets' M2 never come closer than the M2 space (checked in check())."""
+
+    def __init__(self, top):
+        self.top, self.v = top, []
+
+    def net(self, name, pins, ty, w=WT, x_ext=()):
+        xs = list(x_ext)
+        for (x, y, kind) in pins:
+            if kind == "m1":
+                via1(self.top, x, y)
+            if kind == "m3" and abs(y - ty) > 1e-6:
+                via2(self.top, x, y)
+            if abs(y - ty) > 1e-6:
+                wire(self.top, "Metal2", [(x, y), (x, ty)], WT)
+                self.v.append((name, x, min(y, ty), max(y, ty)))
+            if kind in ("m1", "m2") or abs(y - ty) > 1e-6:
+                via2(self.top, x, ty)
+            xs.append(x)
+        wire(self.top, "Metal3", [(min(xs), ty), (max(xs), ty)], w)
+        return min(xs), max(xs)
+
+    def check(self):
+        bad = []
+        for i, a in enumerate(self.v):
+            for b in self.v[i + 1:]:
+                if a[0] != b[0] and abs(a[1] - b[1]) < WT + 0.25 and a[2] < b[3] + 0.5 and b[2] < a[3] + 0.5:
+                    bad.append((a, b))
+        for a, b in bad:
+            print("hr_bgamp: M2 conflict", a, b)
+        return bad
+
+
+def cap(top, x, y, w, l):
+    """A cap_cmim with its MIM corner at (x, y) (the kit's PCell; its tabs are drawn by cap_terms)."""
+    ly = top.layout()
+    c = pcell(ly, "cmim", w=f"{w:g}u", l=f"{l:g}u")
+    place(top, c, x, y)
+    return c
+
+
+def vstack(top, t_layer, x, y):
+    """The kit's via_stack from Metal3 up to t_layer, centred at (x, y)."""
+    ly = top.layout()
+    c = ly.create_cell("via_stack", "SG13_dev", {"b_layer": "Metal3", "t_layer": t_layer,
+                                                  "vn_columns": 2, "vn_rows": 2,
+                                                  "vt1_columns": 1, "vt1_rows": 1})
+    place(top, c, x, y)
+
+
+def cap_terms(top, x, y, w, l, yb, yt):
+    """A cap with its terminal pads at heights yb (bottom plate, left) and yt (top plate, right)
+    above its corner: returns the M3 pad centres ((xb, yb), (xt, yt))."""
+    cap(top, x, y, w, l)
+    lyr = top.layout()
+    # bottom plate: Metal5 tab out of the left side, M3..M5 stack on it
+    xb = x - 2.2
+    top.shapes(lyr.layer(67, 0)).insert(db.Box(um(x - 2.8), um(y + yb - 0.6), um(x), um(y + yb + 0.6)))
+    vstack(top, "Metal5", xb, y + yb)
+    # top plate: TopMetal1 tab out of the right side, clear of the bottom plate, M3..TM1 stack
+    xt = x + w + 2.9
+    top.shapes(lyr.layer(126, 0)).insert(db.Box(um(x + w - 1.0), um(y + yt - 0.82), um(xt + 0.82), um(y + yt + 0.82)))
+    vstack(top, "TopMetal1", xt, y + yt)
+    return (xb, y + yb), (xt, y + yt)
+
+
+def draw(ly):
+    top = ly.create_cell("hr_bgamp")
+    R = Router(top)
+
+    # ------------------------------------------------------------------ RB and substrate taps
+    # ten segments turned horizontal (rot 90: local (px, py) -> (XR - py, y + px)), 1.5 um pitch
+    XR, YR, PR = 115.0, 2.5, 1.5
+    rppd = pcell(ly, "rppd", w=f"{RB_W:g}u", l=f"{RB_SEG_L:g}u", b="0")
+    heads = []
+    for i in range(RB_NSEG):
+        y = YR + i * PR
+        place(top, rppd, XR, y, rot=90)
+        heads.append(((XR + 0.13, XR + 0.43), (XR - RB_SEG_L - 0.43, XR - RB_SEG_L - 0.13), y))
+    # series joints: 0-1 left, 1-2 right, ...; segment 0 right = OUT, segment 9 right = NB
+    for i in range(RB_NSEG - 1):
+        hx = heads[i][1] if i % 2 == 0 else heads[i][0]
+        rect(top, "Metal1", hx[0], heads[i][2] + 0.02, hx[1], heads[i + 1][2] + 0.48)
+    rb_out = heads[0][0]
+    rb_nb = heads[RB_NSEG - 1][0]
+    rect(top, "Metal1", rb_out[0], YR + 0.02, XR + 2.6, YR + 0.48)                       # OUT end stub
+    rect(top, "Metal1", rb_nb[0], heads[-1][2] + 0.02, XR + 1.4, heads[-1][2] + 0.48)    # NB end stub
+    # substrate taps below and above the resistor (its bn and the NMOS bulks are VSS)
+    pt = pcell(ly, "ptap1", w="114u", l="0.6u")
+    place(top, pt, 1.0, 0.0)
+    place(top, pt, 1.0, 18.0)
+    rect(top, "Metal1", 0.0, 0.17, 0.4, 18.43)                 # joins the two tap rows at the left
+    rect(top, "Metal1", 0.0, 0.17, 1.3, 0.43)
+    rect(top, "Metal1", 0.0, 18.17, 1.3, 18.43)
+
+    # ------------------------------------------------------------------ NMOS region
+    YN = 21.5
+    # M3/M4/M3C column, bottom to top: dummy, M3C, M3, M4, M4, M3, M3C, dummy (common centroid;
+    # M3/M4 in the centre, where their gradient error is smallest)
+    order = ["DUM", "M3C", "M3", "M4", "M4", "M3", "M3C", "DUM"]
+    col = []
+    XS = 3.0
+    for k, name in enumerate(order):
+        m = Mos(top, "nmosHV", XS, YN + k * 4.6, **M34_HALF)
+        col.append((name, m))
+    xl = XS - 1.0          # VSS strap left of the column (sources, dummies)
+    xk = None
+    for name, m in col:
+        rect(top, "Metal1", xl, m.sbar[0], m.x0, m.sbar[1])
+        if name == "DUM":
+            rect(top, "Metal1", xl, m.dbar[0], m.x0, m.dbar[1])
+            rect(top, "Metal1", xl, m.gbar[0], m.x0, m.gbar[1])
+        else:
+            xk = m.gx1 + 0.4
+            rect(top, "Metal1", m.gx1, m.gbar[0], xk + 0.4, m.gbar[1])      # gate to KICK strap
+        if name == "M3":
+            rect(top, "Metal1", m.x1, m.dbar[0], xk + 0.4, m.dbar[1])       # diode: drain to KICK strap
+    rect(top, "Metal1", xl, 18.17, xl + 0.4, col[-1][1].gbar[1])             # VSS strap, down to the taps
+    ptc = pcell(ly, "ptap1", w="0.6u", l=f"{col[-1][1].gbar[1] - 19.2:.2f}u")  # latch-up: taps along the column
+    place(top, ptc, xl - 0.1, 19.2)
+    kick_y0, kick_y1 = col[1][1].gbar[0], col[-2][1].gbar[1]
+    rect(top, "Metal1", xk, kick_y0, xk + 0.4, kick_y1)                      # KICK strap
+    x_n1c = XS + 5.0       # N1: M4 drains
+    x_p7c = XS + 10.0      # P7: M3C drains
+    n1_pins = [(x_n1c, m.yc("d"), "m1") for n, m in col if n == "M4"]
+    p7_pins = [(x_p7c, m.yc("d"), "m1") for n, m in col if n == "M3C"]
+    kick_pins = [(xk + 0.2, col[4][1].yc("g"), "m1")]
+
+    # M6: next to the column
+    m6 = Mos(top, "nmosHV", 22.0, YN, **M6)
+    # bias mirror MBP | MB | MBI, gates joined on one M1 bar (NB)
+    mbp = Mos(top, "nmosHV", m6.x1 + 2.5, YN, **MBP)
+    mb = Mos(top, "nmosHV", mbp.x1 + 1.5, YN, **MB)
+    mbi = Mos(top, "nmosHV", mb.x1 + 1.5, YN, **MBI)
+    rect(top, "Metal1", mbp.gx0, mbp.gbar[0], mbi.gx1, mbp.gbar[1])
+    mb.diode(top, right=True)
+    # sources to the tap row below
+    for m in (m6, mbp, mb, mbi):
+        rect(top, "Metal1", m.x0, 18.17, m.x0 + 0.4, m.sbar[1])
+        rect(top, "Metal1", m.x1 - 0.4, 18.17, m.x1, m.sbar[1])
+    # one thick-oxide marker over the whole NMOS region (no gaps under TGO spacing)
+    rect(top, "ThickGateOx", XS - 0.5, YN - 0.6, mbi.x1 + 0.5, col[-1][1].y1 + 0.6)
+
+    # ------------------------------------------------------------------ caps over the band
+    # band: y 34 .. 34 + 11 x 0.9, one track a net
+    YB = 34.0
+    tracks = ["INN", "INP", "KICK", "N1", "OUT", "P7", "NP", "NB", "IBN", "VDD", "VSS"]
+    ty = {n: YB + i * TRK for i, n in enumerate(tracks)}
+    YC = 40.5
+    # tabs: bottom plate high, top plate low, so that neighbours' tabs never face each other
+    cnp_b, cnp_t = cap_terms(top, 26.0, YC, CBYP["w"], CBYP["l"], 13.0, 5.0)
+    cp7_b, cp7_t = cap_terms(top, 47.0, YC, CBYP["w"], CBYP["l"], 13.0, 5.0)
+    cnb_b, cnb_t = cap_terms(top, 68.0, YC, CBYP["w"], CBYP["l"], 13.0, 5.0)
+    # CC at the right, its terminals straight on the N1 and OUT tracks
+    XCC = 90.0
+    cc_b, cc_t = cap_terms(top, XCC, 22.0, CC["w"], CC["l"], ty["OUT"] - 22.0, ty["OUT"] - 22.0)
+
+    # ------------------------------------------------------------------ TAIL well: the pair
+    YP = 59.5
+    XP = 5.0
+    units = []
+    x = XP
+    for name in ["M1", "M2", "M2", "M1"]:       # ABBA: common centroid on one row
+        m = Mos(top, "pmosHV", x, YP, flip=True, **M12_HALF)
+        units.append((name, m))
+        x = m.x1 + 1.2
+    pair_x1 = units[-1][1].x1
+    # sources (TAIL) on one bar over the row, the ntap1 of the well at the left end
+    sb = units[0][1].sbar
+    rect(top, "Metal1", units[0][1].x0, sb[0], pair_x1, sb[1])
+    # TAIL ntap1 (1 um wide) turned along the row over the source bar: every pair finger within
+    # 20 um of a well tie (LU.a), the well tied to TAIL along its whole length
+    ynt = sb[1] + 0.4
+    lnt = pair_x1 - XP - 1.0
+    ntt = pcell(ly, "ntap1", w="1u", l=f"{lnt:.2f}u")
+    place(top, ntt, XP + 0.5 + lnt, ynt, rot=90)
+    rect(top, "Metal1", XP + 1.0, sb[0], pair_x1 - 1.0, ynt + 0.5)
+    ytw = ynt + 1.0 + 0.62                                                    # top of the TAIL well
+    rect(top, "NWell", XP - 0.62, YP - 0.62, pair_x1 + 0.62, ytw)           # the pair's one well
+    rect(top, "ThickGateOx", XP - 0.62, YP - 0.62, pair_x1 + 0.62, ytw)
+    rect(top, "pSD", XP - 0.18, YP - 0.4, pair_x1 + 0.18, YP + 8.4)
+    # drains and gates: M1 halves (KICK, INN) at the ends, M2 halves (N1, INP) in the middle
+    pin_x = {"M1": [], "M2": []}
+    for i, (name, m) in enumerate(units):
+        pin_x[name].append(m)
+    inn_pins = [(m.x0 + 2.0, m.yc("g"), "m1") for m in pin_x["M1"]]
+    kick_pins += [(m.x0 + 4.0, m.yc("d"), "m1") for m in pin_x["M1"]]
+    inp_pins = [(m.x0 + 6.0, m.yc("g"), "m1") for m in pin_x["M2"]]
+    n1_pins += [(m.x0 + 8.0, m.yc("d"), "m1") for m in pin_x["M2"]]
+
+    # ------------------------------------------------------------------ VDD well
+    YM = 73.5
+    m7 = Mos(top, "pmosHV", XP, YM, **M7)
+    YT = YM + 5.3
+    mpb = Mos(top, "pmosHV", XP, YT, flip=True, **MPB)
+    mpt = Mos(top, "pmosHV", mpb.x1 + 1.5, YT, flip=True, **MPT)
+    mp7d = Mos(top, "pmosHV", mpt.x1 + 1.5, YT, flip=True, **MP7D)
+    mpb.diode(top, right=False)
+    rect(top, "Metal1", mpb.gx0, mpb.gbar[0], mpt.gx1, mpb.gbar[1])          # NP: MPB, MPT gates
+    mp7d.diode(top, right=True)
+    # VDD rail: an ntap1 turned horizontal over the top, M7's sources by a strap at the left
+    YV = YT + 5.4
+    ntv = pcell(ly, "ntap1", w="1u", l="76u")
+    place(top, ntv, XP + 76.0 - 1.0, YV, rot=90)                             # spans x XP-1 .. XP+75
+    for m in (mpb, mpt, mp7d):
+        rect(top, "Metal1", m.x0, m.sbar[0], m.x0 + 0.4, YV + 0.5)
+        rect(top, "Metal1", m.x1 - 0.4, m.sbar[0], m.x1, YV + 0.5)
+    rect(top, "Metal1", XP - 1.0, m7.sbar[0], m7.x0, m7.sbar[1])
+    rect(top, "Metal1", XP - 1.0, m7.sbar[0], XP - 0.6, YV + 0.5)
+    rect(top, "NWell", XP - 1.7, YM - 0.62, XP + 76.3, YV + 1.7)
+    rect(top, "ThickGateOx", XP - 1.7, YM - 0.62, XP + 76.3, YV + 1.7)
+    rect(top, "pSD", m7.x0 - 0.18, YM - 0.4, m7.x1 + 0.18, YM + 2.4)
+    rect(top, "pSD", mpb.x0 - 0.18, YT - 0.4, mp7d.x1 + 0.18, YT + 4.4)
+
+    # ------------------------------------------------------------------ nets
+    out_pins = [(m7.x0 + 20.0, m7.yc("d"), "m1"), (m6.x0 + 20.0, m6.yc("d"), "m1"),
+                (rb_out[0] + 2.2, YR + 0.25, "m1"), (cc_b[0], cc_b[1], "m3")]
+    n1_pins += [(m6.x0 + 14.0, m6.yc("g"), "m1"), (cc_t[0], cc_t[1], "m3")]
+    p7_pins += [(m7.x0 + 17.0, m7.yc("g"), "m1"), (mp7d.x0 + 1.0, mp7d.yc("d"), "m1"),
+                (cp7_t[0], cp7_t[1], "m3")]
+    np_pins = [(mbp.x0 + 2.5, mbp.yc("d"), "m1"), (mpb.x0 + 0.8, mpb.yc("d"), "m1"),
+               (cnp_t[0], cnp_t[1], "m3")]
+    nb_pins = [(mb.x0 + 3.5, mb.yc("g"), "m1"), (rb_nb[0] + 1.0, heads[-1][2] + 0.25, "m1"),
+               (cnb_t[0], cnb_t[1], "m3")]
+    ibn_pins = [(mbi.x0 + 5.0, mbi.yc("d"), "m1")]
+    vdd_pins = [(cnp_b[0], cnp_b[1], "m3"), (cp7_b[0], cp7_b[1], "m3"), (XP - 0.8, YV + 0.3, "m1")]
+    vss_pins = [(cnb_b[0], cnb_b[1], "m3"), (xl + 0.2, 20.0, "m1")]
+    # TAIL: MPT's centre drain straight down to the pair's source bar
+    xt = mpt.xs_d[0]
+    via1(top, xt, mpt.yc("d"))
+    via1(top, xt, units[0][1].yc("s"))
+    wire(top, "Metal2", [(xt, mpt.yc("d")), (xt, units[0][1].yc("s"))], WT)
+    R.v.append(("TAIL", xt, units[0][1].yc("s"), mpt.yc("d")))
+
+    XL = -1.0     # left end of the port tracks
+    ends = {}
+    for name, pins in [("INN", inn_pins), ("INP", inp_pins), ("KICK", kick_pins), ("N1", n1_pins),
+                       ("OUT", out_pins), ("P7", p7_pins), ("NP", np_pins), ("NB", nb_pins),
+                       ("IBN", ibn_pins), ("VDD", vdd_pins), ("VSS", vss_pins)]:
+        ext = (XL,) if name in ("INN", "INP", "KICK", "OUT", "IBN", "VDD", "VSS") else ()
+        ends[name] = R.net(name, pins, ty[name], x_ext=ext)
+    R.check()
+    # ports on the left ends of their tracks (M3)
+    for name in ("INN", "INP", "KICK", "OUT", "IBN", "VDD", "VSS"):
+        pin(top, "Metal3", name, XL, ty[name] - 0.15, XL + 1.0, ty[name] + 0.15)
+    return top

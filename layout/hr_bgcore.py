@@ -1,0 +1,302 @@
+# hr_bgcore, drawn: Kuijk bandgap core (cells/hr_bgcore.spice) with the kit's SG13_dev PCells.
+#
+# Floorplan (x right, y up):
+#   top row    : divider RDT/RDB (33 columns) | R2a/R2b/R1 (19 columns)  | 3x3 npn13G2 centroid
+#                 one ptap ring around both resistor blocks            | ptap strips left/right
+#   channel    : five Metal3 buses VSS VA VB VBG VTAP, pins at the left end
+#   bottom row : CVA | CVB, two cmim side by side (top plate TopMetal1 = VA/VB, bottom Metal5 = VSS)
+# Every resistor is a straight rppd segment (b=0, no bends: a bent rppd differs in LVS), all of
+# w = 0.5 um at one column pitch, vertical, so that all segments see the same etch and gradient.
+# Segments of one resistor are joined in series at their heads: one resistor of an interleaved
+# pair on Metal2 at head level ("near" track), the other on Metal1 one track out ("far" track),
+# so that the two chains cross without touching.
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from common import box, pcell, place, rect, wire, pin  # noqa: E402
+
+# layers that common.LAYERS does not list (sg13g2.lyp): the MIM caps' plates
+UPPER = {"Metal5": (67, 0), "TopMetal1": (126, 0)}
+
+
+def rect_up(top, lname, x1, y1, x2, y2):
+    """A rectangle on Metal5 or TopMetal1, in um."""
+    top.shapes(top.layout().layer(*UPPER[lname])).insert(box(x1, y1, x2, y2))
+
+
+# ---- device sizes (named as in the schematic; one edit changes the drawing) ----
+L1, L2, LDT, LDB = 53.0, 392.0, 880.0, 1066.0   # um: .param l1 l2 ldt ldb of the schematic
+W_RES = 0.5          # rppd width of every resistor (um)
+N_R2 = 8             # R2a, R2b: 8 series segments each, l2/8 = 49u (7 more head pairs: +0.5 %)
+L2_SEG = round(L2 / N_R2, 2)
+N_DT, N_DB = 14, 17  # divider units: RDT 14, RDB 17 (880:1066 -> 14:17, VTAP fraction +0.11 %)
+LD_SEG = round((LDT + LDB) / (N_DT + N_DB), 2)   # 62.77u, one unit for both: heads ratio too
+L_DUM_R2 = L2_SEG    # dummies at the row ends have the length of their neighbours
+L_DUM_DIV = LD_SEG
+CAP_W = 36.5         # CVA, CVB: cap_cmim 36.5u x 36.5u (2 pF each)
+NPN_NX = "1"         # Q1, Q2A..Q2H: unit emitters
+
+# ---- drawing pitches ----
+P = 0.8              # resistor column pitch: poly gap 0.3, pSD/SalBlock/EXTBlock of neighbours merge
+FAR = 0.9            # far-track offset from the head centre (Metal1 chain)
+RAIL = 1.0           # ptap rail width
+NPN_PX, NPN_PY = 6.7, 7.11   # npn pitch: the PCells' pSD outlines abut
+
+
+# ---------------------------------------------------------------- small helpers
+def via(top, lname, x, y):
+    """One 0.19 um square via centred at (x, y)."""
+    rect(top, lname, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def vias(top, lname, x1, y1, x2, y2, pitch=0.48):
+    """An array of 0.19 um vias filling the box (x1, y1, x2, y2) with 0.1 um margin."""
+    nx = max(1, int((x2 - x1 - 0.2 - 0.19) / pitch) + 1)
+    ny = max(1, int((y2 - y1 - 0.2 - 0.19) / pitch) + 1)
+    ox = (x1 + x2) / 2 - (nx - 1) * pitch / 2
+    oy = (y1 + y2) / 2 - (ny - 1) * pitch / 2
+    for i in range(nx):
+        for j in range(ny):
+            via(top, lname, ox + i * pitch, oy + j * pitch)
+
+
+def pad(top, lname, x, y, hx=0.25, hy=0.25):
+    rect(top, lname, x - hx, y - hy, x + hx, y + hy)
+
+
+def m1m2(top, x, y):
+    via(top, "Via1", x, y)
+    pad(top, "Metal1", x, y, 0.15, 0.15)
+    pad(top, "Metal2", x, y, 0.15, 0.15)
+
+
+def m2m3(top, x, y):
+    via(top, "Via2", x, y)
+    pad(top, "Metal2", x, y, 0.2, 0.2)
+    pad(top, "Metal3", x, y, 0.2, 0.2)
+
+
+def m3m4(top, x, y):
+    via(top, "Via3", x, y)
+    pad(top, "Metal3", x, y, 0.2, 0.2)
+    pad(top, "Metal4", x, y, 0.2, 0.2)
+
+
+def ptap(ly, top, x1, y1, x2, y2):
+    """A ptap1 substrate tie filling (x1, y1, x2, y2) (VSS)."""
+    c = pcell(ly, "ptap1", w="%gu" % round(x2 - x1, 3), l="%gu" % round(y2 - y1, 3))
+    place(top, c, x1, y1)
+
+
+# ---------------------------------------------------------------- resistor rows
+class ResRow:
+    """A row of straight rppd segments at pitch P; column i has its body at x0 + i P."""
+
+    def __init__(self, ly, top, x0, y0, lengths, gaps=None):
+        """gaps: {column: extra space (um) before that column and every later one}."""
+        self.top, self.x0, self.y0, self.L = top, x0, y0, lengths
+        gaps = gaps or {}
+        self.x = []
+        extra = 0.0
+        for i, L in enumerate(lengths):
+            extra += gaps.get(i, 0.0)
+            self.x.append(x0 + i * P + extra)
+            c = pcell(ly, "rppd", w="%gu" % W_RES, l="%gu" % L, b="0")
+            place(top, c, self.x[i], y0)
+
+    def xc(self, i):
+        return self.x[i] + W_RES / 2
+
+    def yh(self, i, end):
+        """Centre y of the contact head of column i at end 'bot' or 'top'."""
+        return self.y0 - 0.28 if end == "bot" else self.y0 + self.L[i] + 0.28
+
+    def near(self, i, j, end):
+        """Series link on Metal2 at head level (Via1 on both heads)."""
+        y = self.yh(i, end)
+        for k in (i, j):
+            via(self.top, "Via1", self.xc(k), y)
+        wire(self.top, "Metal2", [(self.xc(i), y), (self.xc(j), y)], 0.3)
+
+    def far(self, i, j, end):
+        """Series link on Metal1, one track outside the heads."""
+        s = -1 if end == "bot" else 1
+        yf = self.yh(i, end) + s * FAR
+        for k in (i, j):
+            wire(self.top, "Metal1", [(self.xc(k), self.yh(k, end)), (self.xc(k), yf)], 0.3)
+        wire(self.top, "Metal1", [(self.xc(i), yf), (self.xc(j), yf)], 0.3)
+
+    def chain(self, cols, start, track):
+        """Join cols in series, the first link at the end opposite to 'start'."""
+        end = "top" if start == "bot" else "bot"
+        for a, b in zip(cols[:-1], cols[1:]):
+            getattr(self, track)(a, b, end)
+            end = "top" if end == "bot" else "bot"
+
+    def stub(self, i, end, y, w=0.3):
+        """Metal1 from the head of column i to y (to a rail)."""
+        wire(self.top, "Metal1", [(self.xc(i), self.yh(i, end)), (self.xc(i), y)], w)
+
+    def drop(self, i, end, y):
+        """Via1 on the head of column i, Metal2 down/up to y, Via2 onto the Metal3 bus at y."""
+        yh = self.yh(i, end)
+        via(self.top, "Via1", self.xc(i), yh)
+        wire(self.top, "Metal2", [(self.xc(i), yh), (self.xc(i), y)], 0.3)
+        m2m3(self.top, self.xc(i), y)
+        return self.xc(i)
+
+
+# ---------------------------------------------------------------- the cell
+def draw(ly):
+    top = ly.create_cell("hr_bgcore")
+
+    # -- bottom row: CVA | CVB (cmim origin = MIM corner; its Metal5 reaches 0.6 um further)
+    cap = pcell(ly, "cmim", w="%gu" % CAP_W, l="%gu" % CAP_W)
+    cva_x, cvb_x, cap_y = 1.6, 1.6 + CAP_W + 1.2 + 2.0, 1.6
+    place(top, cap, cva_x, cap_y)   # XCVA: top plate VA
+    place(top, cap, cvb_x, cap_y)   # XCVB: top plate VB (equal load on the pair's two gates)
+    cap_top = cap_y + CAP_W + 0.6   # top edge of the Metal5 bottom plates
+
+    # -- channel: Metal3 buses, pins at the left end (x = 0.5)
+    # (drawn last, each as far right as its rightmost tap in xr_bus)
+    bus = {"VSS": 41.0, "VA": 42.8, "VB": 44.6, "VBG": 46.4, "VTAP": 48.2}
+    xr_bus = {net: 2.0 for net in bus}
+
+    def tap(net, x):
+        xr_bus[net] = max(xr_bus[net], x)
+
+    # cap top plates up to their buses: TopMetal1 strip + via stack Metal3..TopMetal1
+    stk_t = pcell(ly, "via_stack", b_layer="Metal3", t_layer="TopMetal1",
+                  vn_columns=2, vn_rows=2, vt1_columns=1, vt1_rows=1)
+    stk_5 = pcell(ly, "via_stack", b_layer="Metal3", t_layer="Metal5", vn_columns=2, vn_rows=2)
+    # (TopMetal1 strip at xs, Metal5 strip at xv; the two stacks 5 um apart and away from
+    # the npn's Metal4 VA drop)
+    for net, xs, xv in (("VA", cva_x + 8.4, cva_x + 3.4), ("VB", cvb_x + 22.0, cvb_x + 33.0)):
+        y = bus[net]
+        rect_up(top, "TopMetal1", xs - 0.82, cap_y + CAP_W - 1.0, xs + 0.82, y + 0.82)
+        place(top, stk_t, xs, y)
+        tap(net, xs)
+        # bottom plate (VSS): Metal5 strip up to the VSS bus + via stack Metal3..Metal5
+        rect_up(top, "Metal5", xv - 0.5, cap_top - 1.0, xv + 0.5, bus["VSS"] + 0.31)
+        place(top, stk_5, xv, bus["VSS"])
+        tap("VSS", xv)
+
+    # -- resistor blocks: bodies start at y0
+    y0 = 53.0
+    ring_bot = y0 - 3.4
+    ring_top = y0 + LD_SEG + 2.4
+
+    # divider: columns 0 and 32 are dummies; positions p = 0..30 in columns 1..31.
+    # RDT on p = 1,3,..,13 and 17,..,29 (14), RDB on the rest (17): mirror-symmetric about p = 15,
+    # so both have the same centroid (a linear gradient leaves the ratio alone).
+    xd = 2.0
+    div = ResRow(ly, top, xd, y0, [L_DUM_DIV] + [LD_SEG] * 31 + [L_DUM_DIV])
+    t_pos = [p for p in range(31) if p % 2 == 1 and p != 15]
+    b_pos = [p for p in range(31) if p not in t_pos]
+    assert (N_DT, N_DB) == (14, 17), "the divider's common-centroid pattern is drawn for 14:17"
+    t_cols = [p + 1 for p in t_pos]                 # VBG (bottom of p=1) ... VTAP (bottom of p=29)
+    b_cols = [p + 1 for p in reversed(b_pos)]       # VTAP (bottom of p=30) ... VSS (top of p=0)
+    div.chain(t_cols, "bot", "near")
+    div.chain(b_cols, "bot", "far")
+    # VTAP: RDT's last head and RDB's first head are neighbours at the bottom
+    yb = div.yh(30, "bot")
+    rect(top, "Metal1", div.xc(30) - 0.23, yb - 0.15, div.xc(31) + 0.23, yb + 0.15)
+    tap("VTAP", div.drop(30, "bot", bus["VTAP"]))
+    tap("VBG", div.drop(2, "bot", bus["VBG"]))      # VBG: RDT's first head
+    div.stub(1, "top", ring_top + 0.5)              # RDB's last head to the VSS rail
+    for i in (0, 32):                               # dummies: both heads to VSS
+        div.stub(i, "bot", ring_bot + 0.5)
+        div.stub(i, "top", ring_top + 0.5)
+
+    # R2 block: D A B A B .. A B R1 D (R2a on odd columns, R2b on even, R1 at column 17)
+    xr = div.x[-1] + P + 2.0
+    # R1 is 4 um longer than its neighbours: 1 um more space on both sides keeps its SalBlock
+    # 0.2 um clear of their contact heads (Sal.d, Sal.e)
+    r2 = ResRow(ly, top, xr, y0, [L_DUM_R2] + [L2_SEG] * (2 * N_R2) + [L1, L_DUM_R2],
+                gaps={17: 1.0, 18: 1.0})
+    a_cols = list(range(1, 2 * N_R2, 2))            # XR2A: VBG (bottom of 1) .. VA (bottom of 15)
+    b2_cols = list(range(2, 2 * N_R2 + 1, 2))       # XR2B: VBG (bottom of 2) .. VB (bottom of 16)
+    r2.chain(a_cols, "bot", "near")
+    r2.chain(b2_cols, "bot", "far")
+    yb = r2.yh(1, "bot")
+    via(top, "Via1", r2.xc(2), yb)                  # VBG: both first heads on one Metal2 pad
+    wire(top, "Metal2", [(r2.xc(1), yb), (r2.xc(2), yb)], 0.3)
+    tap("VBG", r2.drop(1, "bot", bus["VBG"]))
+    tap("VA", r2.drop(15, "bot", bus["VA"]))        # VA: R2a's last head
+    rect(top, "Metal1", r2.xc(16) - 0.23, yb - 0.15, r2.xc(17) + 0.23, yb + 0.15)
+    tap("VB", r2.drop(17, "bot", bus["VB"]))        # VB: R2b's last head = R1's bottom head
+    for i in (0, 18):
+        r2.stub(i, "bot", ring_bot + 0.5)
+        r2.stub(i, "top", ring_top + 0.5)
+
+    # ptap ring around both resistor blocks (rppd bulk = VSS), joined on Metal1
+    rx1, rx2 = xd - 0.8 - RAIL, r2.x[18] + W_RES + 0.8 + RAIL   # 0.6 um clear of EXTBlock
+    ptap(ly, top, rx1, ring_bot, rx2, ring_bot + RAIL)
+    ptap(ly, top, rx1, ring_top, rx2, ring_top + RAIL)
+    ptap(ly, top, rx1, ring_bot + RAIL + 0.6, rx1 + RAIL, ring_top - 0.6)
+    ptap(ly, top, rx2 - RAIL, ring_bot + RAIL + 0.6, rx2, ring_top - 0.6)
+    for x in (rx1, rx2 - RAIL):
+        rect(top, "Metal1", x + 0.08, ring_bot + 0.5, x + RAIL - 0.08, ring_top + 0.5)
+    # ring to the VSS bus (left side, clear of the VBG/VTAP drops)
+    xs = rx1 + 0.5
+    vias(top, "Via1", xs - 0.3, ring_bot + 0.1, xs + 0.3, ring_bot + 0.9)
+    wire(top, "Metal2", [(xs, ring_bot + 0.5), (xs, bus["VSS"])], 0.6)
+    m2m3(top, xs, bus["VSS"])
+
+    # -- 3x3 npn13G2 centroid: Q1 in the centre, Q2A..Q2H around it
+    x_sl = rx2 + 1.0                                # left ptap strip / emitter spine
+    cx0 = x_sl + RAIL + 0.5 + 3.35
+    cy0 = y0 + 3.33
+    npn = pcell(ly, "npn13G2", Nx=NPN_NX)
+    cols_x = [cx0 + k * NPN_PX for k in range(3)]
+    rows_y = [cy0 + k * NPN_PY for k in range(3)]
+    for cy in rows_y:
+        for cx in cols_x:
+            place(top, npn, cx, cy)
+            # collector (top Metal1 bar) and base (bottom bar) tied on a Metal1 loop at the left
+            xw = cx - 1.35
+            rect(top, "Metal1", xw - 0.15, cy - 1.26, cx - 0.9, cy - 1.02)
+            rect(top, "Metal1", xw - 0.15, cy + 1.01, cx - 0.9, cy + 1.25)
+            rect(top, "Metal1", xw - 0.15, cy - 1.26, xw + 0.15, cy + 2.0)
+            # up to Metal3 above the collector bar (VE2, or VA for Q1)
+            pad(top, "Metal1", xw, cy + 2.0, 0.3, 0.3)
+            via(top, "Via1", xw, cy + 2.0)
+            m2m3(top, xw, cy + 2.0)
+        # emitters: one Metal2 line across the row, from the left to the right ptap strip
+        wire(top, "Metal2", [(x_sl + 0.5, cy), (cols_x[2] + 3.35 + 1.0, cy)], 0.6)
+    x_sr = cols_x[2] + 3.35 + 0.5
+    y_s1, y_s2 = y0, rows_y[2] + 3.78
+    for x in (x_sl, x_sr):
+        ptap(ly, top, x, y_s1, x + RAIL, y_s2)
+        for cy in rows_y:
+            vias(top, "Via1", x + 0.1, cy - 0.3, x + RAIL - 0.1, cy + 0.3)
+    # emitter spine (VSS) down to the bus
+    wire(top, "Metal2", [(x_sl + 0.5, rows_y[2]), (x_sl + 0.5, bus["VSS"])], 0.6)
+    m2m3(top, x_sl + 0.5, bus["VSS"])
+    tap("VSS", x_sl + 0.5)
+    # VE2: Metal3 along the top and bottom rows, down the left and right columns
+    ye = [cy + 2.0 for cy in rows_y]
+    for y in (ye[0], ye[2]):
+        wire(top, "Metal3", [(cols_x[0] - 1.35, y), (cols_x[2] - 1.35, y)], 0.4)
+    for k in (0, 2):
+        wire(top, "Metal3", [(cols_x[k] - 1.35, ye[0]), (cols_x[k] - 1.35, ye[2])], 0.4)
+    # VE2 from R1's top head: Metal2 over the dummy and the ring, Metal3 into the top row
+    yt = r2.yh(17, "top")
+    via(top, "Via1", r2.xc(17), yt)
+    xj = rx2 + 0.5
+    wire(top, "Metal2", [(r2.xc(17), yt), (xj, yt), (xj, ye[2])], 0.3)
+    m2m3(top, xj, ye[2])
+    wire(top, "Metal3", [(xj, ye[2]), (cols_x[0] - 1.35, ye[2])], 0.4)
+    # VA from Q1: Metal4 straight down to the VA bus
+    xq = cols_x[1] - 1.35
+    m3m4(top, xq, ye[1])
+    wire(top, "Metal4", [(xq, ye[1]), (xq, bus["VA"])], 0.4)
+    m3m4(top, xq, bus["VA"])
+    tap("VA", xq)
+
+    # the buses, each from its pin at the left end to its rightmost tap
+    for net, y in bus.items():
+        wire(top, "Metal3", [(0.5, y), (xr_bus[net], y)], 0.8)
+        pin(top, "Metal3", net, 0.5, y - 0.4, 2.0, y + 0.4)
+    return top
