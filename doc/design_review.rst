@@ -29,5 +29,7 @@ samples, against the same 15 % window.
 
 *State.* Fixed in the circuit. The row ``startup_static_ff_cold`` stands in ``signoff/pending``:
 its 1 ms supply ramp starts every sample, but the zero-state operating point of the whole circuit
-does not converge in 5 of the 10 samples at ff, -40 C (with the first-cut start-up as well), so
-those samples give no figure (doc/design-notes.md, note 25).
+does not converge at ff, -40 C: in 5 of 10 samples with the first cut, and in 9 of 10 with the
+present cells and the drawn core even with gmin = 1e-10 S, which made the three corners of the
+locked row converge. Source stepping dies at VDD of about 1.2 to 1.3 V with NaN iterates, where
+the core is still off (doc/design-notes.md, note 30).

@@ -16,6 +16,7 @@
 # vertical only, M3 horizontal only, so that crossings of different nets never touch.
 import klayout.db as db
 
+from mos import Mos, Router, cap_terms, cont_row, tbox, via1, via2, vstack  # noqa: F401
 from common import layer, pcell, place, rect, wire, pin, shapes_um, um
 
 # --- device sizes, named as in the schematic (cells/hr_bgamp.spice and the LVS copy) ---
@@ -33,162 +34,9 @@ M7 = dict(w=34.0, l=4.0, ng=17)
 CC = dict(w=26.0, l=26.0)
 CBYP = dict(w=15.0, l=15.0)                    # CNP, CP7, CNB
 
-# --- drawing constants ---
-BAR = 0.4        # M1 source/drain/gate bar height
-GAP_SD = 0.3     # Activ edge to S/D bar
-GAP_G = 1.05     # Activ edge to poly gate bar (over the drain bar)
+# --- drawing constants (BAR, GAP_SD, GAP_G, WT: layout/mos.py) ---
+from mos import BAR, GAP_SD, GAP_G, WT  # noqa: E402,F401
 TRK = 0.9        # pitch of the M3 signal band
-WT = 0.3         # M2/M3 signal width
-
-
-def tbox(inst, lname):
-    """Boxes (um) of a layer of the placed instance, in the top cell's coordinates."""
-    ly = inst.cell.layout()
-    child = ly.cell(inst.cell_index)
-    r = db.Region(child.begin_shapes_rec(layer(ly, lname))).merged().transformed(inst.trans)
-    return sorted([(p.bbox().left / 1000, p.bbox().bottom / 1000, p.bbox().right / 1000, p.bbox().top / 1000)
-                   for p in r.each()])
-
-
-def cont_row(top, x1, x2, yc):
-    """A row of contacts between x1 and x2 centred on yc (0.16 squares at 0.36 pitch)."""
-    n = max(1, int((x2 - x1 - 0.16) / 0.36) + 1)
-    span = (n - 1) * 0.36 + 0.16
-    x0 = (x1 + x2 - span) / 2
-    for i in range(n):
-        rect(top, "Cont", x0 + i * 0.36, yc - 0.08, x0 + i * 0.36 + 0.16, yc + 0.08)
-
-
-class Mos:
-    """One MOS PCell with its three M1 bars: source bar on one side, drain bar and the poly gate
-    bar (with contacts) on the other. flip=False: drain/gate above the channel; True: below."""
-
-    def __init__(self, top, kind, x, y, w, l, ng, flip=False):
-        ly = top.layout()
-        self.c = pcell(ly, kind, w=f"{w:g}u", l=f"{l:g}u", ng=str(ng))
-        wf = w / ng
-        # flipped: mirror about the x axis, Activ spans y..y+wf either way
-        self.inst = place(top, self.c, x, y + wf, mirror=True) if flip else place(top, self.c, x, y)
-        a = tbox(self.inst, "Activ")[0]
-        self.x0, self.y0, self.x1, self.y1 = a
-        strips = [s for s in tbox(self.inst, "Metal1")]
-        xs = sorted((s[0] + s[2]) / 2 for s in strips)
-        gates = [g for g in tbox(self.inst, "GatPoly")]
-        s = -1 if flip else 1
-        ya, yb = (self.y0, self.y1) if not flip else (self.y1, self.y0)   # source side, drain side
-        # source bar
-        sb = yb - s * wf - s * (GAP_SD + BAR), ya - s * GAP_SD
-        sb = (min(sb), max(sb))
-        db_ = (yb + s * GAP_SD, yb + s * (GAP_SD + BAR))
-        db_ = (min(db_), max(db_))
-        gb = (yb + s * GAP_G, yb + s * (GAP_G + BAR))
-        gb = (min(gb), max(gb))
-        self.sbar, self.dbar, self.gbar = sb, db_, gb
-        self.xs_s, self.xs_d = xs[0::2], xs[1::2]
-        rect(top, "Metal1", self.x0, sb[0], self.x1, sb[1])
-        rect(top, "Metal1", self.x0, db_[0], self.x1, db_[1])
-        for xc in self.xs_s:
-            rect(top, "Metal1", xc - 0.08, min(sb[0], ya), xc + 0.08, max(sb[1], ya))
-        for xc in self.xs_d:
-            rect(top, "Metal1", xc - 0.08, min(db_[0], yb), xc + 0.08, max(db_[1], yb))
-        # gate poly: each finger carried past the drain bar into one poly bar with contacts
-        gx0 = min(g[0] for g in gates)
-        gx1 = max(g[2] for g in gates)
-        for g in gates:
-            rect(top, "GatPoly", g[0], min(yb, gb[0]), g[2], max(yb, gb[1]))
-            cont_row(top, g[0] + 0.07, g[2] - 0.07, (gb[0] + gb[1]) / 2)
-        rect(top, "GatPoly", gx0, gb[0], gx1, gb[1])
-        rect(top, "Metal1", min(gx0, self.x0), gb[0], max(gx1, self.x1), gb[1])
-        self.gx0, self.gx1 = min(gx0, self.x0), max(gx1, self.x1)
-
-    def yc(self, bar):
-        b = {"s": self.sbar, "d": self.dbar, "g": self.gbar}[bar]
-        return (b[0] + b[1]) / 2
-
-    def diode(self, top, right=True):
-        """Gate to drain with an M1 strap at one end of the bars."""
-        x = self.x1 - 0.4 if right else self.x0
-        y0, y1 = min(self.dbar[0], self.gbar[0]), max(self.dbar[1], self.gbar[1])
-        rect(top, "Metal1", x, y0, x + 0.4, y1)
-
-
-def via1(top, x, y):
-    rect(top, "Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    rect(top, "Metal1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-    rect(top, "Metal2", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-
-
-def via2(top, x, y):
-    rect(top, "Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    rect(top, "Metal2", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-    rect(top, "Metal3", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-
-
-class Router:
-    """M2 verticals from pins to one M3 horizontal trunk per net; records the verticals so that
-    two nets' M2 never come closer than the M2 space (checked in check())."""
-
-    def __init__(self, top):
-        self.top, self.v = top, []
-
-    def net(self, name, pins, ty, w=WT, x_ext=()):
-        xs = list(x_ext)
-        for (x, y, kind) in pins:
-            if kind == "m1":
-                via1(self.top, x, y)
-            if kind == "m3" and abs(y - ty) > 1e-6:
-                via2(self.top, x, y)
-            if abs(y - ty) > 1e-6:
-                wire(self.top, "Metal2", [(x, y), (x, ty)], WT)
-                self.v.append((name, x, min(y, ty), max(y, ty)))
-            if kind in ("m1", "m2") or abs(y - ty) > 1e-6:
-                via2(self.top, x, ty)
-            xs.append(x)
-        wire(self.top, "Metal3", [(min(xs), ty), (max(xs), ty)], w)
-        return min(xs), max(xs)
-
-    def check(self):
-        bad = []
-        for i, a in enumerate(self.v):
-            for b in self.v[i + 1:]:
-                if a[0] != b[0] and abs(a[1] - b[1]) < WT + 0.25 and a[2] < b[3] + 0.5 and b[2] < a[3] + 0.5:
-                    bad.append((a, b))
-        for a, b in bad:
-            print("hr_bgamp: M2 conflict", a, b)
-        return bad
-
-
-def cap(top, x, y, w, l):
-    """A cap_cmim with its MIM corner at (x, y) (the kit's PCell; its tabs are drawn by cap_terms)."""
-    ly = top.layout()
-    c = pcell(ly, "cmim", w=f"{w:g}u", l=f"{l:g}u")
-    place(top, c, x, y)
-    return c
-
-
-def vstack(top, t_layer, x, y):
-    """The kit's via_stack from Metal3 up to t_layer, centred at (x, y)."""
-    ly = top.layout()
-    c = ly.create_cell("via_stack", "SG13_dev", {"b_layer": "Metal3", "t_layer": t_layer,
-                                                  "vn_columns": 2, "vn_rows": 2,
-                                                  "vt1_columns": 1, "vt1_rows": 1})
-    place(top, c, x, y)
-
-
-def cap_terms(top, x, y, w, l, yb, yt):
-    """A cap with its terminal pads at heights yb (bottom plate, left) and yt (top plate, right)
-    above its corner: returns the M3 pad centres ((xb, yb), (xt, yt))."""
-    cap(top, x, y, w, l)
-    lyr = top.layout()
-    # bottom plate: Metal5 tab out of the left side, M3..M5 stack on it
-    xb = x - 2.2
-    top.shapes(lyr.layer(67, 0)).insert(db.Box(um(x - 2.8), um(y + yb - 0.6), um(x), um(y + yb + 0.6)))
-    vstack(top, "Metal5", xb, y + yb)
-    # top plate: TopMetal1 tab out of the right side, clear of the bottom plate, M3..TM1 stack
-    xt = x + w + 2.9
-    top.shapes(lyr.layer(126, 0)).insert(db.Box(um(x + w - 1.0), um(y + yt - 0.82), um(xt + 0.82), um(y + yt + 0.82)))
-    vstack(top, "TopMetal1", xt, y + yt)
-    return (xb, y + yb), (xt, y + yt)
 
 
 def draw(ly):

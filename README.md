@@ -105,9 +105,14 @@ pending), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 and GNU
                  # configuration in signoff/, and the pending list
 
 One bench at one corner while designing: `make whole CORNER=slow` (any bench name of
-signoff/horiref.toml). Longer sweeps outside CI, each recording its output in doc/records/,
-failures too: `make emi-sweep` (150 kHz–1 GHz), `make mc300` (300-sample trim Monte Carlo),
-`make startup-slow` (slow supply ramp).
+signoff/horiref.toml). `make layout` draws the reference core (build/layout/*.gds, generated, never
+committed); `make views` redraws the PNG views in doc/. Longer runs outside CI, each recording its
+output in doc/records/, failures too: `make headroom` (Vds − Vdsat of every device that must be
+saturated, at the three corners and the crossings), `make crossings` (whole, startup, stab_bg,
+stab_vi, emi and headroom at the seven crossings of the specification's ranges,
+sweeps/crossings.toml), `make blocks` (the block benches the docs cite), `make emi-sweep`
+(150 kHz–1 GHz), `make mc300` (300-sample trim Monte Carlo), `make startup-slow` (slow supply
+ramp).
 
 ## Layout of the repository
 
@@ -122,8 +127,15 @@ failures too: `make emi-sweep` (150 kHz–1 GHz), `make mc300` (300-sample trim 
 - `horiref/` — product code: `trim.py` (the production trim against measure(code)/set(code), with
   an ngspice implementation), `emi.py` (the EMI offset model, eqs. 2.1–2.18, and the average-shift
   measurement).
-- `signoff/` — `horiref.toml` (kind models), `horiref.limits.toml` (the locked rows, an equal copy
-  of the lock), `pending`.
-- `tests/` — product-code tests; `tests/faults/` planted faults (patches applied to a copy).
+- `layout/` — `core.py` (klayout.db with the kit's PCells) calls one drawing file a leaf:
+  `hr_bgcore.py`, `hr_bgamp.py`, `hr_ea.py`, `hr_trim.py`; `common.py` (layers and small helpers);
+  `views.py` (the PNG views in doc/).
+- `signoff/` — `horiref.toml` (kind models: every locked row, with the drawn leaves extracted),
+  `horiref_core.toml` (kind analog: DRC, LVS and C-only extraction of the four drawn leaves, one
+  row on each leaf alone, the planted layout fault), `horiref.limits.toml` (the locked rows, an
+  equal copy of the lock), `pending`.
+- `sweeps/` — `long.toml` and `crossings.toml`: configurations of the make targets outside CI.
+- `tests/` — product-code tests; `tests/faults/` planted faults (patches applied to a copy):
+  kick_open.patch (a circuit), trim_serpentine.patch (the layout), crippled_op.patch (a bench, D11).
 
 CI (`.ci/run`) installs the Python packages the tests import and runs `make test`.

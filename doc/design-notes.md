@@ -1,6 +1,6 @@
 # horiref — design notes
 
-Each design failure met while building the first cut, with its cause and its fix. Figures name
+Each design failure met while building the first cut and the drawn core, with its cause and its fix. Figures name
 the run that showed them (`signoff sim signoff/horiref.toml BENCH --corner C`, or a block bench of
 the same name run on its leaves).
 
@@ -133,3 +133,59 @@ the same name run on its leaves).
     the EA's systematic offset at fast (0.102 mV with the assist, under 0.1 mV without; scratch
     variants removing each part of the assist gave 0.086–0.102 mV) tripping rout's nominal
     equilibrium bound: open, in signoff/pending.
+
+## Review of the first cut, and the drawn core
+
+27. **The EA's output cascodes in triode at ff, 125 C (R1).** A scratch deck of the whole circuit
+    at fast read MP6 at Vds = 39 mV against its PSP vdss of 0.30 V (MP5: 154 against 203 mV). Cause:
+    the cascode bias was a strong-inversion pMOS diode (1/20 um) whose Vsg grew to 2.2 V hot, so
+    the mirror took ~1 V and the cascodes nothing. Fix: a Sooch-type bias, VCPE = VDD − I·RCB −
+    Vsg(MPCB) with MPCB a copy of the cascodes at their current, so the mirror's Vsd is I·RCB; I is
+    mirrored from hr_bgamp's RB current, an rppd of the same width, so I·RCB is free of the sheet
+    resistance and grows with temperature as Vdsat does. MP3/MP4 went from 2/8 to 8/8 um (Vdsat
+    0.51 → 0.29 V at fast), MP5/MP6 from 4/1 to 16/1 um. Run: `make headroom`
+    (doc/records/headroom.txt).
+28. **A first RCB of 10 × 96 um (0.85 RB) left MP5 69 mV above Vdsat at fast** (same scratch
+    deck: MP3 0.64 V of Vsd for 0.29 V of Vdsat). Fix: 8 segments (0.68 RB): MP3 222, MP5 198,
+    MP6 338 mV above Vdsat at fast (headroom bench, `signoff sim sweeps/crossings.toml headroom
+    --corner fast --schematic`).
+29. **The bandgap's 100 MHz shift was the core diodes' rectification (R2).** Supply RF reached VA
+    and VB as common mode through the amplifier's tail and its pair's ~0.3 pF Cgs a side, and Q1
+    rectified it (v²/4V_T, ×8.4 onto VBG). Fix: CVA and CVB, 2 pF cap_cmim from VA and VB to VSS.
+    Runs: emi at slow, 100 MHz (`signoff sim signoff/horiref.toml emi --corner slow --at
+    f_emi=1e8`, commit 958ef23's cells): VA 0.97 mV peak (the review read ~4.5 mV), VTAP shift
+    −0.0077 % against −0.180 % before, and emi.py's diode term predicts −0.0083 %; stab_bg at tt
+    73.7° (75.3° before).
+30. **The whole circuit's zero-state operating point failed at tt on the extracted core**
+    (startup_static, the first run with the drawn leaves). Source stepping died at VDD ≈ 1.23 V
+    (1.27 V at ff, −40 C) with NaN iterates, at a point where the core is still off (VA = VBG ≈
+    0.44 V) and its junctions carry only gmin. Scratch decks of that run, each changed in one way:
+    the schematic hr_bgcore in place of the extracted one converged; the extracted one with its
+    parasitic capacitors and floating nets removed, and with selft = 0 on its npn13G2, did not
+    (the same devices in another order); srcsteps = 100, gminsteps = 100, rshunt = 1e8, no
+    nodeset, and code 15 (the latches' own power-up state, to rule them out) all failed at
+    ff, −40 C; gmin = 1e-10 converged at tt. Cause: a near-singular Jacobian on the dead branch,
+    where the result turns on the device order. Fix for the locked row: gmin = 1e-10 S in
+    startup_static (rshunt is already 1e-10 S a node): tt 0.23 %, slow 9.11 %, fast 9.72 %, each
+    the same as its 1 ms ramp. Not fixed: the project's row startup_static_ff_cold still fails in
+    9 of 10 samples at ff, −40 C (signoff/pending).
+31. **The EMI bench's step.** The bench now runs one transient from the supply ramp (R5), 60 µs at
+    a fixed step of 1/25 of the RF period: 150,000 points and ~8 min at 100 MHz. A scratch run
+    with the step left to ngspice's error control (tmax 20 ns) took 4.4 min but read a shift of
+    0.0226 % against 0.0083 % with the fixed step (tt, 100 MHz): the fixed step was kept.
+32. **The extracted npn13G2 carry no selft = 0.** Magic's netlist gives `npn13g2 nx=1`, so the
+    extracted core simulates with the model's default self-heating (selft = 1), which the
+    schematic turns off (it stalled the first cut's operating points). It did not stop any run of
+    this session; at 2 µA the self-heating is nil.
+33. **Layout: SENSE picked up 5.8 fF from the bit-4 gate bus** (hr_trim's first drawing, in the
+    extraction). Fix: SENSE moved away, with a grounded Metal3 shield between; the remaining
+    coupling from gate lines into SENSE is 0.3 fF.
+34. **Layout: R1 beside R2b broke Sal.d/Sal.e** (hr_bgcore's first drawing: R1 is 4 µm longer
+    than its neighbours, and its salicide block came too close to their contact heads). Fix:
+    1 µm more space on both sides of R1.
+35. **The bandgap amplifier's self-bias loop can exceed unity gain against a weak load**
+    (core_hr_bgamp, schematic, tt, in its first form): with 210 kΩ to VSS as OUT's load, the
+    loop OUT → RB → MB → tail → M1 → M3C → M7 → OUT gave a negative slope (−75.6 dB). With the
+    core's own resistors as the load the sign is right at every corner, and bg_step shows the
+    whole bandgap settling without ringing (R8). Fix of the bench: the core's resistors as its
+    load; the cell is unchanged, and the finding stands beside R8 in the review table.

@@ -1,7 +1,9 @@
 # horiref — review table
 
-The findings of the plan's design review (D1–D11) and of its second review (cases, in
-`doc/design_review.rst`), each with the test or run that shows it and its state. "Run" names a
+The findings of the plan's design review (D1–D11), of its second review (cases, in
+`doc/design_review.rst`) and of the review of the first cut (R1–R10), each with the test or run
+that shows it and its state. Rows D1–D11 and case 1 keep the figures of the first cut's CI run;
+rows R1–R10 name their own runs (commit 958ef23 unless said). "Run" names a
 bench of `signoff/horiref.toml` (`signoff sim signoff/horiref.toml BENCH --corner C`, or the CI
 run `signoff run signoff/horiref.toml`); every figure here is from the schematic (no layout is
 drawn yet). Figures are those of the CI run recorded in the README (commit ddcecea) unless a bench is named.
@@ -10,7 +12,7 @@ drawn yet). Figures are those of the CI run recorded in the README (commit ddcec
 |---|---|---|
 | D1 — V-to-I loop sign | `whole` at tt: 9.95 µA on every output (not 0 or 40 µA); `stab_vi`: loop-gain phase at low frequency 178.8° (negative feedback), 99 dB | met |
 | D2 — differential RF at the EA inputs | `emi` records `ea_rf_mv`, the peak RF of v(INP) − v(INN) at the pair's gates, beside the shift and emi.py's prediction (`ea_vos_model_mv`) at 1/10/100 MHz; matched RC (rppd + cap_cmim) on both EA inputs, tree gates RC-filtered to VSS | shown, and the plan's ~1 mV is missed below 100 MHz: 16.2–16.6 mV at 1 MHz and 4.0–6.1 mV at 10 MHz (0.14–0.20 mV at 100 MHz); the rectified offset stays ≤ 0.064 mV by the model (≤ 0.38 mV in the transient at 1 MHz, where the loop still follows the RF) and the shift ≤ 0.071 %: open as a plan target, not a row (README, EMI table) |
-| D3 — bgamp rectification ×11 onto VBG | hr_bgamp's pair sized with the EMI model beside the devices (well on the common source, centre-drain tail, C_T ≈ 2.4 fF against 2 C_gs ≈ 650 fF: V_OS/V_D 0.013 at 10 MHz, 0.016 at 100 MHz; horiref/emi.py BG_PAIR, tests/test_emi.py); `emi` records `bg_rf_mv` (peak RF of v(VA) − v(VB)), `bg_vos_model_mv` and `vtap_shift_pct` | met: ~1 mV of RF at VA − VB gives ≤ 16 µV by the model, under the 0.1 mV bound, so no RC was added at VA/VB |
+| D3 — bgamp rectification ×11 onto VBG (reopened by R2) | hr_bgamp's pair sized with the EMI model beside the devices (well on the common source, centre-drain tail, C_T ≈ 2.4 fF against 2 C_gs ≈ 650 fF: V_OS/V_D 0.013 at 10 MHz, 0.016 at 100 MHz; horiref/emi.py BG_PAIR, tests/test_emi.py); `emi` records `bg_rf_mv` (peak RF of v(VA) − v(VB)), `bg_vos_model_mv` and `vtap_shift_pct` | met for the pair (≤ 16 µV by the model); the VTAP shift itself was the core diodes' (R2): shown met by R2's record below |
 | D4 — output sinks for 1.5 % matching | `trim_mc` prints `ratio_worst_pct` (IOUTk/IOUT0) for each of 30 samples; `benches/dist.sp` alone, 30 samples: σ(IOUTk/IOUT0) 0.199/0.221/0.232 % (800 µm² per device) | met (outputs_1p5pct met, worst 0.97 % in 30 samples; 1.33 % in the 300-sample record) |
 | D5 — idd counted the outputs | `idd`: loads from VLOAD; a fifth standard load on IOUT0 moves idd by 7e-5 % (`idd_fifth_load_delta_pct`) | met |
 | D6 — trim span margin | `trimdac` at tt/slow/fast: span 43.12–43.14 %, steps 1.3985–1.4012 % (segments of equal length, equal head share) | met |
@@ -20,3 +22,13 @@ drawn yet). Figures are those of the CI run recorded in the README (commit ddcec
 | D10 — level shifters with VDDD absent or weak | `benches/lshift.sp`: VDD ramp with VDDD = 0 from each latch state, 10 of 10 at tt/slow/fast; toggle ≤ 41 ns at ss, −40 C, 3.6 V, VDDD = 1.08 V; static current < 5 nA | met; limitation kept: VDDD lost while VDD stays up keeps the last valid code (design note 12) |
 | D11 — transient-op fallback | every op deck, the trim driver and the seeded op benches (benches/op_run.py: linereg, rout; emi_run.py; kick_run.py) give `optran 1 1 1 0 10u 0` (fallback off); equilibrium checked (0.1 mV nominal, 10 mV in mismatch runs, with rail checks: design note 15); tests/test_benches.py runs a crippled-op copy of `rout` (tests/faults/crippled_op.patch: itl1=2, no gmin or source stepping, no seeding), which prints no figure | met; the equilibrium bound in mismatch runs departs from the plan's 0.1 mV, with its reason; at fast the EA's systematic offset (0.102 mV) now trips the nominal bound in `rout` (signoff/pending) |
 | Second review, case 1 — start-up lets go at −40 C on ff | hr_startup ends its kick on VBG − VA (~0.1 V), not on VBG; `bg_startup` at ff, 3.6 V, −40 C, 10 samples: all start; own row `startup_static_ff_cold` (fast corner at −40 C, 10 samples) | fixed; the own row is run by CI |
+| R1 — EA output cascodes in triode at ff, 125 C | `make headroom` (doc/records/headroom.txt): Vds − Vdsat (the kit's PSP vdss) of every device of hr_ea, hr_pass, hr_dist and hr_bgamp that must be saturated, at tt, slow, fast and the seven crossings; bias of design note 27 | met: worst 87.1 mV (hr_dist's input cascode MCD, ff with wcs passives); the EA's worst is MP3, 128.5–188.5 mV; MP6 at fast 338 mV (was −261 mV: 39 mV across it against 0.30 V). output_compliance's pending reason was the EA's offset: removed, the row now has a figure at every corner (R4) |
+| R2 — the 100 MHz shift is the core diodes' | CVA/CVB (2 pF) at VA and VB; `emi` prints va_rf_mv, vb_rf_mv, ve2_rf_mv and emi.py's diode term (`vtap_diode_model_pct`, horiref.emi.kuijk_vbg_shift, tests of a known answer at −40 C and 27 C and of garbled input) beside vtap_shift_pct; `stab_bg` rechecked | met: slow, 100 MHz: VA 0.97 mV peak (aim ≤ 2 mV), VTAP −0.0077 % against the model's −0.0083 %; tt: VA 0.22 mV. stab_bg 73.7° at tt (design note 29); every corner in the CI run (README) |
+| R3 — code sources started at 0 | benches/dut.inc: the code sources are DC from t = 0; `emi` prints `off_a_iout0_ua`, `off_b_iout0_ua` and `off_drift_pct` (the RF-off window's halves) | met: off_drift_pct 0.00008 % at slow, 100 MHz |
+| R4 — 0.1 mV equilibrium bound rejected a real offset | benches/op_run.py: each seeded operating point against the averages of its seeding transient (outputs ≤ 0.05 %, INP − INN and VA − VB ≤ 50 µV), rail checks kept; tests/test_benches.py: the crippled-op copy of `rout` prints no figure | met: rout prints a figure at fast (0.015 %); the crippled copy prints none (pytest) |
+| R5 — EMI bench stood on a whole-circuit op | benches/emi_run.py: one transient from the supply ramp (uic, no operating point), generator from an .ac of the RF network alone, then scaled on the measured pin amplitude (printed: pin_rf_mv, calibration_runs) | met at the three corners (CI run) and run at the crossings (`make crossings`, doc/records/crossings.txt) |
+| R6 — stab_vi at code 16 only | `stab_vi` prints pm_deg_c0, pm_deg_c16, pm_deg_c31; pm_deg is the worst | met: slow 49.1° (code 0), 53.2°, 57.1° |
+| R7 — the D5 case could not fail | `idd` run 2 feeds the loads from the VDD pin: idd_loads_on_vdd_rise_ua; own row `idd_excludes_outputs` (≥ 30 µA) | met: tt idd 43.7 µA, rise 39.8 µA (= iload_ua) |
+| R8 — bgamp's bias loop left closed | `bg_step`: 0.5 µA into VBG and a 100 mV VDD step; own row `bg_bias_loop_ringing` (overshoot ≤ 25 %) at every corner; the amplifier alone into a weak load (design note 35) | met: overshoot 0.82 % tt, 0.68 % slow, 1.27 % fast; with 210 kΩ to VSS as its only load the bias loop's gain passed unity (core_hr_bgamp's first form): the core's load keeps it under |
+| R9 — figures with no recorded run | `make blocks` (doc/records/blocks.txt: dist 30 samples, trim_rt, lshift, bg_startup 10 samples), `make headroom`, `make crossings`; every make target records its output, failures too | open in part: `make mc300` was not run again on the present cells (about 95 min on 8 cores; not run in this session): doc/records/mc300.txt is of commit a3414e9's cells |
+| R10 — smaller points | rshunt: kept in the op benches (1e-10 S a node, as gmin); the trim-gate RC's 4.7 MHz: kept, the on-switches carry no current and ~1 fF of Cgs into a 30 kΩ tap passes nothing at 1 MHz; VTAP and IBN wire loads: the drawn leaves' nets are extracted, the parents' short nets carry none; lshift.sp now loads each output with the tree's filter (100 kΩ into 0.34 pF); hr_pass's 15 pF: kept (the V-to-I loop's dominant pole and the pass's RF hold) | answered as said |
