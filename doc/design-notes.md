@@ -189,3 +189,12 @@ the same name run on its leaves).
     core's own resistors as the load the sign is right at every corner, and bg_step shows the
     whole bandgap settling without ringing (R8). Fix of the bench: the core's resistors as its
     load; the cell is unchanged, and the finding stands beside R8 in the review table.
+36. **Open: the 1 MHz EMI shift grew with CVA/CVB** (CI run of commit 958ef23, emi at slow, 1 MHz:
+    output 0.20 %, VTAP −0.118 %, against 0.071 % and −0.008 % in the first cut). At 1 MHz the RF
+    is inside the bandgap loop's bandwidth (crossover ~130 kHz); the differential RF at VA − VB rose
+    from 0.42 to 3.0 mV with equal 2 pF on nodes of unequal impedance (VA ~12 kΩ, VB ~25 kΩ), and
+    the core-diode term explains only −0.023 %. Within the 0.3 % stretch; the next pass sizes CVB
+    against CVA for equal RF at the pair (inside the loop: stab_bg rechecks).
+37. **Start-up settles close to its limit at ss, 125 C, 2.7 V** (`make crossings`, 10 samples:
+    0.98 % against 1 %, 20 µs after the ramp). Met; the slow corner of the specification (−40 C)
+    reads ~0.01 %. Noted for hr_startup's next pass.
