@@ -28,75 +28,103 @@ mid-code, the current rises 1.4 % a code); with VDDD absent the macro powers up 
 
 ## Results
 
-Every figure below is from the **schematic** (no layout is drawn yet; the rows that the
-specification marks "extracted" are judged on the schematic until it is), from one CI run:
-`bash .ci/run` in a clean clone of commit ddcecea on 2026-12-23 (its `signoff run
-signoff/horiref.toml` ended `SIGNOFF OPEN`; the whole CI took 12.9 min wall on 8 cores). Corners:
-tt (3.3 V, 27 C), slow (ss, 2.7 V, −40 C, wcs) and fast (ff, 3.6 V, 125 C, bcs).
+From one CI run, `bash .ci/run` in a clean clone of commit 958ef23 on 2026-12-23 (its `signoff run
+signoff/horiref.toml` ended `SIGNOFF OPEN`; the whole CI took 79.3 min wall on 8 cores, shared
+with `make crossings` for its first hour). The four leaves of the reference core — hr_bgcore,
+hr_bgamp, hr_ea, hr_trim — are **drawn and extracted** (C only) in every row; hr_startup, hr_pass,
+hr_lshift and hr_dist are **schematic** with their estimated wire loads. Corners: tt (3.3 V,
+27 C), slow (ss, 2.7 V, −40 C, wcs) and fast (ff, 3.6 V, 125 C, bcs).
 
 | row | limit | figure (worst) | where | state |
 |---|---|---|---|---|
-| function_typical: untrimmed worst output error at code 16 | ≤ 3 % | 0.48 % | tt | met |
-| function_corners | ≤ 15 % | 9.41 % | fast | met |
+| function_typical: untrimmed worst output error at code 16 | ≤ 3 % | 0.20 % | tt | met |
+| function_corners | ≤ 15 % | 9.76 % | fast | met |
 | trim_span | ≥ 40 % | 43.12 % | slow | met |
-| trim_step_max / trim_step_min | ≤ 1.8 / ≥ 0.8 % | 1.401 / 1.399 % | tt / slow | met |
-| trimmed_1pct: IOUT0 after a 27 C trim, 30 samples | ≤ 1 % | 0.68 % | tt | met |
-| outputs_1p5pct: worst output after the trim, 30 samples | ≤ 1.5 % | 0.97 % | tt | met |
-| untrimmed_spread (reported) | — | 3σ −7.99 % / +6.69 % | tt, 30 samples | reported |
-| total_error: after the trim, −40..125 C × 2.7..3.6 V | ≤ 5 % | 1.06 % | tt | met |
-| line_regulation, 30 samples | ≤ 1 % | 0.033 % | slow | met |
-| output_compliance 0.8 V → VDD | ≤ 0.5 % | 0.010 % tt, 0.007 % slow; no figure at fast | fast | **open** (signoff/pending: the equilibrium check trips on the EA's 0.102 mV systematic offset at ff, 125 C) |
-| emi_shift: 300 mV at the pin, 1/10/100 MHz | ≤ 1 % | 0.180 % | slow, 100 MHz | met |
-| emi_shift_stretch | ≤ 0.3 % | 0.180 % | slow, 100 MHz | met (stretch) |
-| startup: 20 µs after a 10 µs ramp, 10 samples | ≤ 1 % | 0.012 % | slow | met |
-| startup_static | ≤ 15 % | 9.47 % | fast | met |
-| supply_current (outputs excluded) | ≤ 100 µA | 43.7 µA | tt | met |
-| bg_phase_margin | ≥ 45° | 75.3° | fast | met |
-| vi_phase_margin | ≥ 45° | 55.1° | slow | met |
+| trim_step_max / trim_step_min | ≤ 1.8 / ≥ 0.8 % | 1.401 / 1.398 % | tt / slow | met |
+| trimmed_1pct: IOUT0 after a 27 C trim, 30 samples at each corner | ≤ 1 % | 0.65 / 0.70 / 0.72 % | tt / slow / fast | met |
+| outputs_1p5pct: worst output after the trim, 30 samples at each corner | ≤ 1.5 % | 1.09 / 0.82 / 1.08 % | tt / slow / fast | met |
+| untrimmed_spread (reported) | — | mean 0.04 %, σ 1.63 % | tt, 30 samples | reported |
+| total_error: after the trim, −40..125 C × 2.7..3.6 V (extracted core) | ≤ 5 % | 0.76 % | tt | met |
+| line_regulation, 30 samples | ≤ 1 % | 0.029 % | slow | met |
+| output_compliance 0.8 V → VDD | ≤ 0.5 % | 0.015 % | fast | met (a figure at every corner: R4) |
+| emi_shift: 300 mV at the pin, 1/10/100 MHz (extracted core) | ≤ 1 % | 0.201 % | slow, 1 MHz | met |
+| emi_shift_stretch | ≤ 0.3 % | 0.201 % | slow, 1 MHz | met (stretch) |
+| startup: 20 µs after a 10 µs ramp, 10 samples | ≤ 1 % | 0.074 % | slow | met |
+| startup_static | ≤ 15 % | 9.72 % | fast | met |
+| supply_current (outputs excluded) | ≤ 100 µA | 43.8 µA | tt | met |
+| bg_phase_margin | ≥ 45° | 69.8° | fast | met |
+| vi_phase_margin: worst of codes 0, 16, 31 (R6) | ≥ 45° | 48.2° | slow | met |
 | model_*, logic_* | | not built yet | | signoff/pending |
-| own row startup_static_ff_cold (second review, case 1) | ≤ 15 % | no figure in 5 of 10 samples | fast at −40 C | **open** (signoff/pending) |
-| own row kick_off_effect (D8) | ≤ 0.1 % | 0.0005 % | fast, 10 MHz | met |
+| own row startup_static_ff_cold (second review, case 1) | ≤ 15 % | no figure in 9 of 10 samples | fast at −40 C | **open** (signoff/pending, design note 30) |
+| own row kick_off_effect (D8) | ≤ 0.1 % | 0.0000 % | fast, 10 MHz | met |
+| own row bg_bias_loop_ringing (R8) | ≤ 25 % | 3.76 % | tt | met |
+| own row idd_excludes_outputs (R7) | ≥ 30 µA | 39.9 µA | tt | met |
 
-The same run's trim codes are 16 (tt), 23 (slow) and 9 (fast); the trimmed IOUT0's slope over
-−40..125 C at 3.3 V is −21, −8 and −28 ppm/K (D7's record, bench total).
+The same run's trim codes at the typical part are 16 (tt), 23 (slow) and 9 (fast), and over the
+30 samples 13–19, 20–25 and 6–11; the trimmed IOUT0's slope over −40..125 C at 3.3 V is −18, −5 and
+−24 ppm/K (D7's record, bench total); the worst IOUTk/IOUT0 ratio error over the 90 trimmed
+samples is 0.54 % (D4).
 
-EMI bench (benches/emi_run.py, the averages and the model from horiref/emi.py), same run, worst
-output shift in %, with the measured RF at the pin and at the two amplifiers' inputs (D2, D3):
+EMI bench (benches/emi_run.py and emi_post.py, with horiref/emi.py), same run, worst output shift,
+the RF at the pin and at the core's node VA (R2), the VTAP shift against emi.py's core-diode term,
+and the EA pair's RF with its rectified offset, transient against the model (schematic areas /
+extracted tail capacitances):
 
-| corner | f | pin RF | shift | VTAP shift | EA pair RF | EA offset: transient / model | bgamp RF | bgamp model |
-|---|---|---|---|---|---|---|---|---|
-| tt | 1 MHz | 303 mV | 0.049 % | −0.006 % | 16.6 mV | −0.31 / 0.064 mV | 0.47 mV | 0.004 mV |
-| tt | 10 MHz | 301 mV | 0.027 % | −0.011 % | 5.0 mV | −0.059 / 0.040 mV | 1.01 mV | 0.014 mV |
-| tt | 100 MHz | 300 mV | 0.110 % | −0.113 % | 0.17 mV | −0.013 / 0.007 mV | 0.36 mV | 0.006 mV |
-| slow | 1 / 10 / 100 MHz | 303 / 301 / 300 mV | 0.071 / 0.028 / 0.180 % | −0.008 / −0.015 / −0.180 % | 16.2 / 4.0 / 0.14 mV | −0.38 / −0.045 / −0.009 vs 0.062 / 0.032 / 0.006 mV | 0.42 / 0.94 / 0.37 mV | 0.003 / 0.013 / 0.006 mV |
-| fast | 1 / 10 / 100 MHz | 303 / 301 / 300 mV | 0.025 / 0.028 / 0.065 % | −0.005 / −0.008 / −0.067 % | 16.2 / 6.1 / 0.20 mV | −0.24 / −0.087 / −0.029 vs 0.063 / 0.048 / 0.009 mV | 0.48 / 1.05 / 0.34 mV | 0.004 / 0.014 / 0.005 mV |
+| corner | f | pin RF | shift | VA RF | VTAP shift / diode model | EA pair RF | EA offset: transient / model / model drawn |
+|---|---|---|---|---|---|---|---|
+| tt | 1 MHz | 303 mV | 0.150 % | 2.13 mV | -0.0970 / -0.0161 % | 15.44 mV | -0.398 / 0.059 / 0.061 mV |
+| tt | 10 MHz | 306 mV | 0.017 % | 1.31 mV | -0.0113 / -0.0115 % | 3.97 mV | -0.029 / 0.032 / 0.049 mV |
+| tt | 100 MHz | 306 mV | 0.006 % | 1.04 mV | -0.0067 / -0.0074 % | 0.29 mV | 0.032 / 0.013 / 0.020 mV |
+| slow | 1 MHz | 303 mV | 0.201 % | 2.14 mV | -0.1182 / -0.0226 % | 14.65 mV | -0.540 / 0.056 / 0.058 mV |
+| slow | 10 MHz | 306 mV | 0.013 % | 1.16 mV | -0.0112 / -0.0117 % | 3.20 mV | -0.017 / 0.026 / 0.040 mV |
+| slow | 100 MHz | 306 mV | 0.005 % | 0.97 mV | -0.0077 / -0.0083 % | 0.26 mV | 0.036 / 0.011 / 0.017 mV |
+| fast | 1 MHz | 303 mV | 0.098 % | 2.12 mV | -0.0746 / -0.0111 % | 15.50 mV | -0.254 / 0.060 / 0.062 mV |
+| fast | 10 MHz | 306 mV | 0.022 % | 1.46 mV | -0.0105 / -0.0106 % | 4.79 mV | -0.038 / 0.039 / 0.060 mV |
+| fast | 100 MHz | 306 mV | 0.006 % | 1.12 mV | -0.0056 / -0.0065 % | 0.33 mV | 0.026 / 0.014 / 0.022 mV |
 
-The model column is emi.py's bound (|cos| = 1) for the pair as drawn, from the measured RF at its
-gates and at the pin. At 10 and 100 MHz the transient's own rectified offset at the EA pair lies
-within 1.5–3× of the model; at 1 MHz it is ~5× the model and of the other sign: there the RF at
-the pair (16 mV, over the plan's ~1 mV) is inside the loop's bandwidth, and the loop's own
-response, not the pair's rectification, sets the mean. At 100 MHz the shift is the bandgap's
-(VTAP), within its 0.2 % allocation.
+At 1 MHz the RF is inside the bandgap loop's bandwidth and the VTAP shift (−0.07 to −0.12 %) is
+several times the core-diode term: there the loop's own large-signal response sets the mean
+(design note 36); the output shift stays within the 0.3 % stretch. At 10 and 100 MHz VTAP's shift
+agrees with the diode term within 15 %.
 
-The 300-sample trim Monte Carlo (`make mc300`, doc/records/mc300.txt, cells of commit a3414e9,
-before the start-up change): all 300 samples met, trimmed IOUT0 ≤ 0.70 %, worst output 1.33 %.
-The slow-ramp start-up (`make startup-slow`, doc/records/startup-slow.txt, 1 ms ramp): every
-corner within 4e-7 % of its final value 20 µs after the ramp. The full EMI sweep
-(`make emi-sweep`, 150 kHz–1 GHz) has not been run yet.
+The drawn core (signoff/horiref_core.toml, same run, `SIGNOFF PASS`): zero DRC errors, LVS match
+and C-only extraction of each leaf, one row on each leaf alone, and the planted layout fault
+`trim_serpentine_parity` (tests/faults/trim_serpentine.patch) failing LVS. Areas (reported, gating
+nothing): hr_bgcore 9,255 µm², hr_bgamp 10,386 µm², hr_ea 10,697 µm², hr_trim 13,198 µm².
+Views, drawn from the GDS by layout/views.py (`make views`):
 
-Project rows (signoff/horiref.toml): `startup_static_ff_cold` (the second review's case 1) and
-`kick_off_effect` (D8: KICK connected against opened at ff/125 C, at DC and under 10 MHz RF).
-The planted fault `kick_left_open` (tests/faults/kick_open.patch) fails startup_static in the same
-run. The design review's findings and their runs are in doc/review.md, the design failures met on
-the way in doc/design-notes.md, the second review's cases in doc/design_review.rst. What is not
-met or not built stands in `signoff/pending`, which CI prints.
+| hr_bgcore | hr_bgamp | hr_ea | hr_trim |
+|---|---|---|---|
+| ![hr_bgcore](doc/layout_hr_bgcore.png) | ![hr_bgamp](doc/layout_hr_bgamp.png) | ![hr_ea](doc/layout_hr_ea.png) | ![hr_trim](doc/layout_hr_trim.png) |
+
+Records outside CI (doc/records/, each stamped with its commit; cells of commit 958ef23):
+`make headroom` — the smallest Vds − Vdsat of the devices that must be saturated is 87 mV (hr_dist's
+input cascode, ff with wcs passives) over the three corners and seven crossings (R1). `make
+crossings` — at the seven crossings (ss −40 C 3.6 V; ff 125 C 2.7 V; ss with bcs passives; ff with
+wcs; sf −40 C and fs 125 C at 2.7 V; ss 125 C 2.7 V; schematic): whole 0.46–10.2 % untrimmed,
+startup ≤ 0.98 % (ss, 125 C, 2.7 V: the closest to its 1 % limit), stab_vi ≥ 50.1°, stab_bg
+70.7–76.4° at six of them and **no figure at ss, −40 C, 3.6 V** (its operating point does not
+converge: signoff/pending), EMI ≤ 0.058 % at 1 MHz and ≤ 0.016 % at 100 MHz. `make blocks` — D4:
+σ(IOUT1/IOUT0) 0.199 % (hr_dist alone, 30 samples); D7: mean TC of R(tap 16) 171.5 ppm/K
+(158.6 ppm/K at 27 C); D10: toggle ≤ 29 ns at ss, −40 C, 3.6 V, power-up to code 16 with VDDD
+absent; case 1: the bandgap alone starts from its zero state in 10 of 10 samples at ff, −40 C.
+Not run again on the present cells: `make mc300` (the record is of commit a3414e9's cells: all 300
+samples met) and `make emi-sweep` (never run).
+
+Project rows (signoff/horiref.toml): `startup_static_ff_cold` (the second review's case 1),
+`kick_off_effect` (D8), `bg_bias_loop_ringing` (R8) and `idd_excludes_outputs` (R7). The planted
+fault `kick_left_open` (tests/faults/kick_open.patch) fails startup_static in the same run. The
+design reviews' findings and their runs are in doc/review.md, the design failures met on the way
+in doc/design-notes.md, the second review's cases in doc/design_review.rst. What is not met or not
+built stands in `signoff/pending`, which CI prints.
 
 ## Use
 
 The project needs the machine's tools: **signoff** (the sign-off command: it supplies the kit's
 model headers at each corner and judges every row; only a run whose last line is
 `SIGNOFF PASS` is signed off — today's last line is `SIGNOFF OPEN`: rows and parts stand
-pending), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 and GNU make.
+pending), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout (its Python module too), Magic and
+netgen (for the sign-off's DRC, LVS and extraction), Python 3 and GNU make.
 
     make run     # the whole circuit at tt: the production trim (horiref/trim.py) on one
                  # simulated part; prints the trim code, the four trimmed outputs and the
