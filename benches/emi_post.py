@@ -47,8 +47,8 @@ def load(path) -> dict:
     return low
 
 
-# VTAP / VBG of the core's divider (cells/hr_bgcore.spice: ldb / (ldt + ldb) = 1066 / 1946)
-VTAP_OVER_VBG = 1066.0 / 1946.0
+# VTAP / VBG of the core's divider as drawn (cells/hr_bgcore.spice: RDB 17 of 31 equal units)
+VTAP_OVER_VBG = 17.0 / 31.0
 
 
 def peak(t, y, window, f):

@@ -8,9 +8,9 @@ RF-ridden VDD pin itself (the loads are used so), through its own 0 V ammeter.
 No DC operating point of the whole circuit is on the bench's path (R5): one transient from the
 supply ramp (0 -> vdd in 10 us through the choke, code 16 from t = 0, no operating point: uic),
 settled to 30 us, RF off 30..40 us (the RF-off average; each half is printed, R3), RF on from
-40 us, settled 10 us, the RF-on average 50..60 us; a fixed step of 1/25 of the RF period. The generator is calibrated without an operating point of the macro:
-its first amplitude comes from an .ac of the RF network alone, with the macro's pin as C_PIN_EST;
-the pin amplitude is then measured in the transient (peak over the last 20 periods of the RF-on
+40 us, settled 10 us, the RF-on average 50..60 us; a fixed step of 1/25 of the RF period. The
+generator is calibrated without an operating point of the macro: its first amplitude comes from
+an .ac of the RF network alone, with the macro's pin as C_PIN_EST; the pin amplitude is then measured in the transient (peak over the last 20 periods of the RF-on
 window), and if it lies outside PIN_OK (300 mV to 4 % over: never less than the specification's
 amplitude, and a rectified shift grows with it) the generator is scaled by 0.306 V over it and the
 transient runs again (at most twice). The pin amplitude is printed (pin_rf_mv).

@@ -218,9 +218,10 @@ def kuijk_vbg_shift(v_q1_pk: float, v_q2_pk: float, r2_over_r1: float, temp_c: f
     return -(1.0 + k) * diode_rectified_shift(v_q1_pk, temp_c) + k * diode_rectified_shift(v_q2_pk, temp_c)
 
 
-# cells/hr_bgcore.spice: R2 = 392 um, R1 = 53 um of rppd, both w = 0.5 um; with their contact heads
-# (2 x 35 ohm um / w) and a sheet of ~260 ohm: (260 x 784 + 140) / (260 x 106 + 140) = 7.36.
-BG_R2_OVER_R1 = 7.36
+# cells/hr_bgcore.spice: R2 = 392 um as 8 drawn segments of 49 um (8 head pairs), R1 = 53 um (one),
+# all w = 0.5 um; with a sheet of ~260 ohm and 2 x 35 ohm um / w of heads a segment:
+# (260 x 784 + 8 x 140) / (260 x 106 + 140) = 7.40.
+BG_R2_OVER_R1 = 7.40
 
 
 # ---------------------------------------------------------------- the measurement of a waveform
