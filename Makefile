@@ -44,17 +44,18 @@ $(BENCHES):
 # Longer sweeps, outside CI; each records its result in doc/records/, failures too.
 # Each record starts with a line that names the run, its date and the commit of its tree.
 STAMP = echo "\# Record of \`make $@\`, run $$(date -u +%F\ %H:%M) UTC on the tree of commit $$(git rev-parse --short HEAD) (schematic). Its output as printed:"
+XSTAMP = echo "\# Record of \`make $@\`, run $$(date -u +%F\ %H:%M) UTC on the tree of commit $$(git rev-parse --short HEAD) (drawn leaves extracted, the rest schematic). Its output as printed:"
 
-emi-sweep:
-	{ $(STAMP); signoff sim sweeps/long.toml emi --corner $(CORNER) -j $(JOBS) --out build/emi-sweep \
+emi-sweep: layout
+	{ $(XSTAMP); signoff sim sweeps/long.toml emi --corner $(CORNER) -j $(JOBS) --out build/emi-sweep \
 	  --at f_emi=1.5e5,3e5,1e6,3e6,1e7,3e7,1e8,3e8,1e9; } 2>&1 | tee doc/records/emi-sweep-$(CORNER).txt
 
-mc300:
-	{ $(STAMP); signoff sim sweeps/long.toml trim_mc --corner tt --samples 300 -j $(JOBS) --out build/mc300; } \
+mc300: layout
+	{ $(XSTAMP); signoff sim sweeps/long.toml trim_mc --corner tt --samples 300 -j $(JOBS) --out build/mc300; } \
 	  2>&1 | tee doc/records/mc300.txt
 
-startup-slow:
-	{ $(STAMP); for c in tt slow fast; do signoff sim sweeps/long.toml startup_slow --corner $$c --out build/startup-slow-$$c; done; } \
+startup-slow: layout
+	{ $(XSTAMP); for c in tt slow fast; do signoff sim sweeps/long.toml startup_slow --corner $$c --out build/startup-slow-$$c; done; } \
 	  2>&1 | tee doc/records/startup-slow.txt
 
 # The crossings of the specification's ranges (sweeps/crossings.toml) and the headroom record (R1).

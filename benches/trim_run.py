@@ -79,7 +79,8 @@ def write_deck(folder: Path) -> Path:
 class Part(NgspiceDut):
     """The simulated part. Each measurement starts it from a 10 us supply ramp (as in use) and runs
     it to 60 us; the outputs are averaged over 50..60 us and must agree with 40..50 us within
-    SETTLED, and the loops must be in equilibrium at the end, or the run stops (no figure).
+    SETTLED, and the loops must be in equilibrium at the end, or the run stops (no figure). A
+    code already settled at the same supply and temperature is read back, not run again.
     The whole circuit's DC operating point is not used: Newton with gmin and source stepping does
     not converge at every supply and temperature (the level shifters' latches sit at their
     metastable point during gmin stepping; doc/design-notes.md), and the transient-op fallback is
@@ -88,6 +89,10 @@ class Part(NgspiceDut):
     def __init__(self, deck: Path, log: Path):
         self.vsup = float(env("SIGNOFF_VDD"))
         self.temp = float(env("SIGNOFF_TEMP"))
+        # (code, supply, temperature) -> (outputs, supply current): one part, one mismatch sample,
+        # so a repeated measurement at the same code and conditions gives the same currents; the
+        # trim's own measurements of codes already settled are read from here, not run again.
+        self.settled: dict[tuple[int, float, float], tuple[list[float], float]] = {}
         super().__init__(str(deck), OUTPUTS[0], analysis="tran 50n 60u", cwd=str(deck.parent), log=str(log),
                          code_commands=self.commands)
 
@@ -120,6 +125,19 @@ class Part(NgspiceDut):
         return out
 
     def outputs(self, code: int) -> list[float]:
+        return self.settle(code)[0]
+
+    def idd(self, code: int) -> float:
+        """Supply current into VDD at this code (the loads run from VLOAD), A."""
+        return self.settle(code)[1]
+
+    def settle(self, code: int) -> tuple[list[float], float]:
+        key = (code, self.vsup, self.temp)
+        if key not in self.settled:
+            self.settled[key] = self._settle(code)
+        return self.settled[key]
+
+    def _settle(self, code: int) -> tuple[list[float], float]:
         self.simulate(code)
         result = []
         for k, probe in enumerate(OUTPUTS):
@@ -129,7 +147,7 @@ class Part(NgspiceDut):
                 raise SimError(f"code {code} at {self.vsup} V, {self.temp} C: IOUT{k} not settled "
                                f"({early:.6e} A at 40..50 us, {late:.6e} A at 50..60 us)")
             result.append(late)
-        return result
+        return result, -self.meas("idd", "i(vdd)", FINAL)
 
     def measure(self, code: int) -> float:
         return self.outputs(code)[0]
@@ -151,7 +169,7 @@ def run_trim_mc(part: Part) -> None:
     for k, i in enumerate(outs):
         print(f"iout{k}_trimmed_ua = {i * 1e6:.6f}")
     # the macro's supply current at the trimmed code (the loads run from VLOAD), from the transient
-    print(f"idd_trimmed_ua = {-1e6 * part.meas('idd', 'i(vdd)', FINAL):.4f}")
+    print(f"idd_trimmed_ua = {1e6 * part.idd(result.code):.4f}")
     # D4: the distribution's mismatch, IOUTk / IOUT0 - 1 for k = 1..3
     print(f"ratio_worst_pct = {max(abs(100 * (i / outs[0] - 1)) for i in outs[1:]):.5f}")
     if not result.ok:
