@@ -6,21 +6,17 @@
 * The deck drives the nodes vdd (the VDD pin), vddd and vload, and sets the parameters
 * code (0..31). The code sources sit at their DC level from t = 0 (R3): a transient's operating
 * point is at the code that the deck names (the register holds its code through a supply ramp).
-* They are behavioural (B) sources, which ngspice's source stepping does not scale: a stepped
-* operating point raises VDD with the code held at its level, as the register holds it. Scaled
-* with VDD, the code drove bit 4's latch onto its other branch at low supply, whose fold stopped
-* the stepping (startup_static at ff, -40 C; doc/design-notes.md, note 30).
 .include $ROOT/cells/hr_bandgap.spice
 .include $ROOT/cells/hr_vtoi.spice
 .include $ROOT/cells/horiref.spice
 .param code=16
 .param b4='floor(code/16)' b3='floor(code/8)-2*floor(code/16)' b2='floor(code/4)-2*floor(code/8)'
 .param b1='floor(code/2)-2*floor(code/4)' b0='code-2*floor(code/2)'
-Bc4 c4 0 V={b4*vddd}
-Bc3 c3 0 V={b3*vddd}
-Bc2 c2 0 V={b2*vddd}
-Bc1 c1 0 V={b1*vddd}
-Bc0 c0 0 V={b0*vddd}
+Vc4 c4 0 DC {b4*vddd}
+Vc3 c3 0 DC {b3*vddd}
+Vc2 c2 0 DC {b2*vddd}
+Vc1 c1 0 DC {b1*vddd}
+Vc0 c0 0 DC {b0*vddd}
 Rc4 c4 trim4 2k
 Rc3 c3 trim3 2k
 Rc2 c2 trim2 2k

@@ -9,18 +9,14 @@ startup_static: start-up with no ramp to help
 *      circuit (a root of the device models' extrapolation) and gives no figure.
 * The sweep is a slow transient rather than a .dc: the .dc continuation stopped short in mismatch
 * samples at ff, -40 C (doc/design-notes.md, note 18).
-* The operating point's source stepping raises VDD and VLOAD alone: VDDD is a behavioural source,
-* as are the code sources of benches/dut.inc, which source stepping does not scale. Raised with
-* VDD, VDDD and the code put bit 4's level-shifter latch on its other branch at low supply, and
-* the stepping stopped at the fold where D4 flips it (VDD ~1.59 V at ff, -40 C); the part's VDDD
-* and code come from its own regulator and register (doc/design-notes.md, note 30).
 * gmin = 1e-10 S (the kit's default 1e-12, and the same order as rshunt): with the core still off
-* at VDD ~1.2 V, its junctions carry nothing and the Jacobian of source stepping is near-singular.
+* at VDD ~1.2 V, its junctions carry nothing and the Jacobian of source stepping is near-singular;
+* Newton's iterates then overflowed to NaN at tt on the extracted core (doc/design-notes.md, note 30).
 * Figure: the worst of IOUT0..3 from 10 uA over both starts (untrimmed window: 15 %).
 .include $ROOT/benches/dut.inc
 Vdd vdd 0 DC {vdd} PWL(0 0 1m {vdd})
 Vload vload 0 DC {vdd} PWL(0 0 1m {vdd})
-Bvddd vddd 0 V={vddd}
+Vddd vddd 0 {vddd}
 .nodeset all=0
 .option rshunt=1e10 gmin=1e-10 itl1=1000 itl2=1000
 .control
