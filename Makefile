@@ -5,7 +5,7 @@ PYTHON  ?= python3
 JOBS    ?= 4
 BENCHES := whole idd rout linereg startup startup_static emi trim_mc total trimdac stab_bg stab_vi
 
-.PHONY: all test pytest signoff pending run layout views $(BENCHES) emi-sweep mc300 startup-slow headroom crossings blocks clean
+.PHONY: all test pytest signoff pending run layout views $(BENCHES) emi-sweep mc300 startup-slow headroom crossings crossings-stab-bg blocks clean
 
 all: test
 
@@ -72,6 +72,11 @@ crossings:
 	  $(XSIM) startup --corner $(CROSSINGS) --samples 10 --out build/crossings-b; \
 	  $(XSIM) emi --corner $(CROSSINGS) --at vdd=3.3 --at f_emi=1e6,1e8 --out build/crossings-c; \
 	  $(XSIM) headroom --schematic --corner $(CROSSINGS) --out build/crossings-d; } 2>&1 | tee doc/records/crossings.txt
+
+# stab_bg alone at the crossings (its bench gained rshunt after `make crossings` found no operating
+# point at ss_cold_3v6; design note 39).
+crossings-stab-bg:
+	{ $(STAMP); $(XSIM) stab_bg --corner $(CROSSINGS) --out build/crossings-e; } 2>&1 | tee doc/records/crossings-stab_bg.txt
 
 # Block benches whose figures the docs cite (D4, D7, D10, the second review's case 1).
 blocks:

@@ -17,10 +17,11 @@ XCORE x va vb vtap 0 hr_bgcore
 VEA vea 0 {vdd}
 XEA ibn ibn vea vea sg13_hv_pmos w=4u l=4u
 CT vtap 0 1p
-* 100 pS from every node to ground, as in the whole-circuit benches: at ss, -40 C, 3.6 V the
-* bandgap's nodes carry only femtoamperes at the zero start of the operating point, and gmin
-* stepping met a singular matrix (node xamp.rb6); 0.1 nA/V against the loop's microamperes.
-.option rshunt=1e10
+* 1 pS from every node to ground: at ss, -40 C, 3.6 V the bandgap's nodes carry only femtoamperes
+* at the zero start of the operating point, and gmin stepping met a singular matrix (node
+* xamp.rb6). 100 pS (the whole-circuit benches' rshunt) moved |VA - VB| to 0.116 mV at ss, 125 C,
+* 2.7 V, over the bench's 0.1 mV equilibrium bound; 1 pS leaves it inside (design note 39).
+.option rshunt=1e12
 .control
 * transient-op fallback off (D11)
 optran 1 1 1 0 10u 0

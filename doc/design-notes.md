@@ -198,3 +198,43 @@ the same name run on its leaves).
 37. **Start-up settles close to its limit at ss, 125 C, 2.7 V** (`make crossings`, 10 samples:
     0.98 % against 1 %, 20 µs after the ramp). Met; the slow corner of the specification (−40 C)
     reads ~0.01 %. Noted for hr_startup's next pass.
+38. **The zero-state operating point at ff, −40 C, traced further** (startup_static, this
+    session's scratch decks, each one change to the nominal or a failing sample's deck of
+    `signoff sim signoff/horiref.toml startup_static --corner fast --at temp=-40 --samples 10`).
+    Two things stop it, one after the other:
+    - *Bit 4's level-shifter latch.* With the core's npn13G2 given selft = 0 (to take the
+      thermal-node overflow out), source stepping passed the core's turn-on and stopped at
+      VDD ≈ 1.59 V with the core already on (VTAP 0.590 V): source stepping scales VDDD and the
+      code sources with VDD, and at VDDD ≈ 0.58 V bit 4's latch sat on its other branch
+      (A4 1.21 V, B4 0.22 V) until the pull-down on D4 could flip it — a fold, which a continuation
+      cannot pass. Code 15 converged in the same deck. Holding VDDD and the code out of the
+      stepping (behavioural sources, which ngspice does not scale) made the nominal converge at
+      ff, −40 C (10.213 %, equal to its 1 ms sweep) and 5 of 10 samples (10.35..11.03 %), but the
+      typical corner's gmin stepping then overflowed to NaN, and ngspice carried the NaN into
+      source stepping, which failed from its first step: the change was taken back (commit
+      20ae531), and the locked row stays as the last CI ran it.
+    - *Where the core begins to conduct.* The other five samples stop at VDD ≈ 1.26 V with NaN
+      iterates, with or without the npn13G2's self-heating (selft = 0 in the deck did not help
+      three of those five). The same sample's 1 ms sweep (a scratch deck, sample 1) shows no
+      second state there: VBG rises with VDD from 0.06 V at 1.20 V to 0.30 V at 1.25 V and
+      0.59 V at 1.30 V while the injector is on, and the comparator ends the kick at VDD ≈ 1.42 V.
+      So it is not a fold of the circuit: Newton diverges inside a source step where the core's
+      junctions begin to conduct at −40 C, and ngspice's smaller steps do not recover from the
+      NaN. Tried on sample 1, each without a figure: KLU, pivtol 1e-15 with pivrel 1e-2,
+      gmin 1e-9, itl6 = 500, noopiter with gminsteps = 0; rshunt = 1e9 converged but moved the
+      op 0.3 % from its sweep (1 nS on the core's high-impedance nodes), so it is no
+      measurement. The ngspice message "temperature limiting function received NaN" comes from
+      a thermal node's limiter and was printed in runs that converged too.
+    Open: the row stays in signoff/pending with these three recorded attempts (note 30's gmin, the
+    held code, the solver options). Its quasi-static sweep gives a figure in every sample
+    (10.07..14.52 % over its 10 samples in `signoff sim signoff/horiref.toml startup_static --corner
+    fast --at temp=-40 --samples 10` on commit e06b724, under the 15 % limit).
+39. **stab_bg had no operating point at ss, −40 C, 3.6 V** (`make crossings`, the crossing
+    ss_cold_3v6). The bench (the bandgap alone, with no rshunt) met a singular matrix in true gmin
+    stepping (node xamp.rb6: at the zero start its nodes carry only femtoamperes) and source
+    stepping failed at VDD ≈ 12 µV. First fix, rshunt = 1e10 as in the whole-circuit benches:
+    74.2° there, but at ss, 125 C, 2.7 V the operating point then sat at |VA − VB| = 0.116 mV,
+    over the bench's 0.1 mV equilibrium bound, and gave no figure (`make crossings-stab-bg`, its
+    first run). Fix kept: rshunt = 1e12 (1 pS a node): 74.25° and 75.10° at those two crossings
+    (scratch runs of the crossing decks); `make crossings-stab-bg`
+    (doc/records/crossings-stab_bg.txt) records all seven.
