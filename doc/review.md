@@ -21,7 +21,7 @@ drawn yet). Figures are those of the CI run recorded in the README (commit ddcec
 | D9 — start-up row could not fail with a dead start-up | `startup_static` (quasi-static sweep and zero-state op); planted fault `kick_left_open` (tests/faults/kick_open.patch) | met: with the fault, the 1 ms-ramp part gives 99.99 % at every corner and the row fails (CI run of commit ddcecea); note: the zero-state op alone does not catch it (Newton lands on the working point) |
 | D10 — level shifters with VDDD absent or weak | `benches/lshift.sp`: VDD ramp with VDDD = 0 from each latch state, 10 of 10 at tt/slow/fast; toggle ≤ 41 ns at ss, −40 C, 3.6 V, VDDD = 1.08 V; static current < 5 nA | met; limitation kept: VDDD lost while VDD stays up keeps the last valid code (design note 12) |
 | D11 — transient-op fallback | every op deck, the trim driver and the seeded op benches (benches/op_run.py: linereg, rout; emi_run.py; kick_run.py) give `optran 1 1 1 0 10u 0` (fallback off); equilibrium checked (0.1 mV nominal, 10 mV in mismatch runs, with rail checks: design note 15); tests/test_benches.py runs a crippled-op copy of `rout` (tests/faults/crippled_op.patch: itl1=2, no gmin or source stepping, no seeding), which prints no figure | met; the equilibrium bound in mismatch runs departs from the plan's 0.1 mV, with its reason; at fast the EA's systematic offset (0.102 mV) now trips the nominal bound in `rout` (signoff/pending) |
-| Second review, case 1 — start-up lets go at −40 C on ff | hr_startup ends its kick on VBG − VA (~0.1 V), not on VBG; `bg_startup` at ff, 3.6 V, −40 C, 10 samples: all start; own row `startup_static_ff_cold` (fast corner at −40 C, 10 samples) | fixed; the own row is run by CI |
+| Second review, case 1 — start-up lets go at −40 C on ff | hr_startup ends its kick on VBG − VA (~0.1 V), not on VBG; `bg_startup` at ff, 3.6 V, −40 C, 10 samples: all start; own row `startup_static_ff_cold` (fast corner at −40 C, 10 samples), whose quasi-static sweep half starts every sample (10.07..14.52 %, design note 38) | the start is fixed; the own row stays **open** in signoff/pending: its zero-state operating point converges in too few samples. Found at its cause in part (design note 38): source stepping raised VDDD and the code with VDD, and bit 4's latch sat on a fold at VDD ≈ 1.59 V (holding them gave 5 of 10 samples but broke tt's gmin stepping: taken back); the other samples' Newton diverges where the core begins to conduct (VDD ≈ 1.26 V), where the sweep shows no second state. Three recorded attempts (notes 30 and 38) |
 | R1 — EA output cascodes in triode at ff, 125 C | `make headroom` (doc/records/headroom.txt): Vds − Vdsat (the kit's PSP vdss) of every device of hr_ea, hr_pass, hr_dist and hr_bgamp that must be saturated, at tt, slow, fast and the seven crossings; bias of design note 27 | met: worst 87.1 mV (hr_dist's input cascode MCD, ff with wcs passives); the EA's worst is MP3, 128.5–188.5 mV; MP6 at fast 338 mV (was −261 mV: 39 mV across it against 0.30 V). output_compliance's pending reason was the EA's offset: removed, the row now has a figure at every corner (R4) |
 | R2 — the 100 MHz shift is the core diodes' | CVA/CVB (2 pF) at VA and VB; `emi` prints va_rf_mv, vb_rf_mv, ve2_rf_mv and emi.py's diode term (`vtap_diode_model_pct`, horiref.emi.kuijk_vbg_shift, tests of a known answer at −40 C and 27 C and of garbled input) beside vtap_shift_pct; `stab_bg` rechecked | met: slow, 100 MHz: VA 0.97 mV peak (aim ≤ 2 mV), VTAP −0.0077 % against the model's −0.0083 %; tt: VA 0.22 mV. stab_bg 73.7° at tt (design note 29); every corner in the CI run (README) |
 | R3 — code sources started at 0 | benches/dut.inc: the code sources are DC from t = 0; `emi` prints `off_a_iout0_ua`, `off_b_iout0_ua` and `off_drift_pct` (the RF-off window's halves) | met: off_drift_pct 0.00008 % at slow, 100 MHz |
@@ -30,6 +30,6 @@ drawn yet). Figures are those of the CI run recorded in the README (commit ddcec
 | R6 — stab_vi at code 16 only | `stab_vi` prints pm_deg_c0, pm_deg_c16, pm_deg_c31; pm_deg is the worst | met: slow 49.1° (code 0), 53.2°, 57.1° |
 | R7 — the D5 case could not fail | `idd` run 2 feeds the loads from the VDD pin: idd_loads_on_vdd_rise_ua; own row `idd_excludes_outputs` (≥ 30 µA) | met: tt idd 43.7 µA, rise 39.8 µA (= iload_ua) |
 | R8 — bgamp's bias loop left closed | `bg_step`: 0.5 µA into VBG and a 100 mV VDD step; own row `bg_bias_loop_ringing` (overshoot ≤ 25 %) at every corner; the amplifier alone into a weak load (design note 35) | met: overshoot 0.82 % tt, 0.68 % slow, 1.27 % fast; with 210 kΩ to VSS as its only load the bias loop's gain passed unity (core_hr_bgamp's first form): the core's load keeps it under |
-| R9 — figures with no recorded run | `make blocks` (doc/records/blocks.txt: dist 30 samples, trim_rt, lshift, bg_startup 10 samples), `make headroom`, `make crossings`; every make target records its output, failures too | open in part: `make mc300` was not run again on the present cells (about 95 min on 8 cores; not run in this session): doc/records/mc300.txt is of commit a3414e9's cells |
+| R9 — figures with no recorded run | `make blocks` (doc/records/blocks.txt: dist 30 samples, trim_rt, lshift, bg_startup 10 samples), `make headroom`, `make crossings`, `make crossings-stab-bg`, `make mc300` (doc/records/mc300.txt: trim_mc at tt, 300 samples, now with the drawn leaves extracted); every make target records its output, failures too | MC300_STATE |
 | R10 — smaller points | rshunt: kept in the op benches (1e-10 S a node, as gmin); the trim-gate RC's 4.7 MHz: kept, the on-switches carry no current and ~1 fF of Cgs into a 30 kΩ tap passes nothing at 1 MHz; VTAP and IBN wire loads: the drawn leaves' nets are extracted, the parents' short nets carry none; lshift.sp now loads each output with the tree's filter (100 kΩ into 0.34 pF); hr_pass's 15 pF: kept (the V-to-I loop's dominant pole and the pass's RF hold) | answered as said |
-| Crossings of the specification's ranges | `make crossings` (sweeps/crossings.toml, doc/records/crossings.txt, schematic): whole, startup (10 samples), stab_bg, stab_vi, emi (1 and 100 MHz, 3.3 V), headroom at ss −40 C 3.6 V, ff 125 C 2.7 V, ss with bcs passives, ff with wcs, sf −40 C 2.7 V, fs 125 C 2.7 V, ss 125 C 2.7 V | every block works at every crossing; stab_bg gives no figure at ss, −40 C, 3.6 V (its operating point does not converge: signoff/pending); startup 0.98 % at ss, 125 C, 2.7 V (design note 37) |
+| Crossings of the specification's ranges | `make crossings` (sweeps/crossings.toml, doc/records/crossings.txt, schematic): whole, startup (10 samples), stab_bg, stab_vi, emi (1 and 100 MHz, 3.3 V), headroom at ss −40 C 3.6 V, ff 125 C 2.7 V, ss with bcs passives, ff with wcs, sf −40 C 2.7 V, fs 125 C 2.7 V, ss 125 C 2.7 V | every block works at every crossing; stab_bg had no operating point at ss, −40 C, 3.6 V in `make crossings`: its bench now has 1 pS rshunt (design note 39) and `make crossings-stab-bg` (doc/records/crossings-stab_bg.txt) gives 70.7–76.4° at all seven; startup 0.98 % at ss, 125 C, 2.7 V (design note 37) |
