@@ -235,8 +235,8 @@ the same name run on its leaves).
     stepping failed at VDD ≈ 12 µV. First fix, rshunt = 1e10 as in the whole-circuit benches:
     74.2° there, but at ss, 125 C, 2.7 V the operating point then sat at |VA − VB| = 0.116 mV,
     over the bench's 0.1 mV equilibrium bound, and gave no figure (`make crossings-stab-bg`, its
-    first run). It also turned the loop gain's phase at 1 Hz from about −1° to −176° at
-    every crossing (the margin at crossover stayed within 0.1°): a node of the bandgap amplifier
+    first run). It also turned the loop gain's phase at 1 Hz from about −1° to −176..−179°
+    at ss_cold_3v6, ss_bcs and sf_cold_2v7 (the margin at crossover moved by 0.1° at most): a node of the bandgap amplifier
     sits above 10 GΩ at DC, where 100 pS is no small load. Fix kept: rshunt = 1e12 (1 pS a node): 74.25° and 75.10° at those two crossings
     (scratch runs of the crossing decks); `make crossings-stab-bg`
     (doc/records/crossings-stab_bg.txt) records all seven.
