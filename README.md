@@ -28,12 +28,15 @@ mid-code, the current rises 1.4 % a code); with VDDD absent the macro powers up 
 
 ## Results
 
-From one CI run, `bash .ci/run` in a clean clone of commit 958ef23 on 2026-12-23 (its `signoff run
-signoff/horiref.toml` ended `SIGNOFF OPEN`; the whole CI took 79.3 min wall on 8 cores, shared
-with `make crossings` for its first hour). The four leaves of the reference core — hr_bgcore,
-hr_bgamp, hr_ea, hr_trim — are **drawn and extracted** (C only) in every row; hr_startup, hr_pass,
-hr_lshift and hr_dist are **schematic** with their estimated wire loads. Corners: tt (3.3 V,
-27 C), slow (ss, 2.7 V, −40 C, wcs) and fast (ff, 3.6 V, 125 C, bcs).
+From one CI run, `bash .ci/run` with an empty HOME in a clean clone of commit e0ab664 on
+2026-12-23 (its `signoff run signoff/horiref.toml` ended `SIGNOFF OPEN`; the whole CI took
+44.8 min wall on 8 cores, 323 CPU-min, alone on the machine: 79.3 min for commit 958ef23 and
+53.9 min for 9dcaa3b before the trim's read-back and the startup bench's shorter run, design
+note 40). The four leaves of the reference core — hr_bgcore, hr_bgamp, hr_ea, hr_trim — are
+**drawn and extracted** (C only) in every row; hr_startup, hr_pass, hr_lshift and hr_dist are
+**schematic** with their estimated wire loads (signoff's table therefore says "on the
+schematic"). Corners: tt (3.3 V, 27 C), slow (ss, 2.7 V, −40 C, wcs) and fast (ff, 3.6 V,
+125 C, bcs).
 
 | row | limit | figure (worst) | where | state |
 |---|---|---|---|---|
@@ -43,19 +46,19 @@ hr_lshift and hr_dist are **schematic** with their estimated wire loads. Corners
 | trim_step_max / trim_step_min | ≤ 1.8 / ≥ 0.8 % | 1.401 / 1.398 % | tt / slow | met |
 | trimmed_1pct: IOUT0 after a 27 C trim, 30 samples at each corner | ≤ 1 % | 0.65 / 0.70 / 0.72 % | tt / slow / fast | met |
 | outputs_1p5pct: worst output after the trim, 30 samples at each corner | ≤ 1.5 % | 1.09 / 0.82 / 1.08 % | tt / slow / fast | met |
-| untrimmed_spread (reported) | — | mean 0.04 %, σ 1.63 % | tt, 30 samples | reported |
+| untrimmed_spread (reported) | — | mean 0.04 %, σ 1.65 % | tt, 30 samples | reported |
 | total_error: after the trim, −40..125 C × 2.7..3.6 V (extracted core) | ≤ 5 % | 0.76 % | tt | met |
 | line_regulation, 30 samples | ≤ 1 % | 0.029 % | slow | met |
 | output_compliance 0.8 V → VDD | ≤ 0.5 % | 0.015 % | fast | met (a figure at every corner: R4) |
 | emi_shift: 300 mV at the pin, 1/10/100 MHz (extracted core) | ≤ 1 % | 0.201 % | slow, 1 MHz | met |
 | emi_shift_stretch | ≤ 0.3 % | 0.201 % | slow, 1 MHz | met (stretch) |
-| startup: 20 µs after a 10 µs ramp, 10 samples | ≤ 1 % | 0.074 % | slow | met |
+| startup: 20 µs after a 10 µs ramp, 10 samples | ≤ 1 % | 0.070 % | slow | met |
 | startup_static | ≤ 15 % | 9.72 % | fast | met |
 | supply_current (outputs excluded) | ≤ 100 µA | 43.8 µA | tt | met |
 | bg_phase_margin | ≥ 45° | 69.8° | fast | met |
 | vi_phase_margin: worst of codes 0, 16, 31 (R6) | ≥ 45° | 48.2° | slow | met |
 | model_*, logic_* | | not built yet | | signoff/pending |
-| own row startup_static_ff_cold (second review, case 1) | ≤ 15 % | no figure in 9 of 10 samples | fast at −40 C | **open** (signoff/pending, design note 30) |
+| own row startup_static_ff_cold (second review, case 1) | ≤ 15 % | no figure in 9 of 10 samples (its quasi-static sweep: 10.07..14.52 % in all 10, design note 38) | fast at −40 C | **open** (signoff/pending, design notes 30 and 38) |
 | own row kick_off_effect (D8) | ≤ 0.1 % | 0.0000 % | fast, 10 MHz | met |
 | own row bg_bias_loop_ringing (R8) | ≤ 25 % | 3.76 % | tt | met |
 | own row idd_excludes_outputs (R7) | ≥ 30 µA | 39.9 µA | tt | met |
@@ -70,17 +73,17 @@ the RF at the pin and at the core's node VA (R2), the VTAP shift against emi.py'
 and the EA pair's RF with its rectified offset, transient against the model (schematic areas /
 extracted tail capacitances):
 
-| corner | f | pin RF | shift | VA RF | VTAP shift / diode model | EA pair RF | EA offset: transient / model / model drawn |
-|---|---|---|---|---|---|---|---|
-| tt | 1 MHz | 303 mV | 0.150 % | 2.13 mV | -0.0970 / -0.0161 % | 15.44 mV | -0.398 / 0.059 / 0.061 mV |
-| tt | 10 MHz | 306 mV | 0.017 % | 1.31 mV | -0.0113 / -0.0115 % | 3.97 mV | -0.029 / 0.032 / 0.049 mV |
-| tt | 100 MHz | 306 mV | 0.006 % | 1.04 mV | -0.0067 / -0.0074 % | 0.29 mV | 0.032 / 0.013 / 0.020 mV |
-| slow | 1 MHz | 303 mV | 0.201 % | 2.14 mV | -0.1182 / -0.0226 % | 14.65 mV | -0.540 / 0.056 / 0.058 mV |
-| slow | 10 MHz | 306 mV | 0.013 % | 1.16 mV | -0.0112 / -0.0117 % | 3.20 mV | -0.017 / 0.026 / 0.040 mV |
-| slow | 100 MHz | 306 mV | 0.005 % | 0.97 mV | -0.0077 / -0.0083 % | 0.26 mV | 0.036 / 0.011 / 0.017 mV |
-| fast | 1 MHz | 303 mV | 0.098 % | 2.12 mV | -0.0746 / -0.0111 % | 15.50 mV | -0.254 / 0.060 / 0.062 mV |
-| fast | 10 MHz | 306 mV | 0.022 % | 1.46 mV | -0.0105 / -0.0106 % | 4.79 mV | -0.038 / 0.039 / 0.060 mV |
-| fast | 100 MHz | 306 mV | 0.006 % | 1.12 mV | -0.0056 / -0.0065 % | 0.33 mV | 0.026 / 0.014 / 0.022 mV |
+| corner | f | pin RF | shift | VA RF | VTAP shift / diode model | EA pair RF | EA offset: transient / model / model drawn | generator runs |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1 MHz | 303 mV | 0.150 % | 2.13 mV | -0.0970 / -0.0162 % | 15.44 mV | -0.398 / 0.059 / 0.061 mV | 1 |
+| tt | 10 MHz | 306 mV | 0.017 % | 1.31 mV | -0.0113 / -0.0115 % | 3.97 mV | -0.029 / 0.032 / 0.049 mV | 2 |
+| tt | 100 MHz | 306 mV | 0.006 % | 1.04 mV | -0.0067 / -0.0074 % | 0.29 mV | 0.032 / 0.013 / 0.020 mV | 1 |
+| slow | 1 MHz | 303 mV | 0.201 % | 2.14 mV | -0.1182 / -0.0227 % | 14.65 mV | -0.540 / 0.056 / 0.058 mV | 1 |
+| slow | 10 MHz | 306 mV | 0.013 % | 1.16 mV | -0.0112 / -0.0118 % | 3.20 mV | -0.017 / 0.026 / 0.040 mV | 2 |
+| slow | 100 MHz | 306 mV | 0.005 % | 0.97 mV | -0.0077 / -0.0084 % | 0.26 mV | 0.036 / 0.011 / 0.017 mV | 1 |
+| fast | 1 MHz | 303 mV | 0.098 % | 2.12 mV | -0.0746 / -0.0112 % | 15.50 mV | -0.254 / 0.060 / 0.062 mV | 1 |
+| fast | 10 MHz | 306 mV | 0.022 % | 1.46 mV | -0.0105 / -0.0107 % | 4.79 mV | -0.038 / 0.039 / 0.060 mV | 2 |
+| fast | 100 MHz | 306 mV | 0.006 % | 1.12 mV | -0.0056 / -0.0065 % | 0.33 mV | 0.026 / 0.014 / 0.022 mV | 1 |
 
 At 1 MHz the RF is inside the bandgap loop's bandwidth and the VTAP shift (−0.07 to −0.12 %) is
 several times the core-diode term: there the loop's own large-signal response sets the mean
@@ -97,19 +100,21 @@ Views, drawn from the GDS by layout/views.py (`make views`):
 |---|---|---|---|
 | ![hr_bgcore](doc/layout_hr_bgcore.png) | ![hr_bgamp](doc/layout_hr_bgamp.png) | ![hr_ea](doc/layout_hr_ea.png) | ![hr_trim](doc/layout_hr_trim.png) |
 
-Records outside CI (doc/records/, each stamped with its commit; cells of commit 958ef23):
+Records outside CI (doc/records/, each stamped with its commit; the cells of commit 958ef23, which are today's):
 `make headroom` — the smallest Vds − Vdsat of the devices that must be saturated is 87 mV (hr_dist's
 input cascode, ff with wcs passives) over the three corners and seven crossings (R1). `make
 crossings` — at the seven crossings (ss −40 C 3.6 V; ff 125 C 2.7 V; ss with bcs passives; ff with
 wcs; sf −40 C and fs 125 C at 2.7 V; ss 125 C 2.7 V; schematic): whole 0.46–10.2 % untrimmed,
 startup ≤ 0.98 % (ss, 125 C, 2.7 V: the closest to its 1 % limit), stab_vi ≥ 50.1°, stab_bg
-70.7–76.4° at six of them and **no figure at ss, −40 C, 3.6 V** (its operating point does not
-converge: signoff/pending), EMI ≤ 0.058 % at 1 MHz and ≤ 0.016 % at 100 MHz. `make blocks` — D4:
+70.7–76.4° at six of them and no figure at ss, −40 C, 3.6 V, where its bench found no operating
+point; with 1 pS rshunt in the bench, `make crossings-stab-bg` gives 70.7–76.4° at all seven
+(design note 39). EMI ≤ 0.058 % at 1 MHz and ≤ 0.016 % at 100 MHz. `make blocks` — D4:
 σ(IOUT1/IOUT0) 0.199 % (hr_dist alone, 30 samples); D7: mean TC of R(tap 16) 171.5 ppm/K
 (158.6 ppm/K at 27 C); D10: toggle ≤ 29 ns at ss, −40 C, 3.6 V, power-up to code 16 with VDDD
 absent; case 1: the bandgap alone starts from its zero state in 10 of 10 samples at ff, −40 C.
-Not run again on the present cells: `make mc300` (the record is of commit a3414e9's cells: all 300
-samples met) and `make emi-sweep` (never run).
+`make mc300` (commit 20ae531, the drawn leaves extracted): trim_mc at tt, 300 samples, all meet
+both rows — trimmed IOUT0 at most 0.70 %, worst output 1.18 %, codes 9–21, untrimmed 3σ 8.1 %.
+`make emi-sweep` has not been run yet.
 
 Project rows (signoff/horiref.toml): `startup_static_ff_cold` (the second review's case 1),
 `kick_off_effect` (D8), `bg_bias_loop_ringing` (R8) and `idd_excludes_outputs` (R7). The planted
@@ -138,9 +143,9 @@ committed); `make views` redraws the PNG views in doc/. Longer runs outside CI, 
 output in doc/records/, failures too: `make headroom` (Vds − Vdsat of every device that must be
 saturated, at the three corners and the crossings), `make crossings` (whole, startup, stab_bg,
 stab_vi, emi and headroom at the seven crossings of the specification's ranges,
-sweeps/crossings.toml), `make blocks` (the block benches the docs cite), `make emi-sweep`
+sweeps/crossings.toml; `make crossings-stab-bg` runs stab_bg alone there), `make blocks` (the block benches the docs cite), `make emi-sweep`
 (150 kHz–1 GHz), `make mc300` (300-sample trim Monte Carlo), `make startup-slow` (slow supply
-ramp).
+ramp); the last three run with the drawn leaves extracted (sweeps/long.toml).
 
 ## Layout of the repository
 

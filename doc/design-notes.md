@@ -240,7 +240,7 @@ the same name run on its leaves).
     sits above 10 GΩ at DC, where 100 pS is no small load. Fix kept: rshunt = 1e12 (1 pS a node): 74.25° and 75.10° at those two crossings
     (scratch runs of the crossing decks); `make crossings-stab-bg`
     (doc/records/crossings-stab_bg.txt) records all seven.
-40. **CI time** (79.3 min for commit 958ef23). Per-bench CPU of the CI run of commit d0dcc86
+40. **CI time** (79.3 min for commit 958ef23). Per-bench CPU of the CI run of commit 9dcaa3b
     (53.9 min wall, 394 CPU-min on 8 cores; from its run folders' file times): startup 124 min
     (30 runs of 200 µs at a 20 ns step, up to 9 min each at slow), trim_mc 116 min (90 runs),
     emi 52 min (the 100 MHz runs 15 min each), total 40 min (3 runs of 17 settled transients),
@@ -251,3 +251,7 @@ the same name run on its leaves).
     in 1.0 min against 2.1 min); the startup bench runs to 100 µs at a 50 ns step cap, with its
     final value over 80..100 µs as in whole (slow, samples 1..4: settle error 0.0126..0.0198 %
     against 0.0127..0.0200 % before, in 2.2 min for the four against up to 7.5 min each).
+    The CI run of commit e0ab664 then took 44.8 min (315 CPU-min in the benches: trim_mc 123,
+    emi 55, total 44, startup 36, startup_static 28). Still over the ~30 min the issue asks:
+    trim_mc's 90 samples are the bulk, and emi at 100 MHz and total (15–17 min each, one run a
+    corner) start late because signoff runs the rows in the order of the locked limits. Open.
