@@ -254,4 +254,5 @@ the same name run on its leaves).
     The CI run of commit e0ab664 then took 44.8 min (315 CPU-min in the benches: trim_mc 123,
     emi 55, total 44, startup 36, startup_static 28). Still over the ~30 min the issue asks:
     trim_mc's 90 samples are the bulk, and emi at 100 MHz and total (15–17 min each, one run a
-    corner) start late because signoff runs the rows in the order of the locked limits. Open.
+    corner) started after trim_mc's samples in both runs, though listed first among the benches.
+    Open.
