@@ -2,8 +2,8 @@ startup: output 20 us after a 10 us supply ramp, against its final value
 * Row startup (every corner, 10 mismatch samples). VDD and VLOAD ramp 0 -> vdd in 10 us with VDDD
 * present and code 16 applied. The error is that of each output's 1 us average at 29..30 us
 * (20 us after the ramp's end) from its average over 80..100 us (the whole bench's window), the
-* worst of IOUT0..3. Time steps: at most 50 ns (ngspice's error control takes smaller ones through
-* the ramp and the kick); 200 us at 20 ns took up to 9 min a run at slow (CI run of commit 9dcaa3b).
+* worst of IOUT0..3. Time steps: at most 50 ns (ngspice's error control may take smaller ones);
+* 200 us at 20 ns took up to 9 min a run at slow (CI run of commit 9dcaa3b).
 .include $ROOT/benches/dut.inc
 Vdd vdd 0 PWL(0 0 10u {vdd})
 Vload vload 0 PWL(0 0 10u {vdd})

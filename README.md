@@ -113,7 +113,7 @@ point; with 1 pS rshunt in the bench, `make crossings-stab-bg` gives 70.7–76.4
 (158.6 ppm/K at 27 C); D10: toggle ≤ 29 ns at ss, −40 C, 3.6 V, power-up to code 16 with VDDD
 absent; case 1: the bandgap alone starts from its zero state in 10 of 10 samples at ff, −40 C.
 `make mc300` (commit 20ae531, the drawn leaves extracted): trim_mc at tt, 300 samples, all meet
-both rows — trimmed IOUT0 at most 0.70 %, worst output 1.18 %, codes 9–21, untrimmed 3σ 8.1 %.
+both rows — trimmed IOUT0 at most 0.70 %, worst output 1.18 %, codes 9–21, untrimmed mean ± 3σ from −8.1 % to +7.5 %.
 `make emi-sweep` has not been run yet.
 
 Project rows (signoff/horiref.toml): `startup_static_ff_cold` (the second review's case 1),

@@ -5,8 +5,10 @@ The findings of the plan's design review (D1–D11), of its second review (cases
 that shows it and its state. Rows D1–D11 and case 1 keep the figures of the first cut's CI run;
 rows R1–R10 name their own runs (commit 958ef23 unless said). "Run" names a
 bench of `signoff/horiref.toml` (`signoff sim signoff/horiref.toml BENCH --corner C`, or the CI
-run `signoff run signoff/horiref.toml`); every figure here is from the schematic (no layout is
-drawn yet). Figures are those of the CI run recorded in the README (commit ddcecea) unless a bench is named.
+run `signoff run signoff/horiref.toml`). The figures of rows D1–D11 and case 1 are from the
+schematic, before the core was drawn (the CI run of commit ddcecea unless a bench is named); the CI
+runs behind rows R1–R10 simulate the four drawn leaves extracted, and each make target's record
+says what it simulated.
 
 | finding | test or run that shows it | state |
 |---|---|---|
@@ -30,6 +32,6 @@ drawn yet). Figures are those of the CI run recorded in the README (commit ddcec
 | R6 — stab_vi at code 16 only | `stab_vi` prints pm_deg_c0, pm_deg_c16, pm_deg_c31; pm_deg is the worst | met: slow 49.1° (code 0), 53.2°, 57.1° |
 | R7 — the D5 case could not fail | `idd` run 2 feeds the loads from the VDD pin: idd_loads_on_vdd_rise_ua; own row `idd_excludes_outputs` (≥ 30 µA) | met: tt idd 43.7 µA, rise 39.8 µA (= iload_ua) |
 | R8 — bgamp's bias loop left closed | `bg_step`: 0.5 µA into VBG and a 100 mV VDD step; own row `bg_bias_loop_ringing` (overshoot ≤ 25 %) at every corner; the amplifier alone into a weak load (design note 35) | met: overshoot 0.82 % tt, 0.68 % slow, 1.27 % fast; with 210 kΩ to VSS as its only load the bias loop's gain passed unity (core_hr_bgamp's first form): the core's load keeps it under |
-| R9 — figures with no recorded run | `make blocks` (doc/records/blocks.txt: dist 30 samples, trim_rt, lshift, bg_startup 10 samples), `make headroom`, `make crossings`, `make crossings-stab-bg`, `make mc300` (doc/records/mc300.txt: trim_mc at tt, 300 samples, now with the drawn leaves extracted); every make target records its output, failures too | met: `make mc300` on commit 20ae531 (79 min with 5 jobs): all 300 samples meet both rows, trimmed IOUT0 worst 0.70 %, worst output 1.18 %, codes 9–21; the untrimmed spread's 3σ is 8.1 % |
+| R9 — figures with no recorded run | `make blocks` (doc/records/blocks.txt: dist 30 samples, trim_rt, lshift, bg_startup 10 samples), `make headroom`, `make crossings`, `make crossings-stab-bg`, `make mc300` (doc/records/mc300.txt: trim_mc at tt, 300 samples, now with the drawn leaves extracted); every make target records its output, failures too | met: `make mc300` on commit 20ae531 (79 min with 5 jobs): all 300 samples meet both rows, trimmed IOUT0 worst 0.70 %, worst output 1.18 %, codes 9–21; the untrimmed error's mean − 3σ is −8.1 % and mean + 3σ +7.5 % |
 | R10 — smaller points | rshunt: kept in the op benches (1e-10 S a node, as gmin); the trim-gate RC's 4.7 MHz: kept, the on-switches carry no current and ~1 fF of Cgs into a 30 kΩ tap passes nothing at 1 MHz; VTAP and IBN wire loads: the drawn leaves' nets are extracted, the parents' short nets carry none; lshift.sp now loads each output with the tree's filter (100 kΩ into 0.34 pF); hr_pass's 15 pF: kept (the V-to-I loop's dominant pole and the pass's RF hold) | answered as said |
 | Crossings of the specification's ranges | `make crossings` (sweeps/crossings.toml, doc/records/crossings.txt, schematic): whole, startup (10 samples), stab_bg, stab_vi, emi (1 and 100 MHz, 3.3 V), headroom at ss −40 C 3.6 V, ff 125 C 2.7 V, ss with bcs passives, ff with wcs, sf −40 C 2.7 V, fs 125 C 2.7 V, ss 125 C 2.7 V | every block works at every crossing; stab_bg had no operating point at ss, −40 C, 3.6 V in `make crossings`: its bench now has 1 pS rshunt (design note 39) and `make crossings-stab-bg` (doc/records/crossings-stab_bg.txt) gives 70.7–76.4° at all seven; startup 0.98 % at ss, 125 C, 2.7 V (design note 37) |
