@@ -6,6 +6,14 @@
 * The deck drives the nodes vdd (the VDD pin), vddd and vload, and sets the parameters
 * code (0..31). The code sources sit at their DC level from t = 0 (R3): a transient's operating
 * point is at the code that the deck names (the register holds its code through a supply ramp).
+* Solver: KLU. The extracted core's C-only parasitics (about 1,900 capacitors) made Sparse 1.3's
+* factorisation 60 % of a transient's time; with KLU a 60 us trim transient at tt takes 8 s
+* against 30 s, with the same currents to seven digits (doc/design-notes.md, note 41).
+* rshunt = 1e12 (1 pS from every node to ground, 1 pA per volt): at a supply ramp's first point
+* (VDD = 0) every device is off and a gate-only node such as the EA's cascode bias has no DC
+* path; KLU then stops on a singular matrix (ss, -40 C) where Sparse 1.3 went on. A deck that
+* sets its own rshunt after this text overrides it (emi, startup_static, op_run: 1e10).
+.option klu rshunt=1e12
 .include $ROOT/cells/hr_bandgap.spice
 .include $ROOT/cells/hr_vtoi.spice
 .include $ROOT/cells/horiref.spice

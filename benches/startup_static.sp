@@ -37,6 +37,9 @@ let err_sweep_pct = maximum(100*abs(ia/10e-6 - 1))
 echo "vtap_sweep = $&vtap_sweep"
 echo "err_sweep_pct = $&err_sweep_pct"
 set err_sweep = "$&err_sweep_pct"
+* The sweep runs on KLU (the fixture's solver); the zero-state operating point on Sparse 1.3 as
+* before: with KLU, sample 4 at ff, -40 C found no operating point too (design note 41).
+option sparse
 op
 let ib = vector(4)
 let ib[0] = i(vam0)

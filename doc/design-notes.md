@@ -256,3 +256,29 @@ the same name run on its leaves).
     trim_mc's 90 samples are the bulk, and emi at 100 MHz and total (15–17 min each, one run a
     corner) started after trim_mc's samples in both runs, though listed first among the benches.
     Open.
+41. **The solver was most of CI's time.** A 60 µs trim transient at tt (1,449 accepted points)
+    took 29.8 s, 17.0 s of it in Sparse 1.3's matrix factorisation: the extracted core's C-only
+    parasitics (about 1,900 capacitors in the leaves' netlist) fill its LU factors. The same
+    run with `.option klu` took 8.2 s, with IOUT0 over 50..60 µs the same to seven digits
+    (9.954422 µA; scratch runs of the trim_mc deck of the CI run of commit 8ac9f58, tt,
+    sample 1). KLU alone then stopped on a singular matrix at the ramp's first point (VDD = 0,
+    every device off, the EA's cascode bias node xea.vbn with no DC path): total at tt failed
+    at −40 C, and whole and startup at slow fell back to ngspice's transient op, which Sparse
+    1.3 had never needed. rshunt = 1e12 (1 pS a node, as in stab_bg, note 39) mends it. A
+    global KLU with 1 pS in the signoff header made trimdac's operating point fail at tt (a block
+    bench at full supply, where Sparse 1.3 converges), so both options live in benches/dut.inc,
+    the whole-circuit fixture, and the block benches keep Sparse 1.3 as before; decks that set
+    their own rshunt after the fixture (emi, startup_static, op_run: 1e10) keep theirs. With
+    `signoff sim ... --corner C` on the present cells (one bench at one corner, scratch out
+    folders): every row gives the figure of the CI run of commit 8ac9f58 within 0.0005 pp (the
+    1 pS: whole at tt 0.20322 against 0.20280 %, total at tt 0.76467 against 0.76414 %,
+    trim_mc sample 1 0.4562 against 0.45578 %) or to its last digit (startup_static, stab_vi,
+    bg_step, emi, kick, rout, linereg), and no run used the transient-op fallback. Run times
+    there: total at tt 2.9 min against 14.7 min, trim_mc 21 s a sample against about 60 s,
+    but emi at 100 MHz 13.3 min against 18.2 min: its 150,000 fixed steps are spent in the
+    devices' evaluation (32 of 43 s in a 4 µs slice), not in the factorisation.
+    startup_static_ff_cold with KLU throughout: 10 of 10 samples found no zero-state operating
+    point (sample 4, 10.66 % with Sparse 1.3, failed too); so the bench's quasi-static sweep runs
+    on KLU and its zero-state operating point on Sparse 1.3 as before (`option sparse` before
+    `op`): fast then gives 9.7194 % and the same 9 of 10 misses as the CI run of 8ac9f58, in
+    4.9 min on 6 cores for the 11 runs.
