@@ -66,7 +66,8 @@ def seeds(folder: Path, vdd: float) -> tuple[str, dict]:
     """Start the circuit from a 10 us ramp to vdd; its settled node voltages as .nodeset lines, and
     its settled state (outputs, INP - INN, VA - VB averaged over 38..40 us)."""
     name = f"start_{vdd:g}".replace(".", "v")
-    control = (f"\n.control\n{NO_OP_FALLBACK}\ntran 50n 40u\nwrnodev {name}.ic\n{STATE}"
+    # the seeding transient's steps of at most 100 ns (design note 44): its last 20 us are flat
+    control = (f"\n.control\n{NO_OP_FALLBACK}\ntran 100n 40u\nwrnodev {name}.ic\n{STATE}"
                + "".join(f"meas tran m_{n} avg s_{n} from=38u to=40u\n" for n in ("ea", "bg", "i0", "i1", "i2", "i3"))
                + "".join(f'echo "s_{n} = $&m_{n}"\n' for n in ("ea", "bg", "i0", "i1", "i2", "i3")) + ".endc")
     log = run(folder, name, circuit(f"PWL(0 0 10u {vdd})") + control)

@@ -6,10 +6,17 @@
 signoff runs it once per corner and mismatch sample, in the project's root, with SIGNOFF_HEADER
 (models, seed, temperature), SIGNOFF_NETLIST (the leaf cells), SIGNOFF_DIR, SIGNOFF_VDD,
 SIGNOFF_TEMP and SIGNOFF_VDDD set. It writes one deck (header, cells, parents, the whole-circuit
-fixture benches/dut.inc, a 10 us supply ramp) and drives ONE interactive ngspice process on it, so
-the mismatch sample stays the same across every code, supply and temperature (alterparam and reset
-keep it). The code, the supply and the temperature are parameters of the deck: the code reaches
-the macro through its VDDD-level code sources, never by editing a device line.
+fixture benches/dut.inc, a 10 us supply ramp); the code, the supply and the temperature are
+parameters of the deck (alterparam and reset), never an edited device line.
+- trim_mc (and `make run`): the production trim programs the part through its trim register. The
+  deck's code sources give way to benches/trim_reg.inc, the register's RTL is compiled with Icarus
+  beside the deck, and the parameter code drives the register's d inputs; the register, reset to
+  16 and loaded by a clock edge as the supply ramps, drives the TRIM pins. ngspice's d_cosim runs
+  Icarus once a process, so each transient is a new ngspice process on the same deck: the same
+  seed and netlist order draw the same mismatch sample in each (tests/test_samples.py).
+- total: the code sources of dut.inc (the register's place is shown by trim_mc; with any XSPICE
+  bridge in the deck a transient takes about 40 % more time points, design note 42), in ONE
+  interactive ngspice process, whose sample stays across alterparam and reset.
 
 Each operating point must be a real one: a transient-op fallback, an ngspice error, or a loop out
 of equilibrium (|INP - INN| at the EA pair or |VA - VB| at the bandgap amplifier over the bound
@@ -21,6 +28,8 @@ every reset (horiref.trim.NO_OP_FALLBACK), so a failed operating point is an err
 from __future__ import annotations
 
 import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -58,8 +67,33 @@ def env(name: str) -> str:
     return value
 
 
-def write_deck(folder: Path) -> Path:
+CODE_SOURCES = re.compile(r"^Vc4 c4 0 .*?^Rc0 c0 trim0 2k\n", re.M | re.S)
+
+
+def with_register(fixture: str, vvp: Path) -> str:
+    """dut.inc's text with its code sources and their resistors (Vc4 .. Rc0) replaced by the trim
+    register's fixture (benches/trim_reg.inc), whose d_cosim runs `vvp`."""
+    register = (ROOT / "benches" / "trim_reg.inc").read_text().replace("$VVP", str(vvp))
+    text, n = CODE_SOURCES.subn(lambda _: register, fixture)
+    if n != 1:
+        raise SystemExit("trim_run: benches/dut.inc has no block of code sources Vc4 .. Rc0 to replace")
+    return text
+
+
+def compile_register(folder: Path) -> Path:
+    """Icarus compiles rtl/horiref_trim_reg.sv into folder/horiref_trim_reg.vvp for d_cosim."""
+    vvp = folder / "horiref_trim_reg.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "rtl" / "horiref_trim_reg.sv")],
+                          capture_output=True, text=True)
+    if done.returncode != 0 or not vvp.is_file():
+        raise SystemExit(f"trim_run: iverilog failed on rtl/horiref_trim_reg.sv: {done.stdout}{done.stderr}")
+    return vvp
+
+
+def write_deck(folder: Path, register: bool) -> Path:
     fixture = (ROOT / "benches" / "dut.inc").read_text().replace("$ROOT", str(ROOT))
+    if register:
+        fixture = with_register(fixture, compile_register(folder))
     deck = folder / "trim_run.sp"
     deck.write_text("\n".join([
         "* trim_run: the whole circuit from a 10 us supply ramp, for the production trim",
@@ -86,20 +120,26 @@ class Part(NgspiceDut):
     metastable point during gmin stepping; doc/design-notes.md), and the transient-op fallback is
     off (D11). A measurement is therefore a settled transient, checked to be settled."""
 
-    def __init__(self, deck: Path, log: Path):
+    def __init__(self, deck: Path, log: Path, register: bool):
+        self.register = register
         self.vsup = float(env("SIGNOFF_VDD"))
         self.temp = float(env("SIGNOFF_TEMP"))
         # (code, supply, temperature) -> (outputs, supply current): one part, one mismatch sample,
         # so a repeated measurement at the same code and conditions gives the same currents; the
         # trim's own measurements of codes already settled are read from here, not run again.
         self.settled: dict[tuple[int, float, float], tuple[list[float], float]] = {}
-        super().__init__(str(deck), OUTPUTS[0], analysis="tran 50n 60u", cwd=str(deck.parent), log=str(log),
+        self.on_sparse = False
+        # Steps of at most 100 ns: past the start-up (about 20 us) the outputs are flat and the
+        # step sits at its cap; 100 ns against 50 ns gave IOUT0 over 50..60 us the same to seven
+        # digits with a quarter fewer time points (design note 44).
+        super().__init__(str(deck), OUTPUTS[0], analysis="tran 100n 60u", cwd=str(deck.parent), log=str(log),
                          code_commands=self.commands)
 
     def commands(self, code: int) -> list[str]:
         """Code and supply are deck parameters, set before the reset; the temperature is set after
-        it (a reset restores the header's .temp)."""
-        return [f"alterparam vsup={self.vsup}", *self.reparse(code), f"option temp = {self.temp}"]
+        it (a reset restores the header's .temp), and so is a change of solver."""
+        return ([f"alterparam vsup={self.vsup}", *self.reparse(code), f"option temp = {self.temp}"]
+                + (["option sparse"] if self.on_sparse else []))
 
     def at(self, vsup: float, temp: float) -> None:
         """Supply and temperature of the next measurements."""
@@ -113,7 +153,22 @@ class Part(NgspiceDut):
         return self.value(name)
 
     def simulate(self, code: int):
-        out = super().simulate(code)
+        self.on_sparse = False
+        if self.register:
+            self.restart()  # d_cosim runs Icarus once a process: a new process for each transient
+        try:
+            out = super().simulate(code)
+        except SimError as e:
+            # KLU (the fixture's solver) keeps the pivot order of its first factorisation, and a
+            # transient can then stop with "timestep too small" where Sparse 1.3, which re-pivots,
+            # goes on (design note 43): the same transient is run once more on Sparse 1.3.
+            if "timestep too small" not in str(e).lower():
+                raise
+            print(f"trim_run: code {code} at {self.vsup} V, {self.temp} C: {e}; run again on Sparse 1.3",
+                  file=sys.stderr)
+            self.on_sparse = True
+            self.restart()  # also where the process could go on: the register restarts with it
+            out = super().simulate(code)
         ea = abs(self.meas("eq_ea", f"{EA_INP}-{EA_INN}", LAST))
         bg = abs(self.meas("eq_bg", f"{BG_VA}-{BG_VB}", LAST))
         vtap = self.meas("vtap", VTAP, LAST)
@@ -203,9 +258,10 @@ def main(argv: list[str]) -> int:
         print("usage: python3 benches/trim_run.py trim_mc|total", file=sys.stderr)
         return 2
     folder = Path(env("SIGNOFF_DIR"))
-    deck = write_deck(folder)
+    register = argv[0] == "trim_mc"     # the production trim programs the part through its register
+    deck = write_deck(folder, register)
     try:
-        with Part(deck, folder / "ngspice.log") as part:
+        with Part(deck, folder / "ngspice.log", register) as part:
             (run_trim_mc if argv[0] == "trim_mc" else run_total)(part)
     except SimError as e:
         print(f"trim_run: simulation failed: {e}", file=sys.stderr)

@@ -157,12 +157,23 @@ class NgspiceDut:
         self.code_commands = code_commands or self.reparse
         self.code = None
         self.log = open(log, "a") if log else None
-        self.proc = subprocess.Popen([ngspice, "-p", deck], stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                     stderr=subprocess.STDOUT, text=True, cwd=cwd, bufsize=1)
+        self._argv, self._cwd, self._extra = [ngspice, "-p", deck], cwd, list(extra or [])
+        self._start()
+
+    def _start(self) -> None:
+        self.proc = subprocess.Popen(self._argv, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                     stderr=subprocess.STDOUT, text=True, cwd=self._cwd, bufsize=1)
         self._n = 0
         self._run(NO_OP_FALLBACK)
-        for line in extra or []:
+        for line in self._extra:
             self._run(line)
+
+    def restart(self) -> None:
+        """End this ngspice process and start a new one on the same deck (same seed, same netlist
+        order: the same mismatch sample), for a deck whose parts run only once a process
+        (ngspice's d_cosim with Icarus)."""
+        self._stop()
+        self._start()
 
     @staticmethod
     def reparse(code: int) -> list[str]:
@@ -212,7 +223,7 @@ class NgspiceDut:
     def set(self, code: int) -> None:
         self.code = _check_code(code)
 
-    def close(self) -> None:
+    def _stop(self) -> None:
         try:
             self.proc.stdin.write("quit\n")
             self.proc.stdin.flush()
@@ -222,6 +233,9 @@ class NgspiceDut:
             self.proc.wait(timeout=30)
         except subprocess.TimeoutExpired:
             self.proc.kill()
+
+    def close(self) -> None:
+        self._stop()
         if self.log:
             self.log.close()
 

@@ -39,3 +39,24 @@ def test_crippled_operating_point_prints_no_figure(tmp_path):
     crippled = sim(project)
     assert not FIGURE.search(crippled), crippled[-2000:]
     assert "operating point could not be simulated" in crippled
+
+
+def test_trim_bench_puts_the_register_in_place_of_the_code_sources(tmp_path):
+    import sys
+    sys.path.insert(0, str(ROOT / "benches"))
+    import trim_run
+    fixture = (ROOT / "benches" / "dut.inc").read_text()
+    text = trim_run.with_register(fixture, tmp_path / "reg.vvp")
+    assert "Vc4 " not in text and "Rc0 c0 trim0 2k" in text
+    assert f'sim_args=["{tmp_path / "reg.vvp"}"]' in text
+    assert "Xdut vdd 0 vddd trim4 trim3 trim2 trim1 trim0" in text     # the macro stays
+    # a fixture without the block of code sources can't take the register: the bench stops
+    broken = fixture.replace("Vc4 c4 0", "Vc4 c4 1")
+    try:
+        trim_run.with_register(broken, tmp_path / "reg.vvp")
+    except SystemExit as e:
+        assert "no block of code sources" in str(e)
+    else:
+        raise AssertionError("with_register accepted a fixture without its code sources")
+    # the register's RTL compiles
+    assert trim_run.compile_register(tmp_path).is_file()

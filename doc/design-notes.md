@@ -252,7 +252,7 @@ the same name run on its leaves).
     final value over 80..100 µs as in whole (slow, samples 1..4: settle error 0.0126..0.0198 %
     against 0.0127..0.0200 % before, in 2.2 min for the four against up to 7.5 min each).
     The CI run of commit e0ab664 then took 44.8 min (315 CPU-min in the benches: trim_mc 123,
-    emi 55, total 44, startup 36, startup_static 28). Still over the ~30 min the issue asks:
+    emi 55, total 44, startup 36, startup_static 28). Still over the ~30 min that the specification aims at:
     trim_mc's 90 samples are the bulk, and emi at 100 MHz and total (15–17 min each, one run a
     corner) started after trim_mc's samples in both runs, though listed first among the benches.
     Open.
@@ -282,3 +282,49 @@ the same name run on its leaves).
     on KLU and its zero-state operating point on Sparse 1.3 as before (`option sparse` before
     `op`): fast then gives 9.7194 % and the same 9 of 10 misses as the CI run of 8ac9f58, in
     4.9 min on 6 cores for the 11 runs.
+    The CI run of commit b32e406 (clean clone, empty HOME, alone on the machine) then took
+    29.7 min: the benches' CPU fell from 323 to 183 min (from the run folders' file times: emi 56,
+    trim_mc 48, startup_static 31, linereg 21, total 8.5), and the spec check took 26.1 min, its
+    tail the three emi runs at 100 MHz (about 16 min each, started at 10 min, after trim_mc,
+    total, linereg and rout in the limits file's order). It ended SIGNOFF FAIL on one trim_mc
+    sample (note 43).
+42. **The trim register under d_cosim runs once a process.** The trim benches (trim_mc, total)
+    now program every code through horiref_trim_reg (rtl/horiref_trim_reg.sv, Icarus under
+    ngspice's d_cosim; benches/trim_reg.inc). In one interactive ngspice process the first
+    transient loaded code 20 (IOUT0 10.525 µA at tt, sample 1, as with the code sources), but
+    after `alterparam code=12` and `reset`, or after `alter` of the d sources with no reset, the
+    register's outputs stayed low: the next transients ran at code 0 (7.961 µA) with no error
+    printed (scratch decks of the trim_mc deck of tt, sample 1). Run in a new process, the same
+    `alterparam code=12` and `reset` before the first transient loaded code 12 (9.414 µA, reset
+    to 16 seen at 0.4 µs). Fix: trim_run.py starts a new ngspice process for each transient
+    (NgspiceDut.restart), on the same deck and seed; tests/test_samples.py shows that processes
+    on the same deck and seed, with the code changed by alterparam and reset, draw the same
+    mismatch sample to the printed digit, and another seed another. Cost: any XSPICE bridge in
+    the deck, even a lone dac_bridge with its input undriven, raised that transient from 1,472
+    to about 2,000 accepted time points (172 to 365 rejected), most of them in the start-up at
+    12..20 µs, with IOUT0 the same to seven digits; ngspice's code-model options convlimit,
+    convstep and noopalter changed nothing. So the register stands in trim_mc, the production
+    trim of the rows that judge it, and total keeps dut.inc's code sources in one process.
+43. **KLU stopped one trim transient** (CI run of commit b32e406: trim_mc, tt, sample 5, code 15:
+    "timestep too small" at 13.3 µs in the bandgap's npn13G2, so rows trimmed_1pct and
+    outputs_1p5pct had no figure there). The same deck ran through on Sparse 1.3 (IOUT0
+    9.945220 µA) and on KLU without the 1 pS rshunt (9.945264 µA): KLU keeps the pivot order of
+    its first factorisation, and a start-up that moves the matrix far from it can leave Newton
+    without a step. Fix: trim_run.py runs a transient that stops with "timestep too small" once
+    more on Sparse 1.3 (`option sparse` after the reset), and says so on stderr; any other
+    failure, or a second one, still stops the bench with no figure.
+44. **The trim and line-regulation transients at a 100 ns step cap.** Past the start-up (about
+    20 µs) the outputs of a trim transient are flat and its steps sit at their cap. `tran 100n 60u`
+    against `tran 50n 60u` (trim_mc deck of tt, sample 1, code 20, with the register): IOUT0
+    over 50..60 µs 10.52542 µA in both, 1,636 against 2,112 accepted time points (952 against
+    1,472 with the code sources). `signoff sim` at the cap of 100 ns: trim_mc at tt, samples
+    1..3, and linereg at slow, samples 1..3, gave the figures of the 50 ns runs to their last
+    digit. op_run.py's seeding transients (40 µs) take the same cap.
+45. **The trim register's flow** (benches/logic_flow.py, flow/horiref_trim_reg/). Three stops on
+    the way: the platform's power grid failed on the tiny core (PDN-0185: 33.12 µm is too narrow
+    for TopMetal1 straps at a 75.6 µm pitch), fixed by the block's own pdn.tcl with the same ring
+    and rails and TopMetal1 straps at 16 µm; `reset_timing_derate` does not exist in this
+    OpenROAD, `unset_timing_derate` does; and openroad died (signal 11 in sta::Path::minMax) when
+    `sta::worst_slack_cmd` ran after `find_timing_paths`, whose next search frees the path ends:
+    the script takes the worst slack first. Routed with 0 violations; with the 5 % derate, setup
+    slack 12.12 ns (slow) and hold slack 0.115 ns (fast), in 53 s (`signoff sim ... logic_flow`).
