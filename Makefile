@@ -48,7 +48,7 @@ XSTAMP = echo "\# Record of \`make $@\`, run $$(date -u +%F\ %H:%M) UTC on the t
 
 emi-sweep: layout
 	{ $(XSTAMP); signoff sim sweeps/long.toml emi --corner $(CORNER) -j $(JOBS) --out build/emi-sweep \
-	  --at f_emi=1.5e5,3e5,1e6,3e6,1e7,3e7,1e8,3e8,1e9; } 2>&1 | tee doc/records/emi-sweep-$(CORNER).txt
+	  --at f_emi=1e9,3e8,1e8,3e7,1e7,3e6,1e6,3e5,1.5e5; } 2>&1 | tee doc/records/emi-sweep-$(CORNER).txt
 
 mc300: layout
 	{ $(XSTAMP); signoff sim sweeps/long.toml trim_mc --corner tt --samples 300 -j $(JOBS) --out build/mc300; } \

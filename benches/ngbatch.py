@@ -13,7 +13,7 @@ def run(folder: Path, name: str, text: str, bench: str) -> str:
     deck = folder / f"{name}.sp"
     body = text if text.rstrip().lower().endswith(".end") else text.rstrip() + "\n.end\n"
     deck.write_text(f"* {bench}: {name}\n{body}")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=3600)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)  # signoff bounds a run (its minutes)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines() if FAILED.search(line)]
