@@ -5,7 +5,7 @@ PYTHON  ?= python3
 JOBS    ?= 4
 BENCHES := whole idd rout linereg startup startup_static emi trim_mc total trimdac stab_bg stab_vi
 
-.PHONY: all test pytest signoff pending run layout views $(BENCHES) emi-sweep mc300 startup-slow headroom crossings crossings-stab-bg blocks clean
+.PHONY: all test pytest signoff pending run layout views plots $(BENCHES) emi-sweep mc300 startup-slow headroom crossings crossings-stab-bg blocks clean
 
 all: test
 
@@ -18,6 +18,14 @@ layout:
 # Small PNG views of the drawn leaves in doc/ (generated; committed with this generator).
 views: layout
 	klayout -zz -r layout/views.py
+
+# The datasheet's curves (doc/plot_*.png; generated, committed with their generator doc/plots.py),
+# from the run folder of `make signoff` (or RUN=/path/to/a/CI/clone/build/signoff/horiref), the
+# start-up waveform run here and the emi-sweep record. matplotlib: requirements-doc.txt.
+RUN ?= build/signoff/horiref
+plots: layout
+	signoff sim sweeps/long.toml startup_wave --corner tt,slow,fast -j 3 --out build/plots-startup
+	$(PYTHON) doc/plots.py $(RUN) build/plots-startup
 
 # The main job on the embedded default: the whole circuit at tt, trimmed by the production procedure.
 run:

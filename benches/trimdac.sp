@@ -101,6 +101,14 @@ if bad < 0.5
   echo i0_ua = $&i0_ua
   echo i16_ua = $&i16_ua
   echo i31_ua = $&i31_ua
+* the trim law itself, for the datasheet's plot: each code's IMIR in uA (icode_N_ua)
+  let k = 0
+  while k < 32
+    let ik = icode[k]*1e6
+    set kk = "$&k"
+    echo icode_{$kk}_ua = $&ik
+    let k = k + 1
+  end
 end
 .endc
 .end

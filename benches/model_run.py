@@ -1,0 +1,471 @@
+"""Command bench `model`: the error and noise model (horiref/model.py) against the transistors.
+
+signoff runs it once per corner, in the project's root, with SIGNOFF_HEADER (models, seed,
+temperature, supply), SIGNOFF_NETLIST (every leaf cell, the drawn ones extracted), SIGNOFF_DIR,
+SIGNOFF_VDD and SIGNOFF_TEMP set. At that corner's process it
+
+1. runs the block decks benches/model_bg.sp (VTAP), model_str.sp (R of every tap), model_vi.sp
+   (loop error referred to VTAP, copy ratio) and model_dist.sp (mirror ratios, leakage) at
+   -40/0/27/85/125 C x 2.7/3.3/3.6 V (operating points, or .dc temp sweeps from 27 C where an
+   operating point from scratch did not converge; the transient-op fallback is off);
+2. runs the same decks with mismatch, SEEDS fixed seeds (the header's libraries switched to their
+   mismatch sections and its `.option seed` set to each seed), at -40/27/125 C and 3.3 V, and takes each
+   sigma (offset at 27 C and drift per K) as the rms over the seeds of the deviation from the
+   nominal run (rms about zero: mismatch has zero mean);
+3. writes the parameters as model_params.json, reads them back with horiref.model.load, trims the
+   model part with trim.trim() and takes its worst error over the grid; draws a population of
+   1e5 parts (numpy seed 1) for yield_pct and the 99.73rd-percentile total error;
+4. runs .noise of the bandgap, the V-to-I loop (at the trimmed code) and the distribution at the
+   corner's temperature and supply (benches/model_noise_*.sp, no dut.inc: KLU breaks .noise),
+   integrates 0.1-10 Hz and prints noise_pp_ppm, with each block's noise at 0.1 Hz against
+   10 kHz and the share of rppd 1/f and MOS flicker noise at 0.1 Hz;
+5. runs the transistor figure itself: the whole circuit trimmed at 27 C, 3.3 V and run at the 15
+   temperature x supply points by `python3 benches/trim_run.py total` (the total bench's command:
+   one ngspice process on the whole-circuit fixture benches/dut.inc, its KLU included), and
+   prints agree_pp = |model worst - transistor worst|.
+
+Every ngspice run is checked (exit status, any line that says an analysis failed, the number of
+records, each loop's equilibrium); a failure exits non-zero with no figure.
+"""
+
+from __future__ import annotations
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from horiref import model as M  # noqa: E402
+from horiref import trim  # noqa: E402
+from horiref.trim import FAILED, SimError  # noqa: E402
+
+TEMPS = [-40.0, 0.0, 27.0, 85.0, 125.0]
+SUPPLIES = [2.7, 3.3, 3.6]
+SEED_TEMPS = [-40.0, 27.0, 125.0]
+SEEDS = list(range(1001, 1011))     # ten fixed mismatch seeds
+I_DIST = 10e-6                      # hr_dist's fixture input, A
+I_STR = 10e-6                       # the string bench's current, A
+EQ_NOM = 1e-4                       # |INP - INN|, |VA - VB| at a nominal operating point, V
+EQ_MC = 10e-3                       # the same with mismatch (~8 sigma of either pair's offset)
+RSHUNT = ".option rshunt=1e12"      # as benches/dut.inc: 1 pS from every node, as in the whole circuit
+NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class BenchError(RuntimeError):
+    """A block run failed or gave no usable record."""
+
+
+def env(name: str) -> str:
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"model_run: ${name} is not set; signoff runs this bench")
+    return value
+
+
+def mismatch_header(text: str, seed: int) -> str:
+    """The corner's header with its MOS, resistor, capacitor and HBT libraries switched to their
+    mismatch sections (mos_tt -> mos_tt_mismatch) and its `.option seed` set to `seed`, as
+    signoff's own mismatch samples read them. (A second `.option seed=N` after the header left the
+    draws unchanged here: every seed gave the same sample.)"""
+    count = 0
+
+    def swap(m: re.Match) -> str:
+        nonlocal count
+        count += 1
+        section = m.group(2)
+        return m.group(1) + (section if section.endswith("_mismatch") else section + "_mismatch")
+    out = re.sub(r"(?im)^(\.lib\s+\S+\s+)((?:mos|res|cap|hbt)_\w+)\s*$", swap, text)
+    if count < 5:
+        raise BenchError(f"the header names {count} MOS/resistor/capacitor/HBT libraries, expected 5")
+    out, n = re.subn(r"(?im)^(\.options?\b.*?\bseed\s*=\s*)\d+", rf"\g<1>{seed}", out)
+    if n != 1:
+        raise BenchError(f"the header sets the seed {n} times, expected once")
+    return out
+
+
+def deck_text(name: str, header: str, subs: dict[str, str]) -> str:
+    """benches/NAME.sp with the header and the leaf cells included after its title line."""
+    title, body = (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)
+    body = body.replace("$ROOT", str(ROOT))
+    for key, value in subs.items():
+        body = body.replace(key, value)
+    left = sorted(set(re.findall(r"\$[A-Z]{3,}", body)))
+    if left:
+        raise BenchError(f"{name}.sp: placeholders left unfilled: {left}")
+    lines = [title, f".include {header}", f".include {env('SIGNOFF_NETLIST')}", RSHUNT, body]
+    return "\n".join(lines)
+
+
+def run(folder: Path, tag: str, text: str) -> str:
+    """Run one deck in batch mode; returns its stdout. Any failure raises BenchError."""
+    deck = folder / f"{tag}.sp"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                          timeout=1800)
+    (folder / f"{tag}.log").write_text(done.stdout + "\n--- stderr ---\n" + done.stderr)
+    bad = [line for line in (done.stdout + "\n" + done.stderr).splitlines() if FAILED.search(line)]
+    if done.returncode != 0 or bad:
+        raise BenchError(f"{tag}: {bad[0].strip() if bad else f'ngspice exit {done.returncode}'} "
+                         f"(see {folder / (tag + '.log')})")
+    return done.stdout
+
+
+def records(out: str, key: str, nvals: int) -> list[tuple[list[str], list[float]]]:
+    """The deck's records: a line `@KEY a b ...` followed by `dN = value` lines (print)."""
+    recs, cur = [], None
+    for line in out.splitlines():
+        line = line.strip()
+        m = re.fullmatch(r"@(\w+)((?:\s+\S+)*)", line)
+        if m:
+            cur = (m.group(1), m.group(2).split(), [])
+            recs.append(cur)
+            continue
+        m = re.fullmatch(rf"d(\d+)\s*=\s*({NUM})", line)
+        if m and cur is not None:
+            cur[2].append(float(m.group(2)))
+    got = [(args, vals) for k, args, vals in recs if k == key]
+    for args, vals in got:
+        if len(vals) != nvals or not all(math.isfinite(v) for v in vals):
+            raise BenchError(f"record @{key} {' '.join(args)}: {len(vals)} values, expected {nvals}")
+    if not got:
+        raise BenchError(f"no @{key} record in the output")
+    return got
+
+
+def grid(recs, keyfn, temps, supplies, col) -> np.ndarray:
+    """(nT, nV) table of column col, indexed by the record's (temperature, supply)."""
+    out = np.full((len(temps), len(supplies)), np.nan)
+    for args, vals in recs:
+        t, v = keyfn(args)
+        it = [i for i, x in enumerate(temps) if abs(x - t) < 1e-6]
+        iv = [i for i, x in enumerate(supplies) if abs(x - v) < 1e-6]
+        if it and iv:
+            out[it[0], iv[0]] = vals[col]
+    if np.isnan(out).any():
+        raise BenchError("a temperature/supply point has no record")
+    return out
+
+
+def fmt(xs) -> str:
+    return " ".join(f"{x:g}" for x in xs)
+
+
+# ----------------------------------------------------------------------------- block runs
+
+def run_bg(folder, header, tag, temps, supplies, eq=EQ_NOM):
+    out = run(folder, f"model_bg_{tag}", deck_text("model_bg", header, {
+        "$SUPPLIES": fmt(supplies), "$TEMPS": fmt(temps), "$TMIN": fmt([min(temps)]),
+        "$TMAX": fmt([max(temps)])}))
+    recs = records(out, "bg", 4)
+    key = lambda a: (float(a[0]), float(a[1]))  # noqa: E731
+    vtap, vbg, vab, ibn = (grid(recs, key, temps, supplies, c) for c in range(4))
+    if np.abs(vab).max() > eq or not (0.45 < vtap.min() and vtap.max() < 0.75):
+        raise BenchError(f"bandgap ({tag}) off equilibrium: max |VA-VB| = {np.abs(vab).max():.3g} V, "
+                         f"VTAP {vtap.min():.4f}..{vtap.max():.4f} V")
+    return dict(vtap=vtap, vbg=vbg, vab=vab, ibn=ibn)
+
+
+def run_str(folder, header, tag, temps):
+    out = run(folder, f"model_str_{tag}", deck_text("model_str", header, {"$TEMPS": fmt(temps)}))
+    recs = records(out, "str", 33)
+    table = np.full((len(temps), 33), np.nan)
+    for args, vals in recs:
+        it = [i for i, x in enumerate(temps) if abs(x - float(args[0])) < 1e-6]
+        if it:
+            table[it[0]] = vals
+    if np.isnan(table).any():
+        raise BenchError(f"string ({tag}): a temperature has no record")
+    r = table[:, :32].T / I_STR                 # (32, nT)
+    if np.any(np.diff(r, axis=0) >= 0) or np.any(r <= 0):
+        raise BenchError(f"string ({tag}): R(tap) does not fall with code")
+    return dict(r=r, tree_v=table[:, 32] - table[:, 16])
+
+
+def run_vi(folder, header, tag, temps, supplies, code=16, eq=EQ_NOM):
+    out = run(folder, f"model_vi_{tag}", deck_text("model_vi", header, {
+        "$SUPPLIES": fmt(supplies), "$TEMPS": fmt(temps), "$TMIN": fmt([min(temps)]),
+        "$TMAX": fmt([max(temps)]), "$CODES": str(code)}))
+    recs = records(out, "vi", 5)
+    key = lambda a: (float(a[1]), float(a[2]))  # noqa: E731
+    istr, imir, vos, vin, vg = (grid(recs, key, temps, supplies, c) for c in range(5))
+    vdd = np.array(supplies)[None, :]
+    if np.abs(vin).max() > eq or np.any(vg < 0.2) or np.any(vg > vdd - 0.2) or istr.min() < 1e-6:
+        raise BenchError(f"V-to-I loop ({tag}) off equilibrium: max |INP-INN| = {np.abs(vin).max():.3g} V, "
+                         f"GATE {vg.min():.3f}..{vg.max():.3f} V, ISTR min {istr.min():.3g} A")
+    return dict(istr=istr, imir=imir, vos=vos, vin=vin, copy=imir / istr)
+
+
+def run_dist(folder, header, tag, temps, supplies, currents=(I_DIST, 0.0)):
+    out = run(folder, f"model_dist_{tag}", deck_text("model_dist", header, {
+        "$SUPPLIES": fmt(supplies), "$TEMPS": fmt(temps),
+        "$CURRENTS": " ".join(f"{c:.6g}" for c in currents)}))
+    recs = records(out, "dist", 5)
+    res = {}
+    for current in currents:
+        sub = [(a, v) for a, v in recs if abs(float(a[0]) - current) <= 1e-12]
+        key = lambda a: (float(a[1]), float(a[2]))  # noqa: E731
+        res[current] = np.stack([grid(sub, key, temps, supplies, c) for c in range(4)])   # (4, nT, nV)
+        if current > 0:
+            v_in = grid(sub, key, temps, supplies, 4)
+            if v_in.min() < 0.3 or np.any(v_in > np.array(supplies)[None, :]):
+                raise BenchError(f"distribution ({tag}): IIN at {v_in.min():.3f}..{v_in.max():.3f} V")
+    # a sane operating point: each output within a factor of 1.5 of its input (a 1:1 mirror whose
+    # op settled on a wrong branch is far outside), the input node between 0.3 V and the supply
+    on = res[currents[0]]
+    if on.min() < currents[0] / 1.5 or on.max() > 1.5 * currents[0]:
+        raise BenchError(f"distribution ({tag}): outputs {on.min():.4g}..{on.max():.4g} A for {currents[0]:g} A in")
+    return res
+
+
+# ----------------------------------------------------------------------------- noise
+
+def read_raw(path: Path) -> tuple[list[str], np.ndarray]:
+    """An ascii raw file (ngspice `write` with filetype ascii): names and values (points x vars)."""
+    lines = path.read_text().splitlines()
+    npts = next(int(l.split(":")[1]) for l in lines if l.startswith("No. Points:"))
+    start = lines.index("Variables:") + 1
+    stop = next(i for i, l in enumerate(lines) if l.startswith("Values:"))
+    names = [l.split("\t")[2] for l in lines[start:stop]]
+    tok = " ".join(lines[stop + 1:]).split()
+    n = len(names)
+    if len(tok) != npts * (n + 1):
+        raise BenchError(f"{path.name}: {len(tok)} numbers for {npts} points of {n} vectors")
+    data = np.array(tok, dtype=float).reshape(npts, n + 1)[:, 1:]
+    return names, data
+
+
+def run_noise(folder, name, header, subs) -> dict:
+    out = run(folder, name, deck_text(name, header, {**subs, "$TAG": "nom"}))
+    total = re.findall(rf"^onoise_total\s*=\s*({NUM})\s*$", out, re.M)
+    if len(total) != 1:
+        raise BenchError(f"{name}: no integrated noise")
+    names, data = read_raw(folder / f"{name}_nom.raw")
+    col = {n: i for i, n in enumerate(names)}
+    if "frequency" not in col or "onoise_spectrum" not in col:
+        raise BenchError(f"{name}: the raw file has no spectrum")
+    f = data[:, col["frequency"]]
+    spec = data[:, col["onoise_spectrum"]]
+    lo, hi = int(np.argmin(abs(f - 0.1))), int(np.argmin(abs(f - 1e4)))
+    if abs(f[lo] - 0.1) > 1e-6 or abs(f[hi] - 1e4) > 1e-2:
+        raise BenchError(f"{name}: no 0.1 Hz or 10 kHz point")
+    rppd = [i for n, i in col.items() if n.startswith("onoise_n.") and "1/f" in n]
+    mos = [i for n, i in col.items() if n.startswith("onoise_n.") and n.endswith("_flicker")]
+    if not rppd:
+        raise BenchError(f"{name}: no rppd 1/f noise term in the spectrum")
+    if not mos:
+        raise BenchError(f"{name}: no MOS flicker term in the spectrum")
+    # duplicated names (two flicker terms of a PSP device) are kept apart: sum over every column
+    def power(at: int, pick) -> float:
+        return float(sum(data[at, i] ** 2 for i, n in enumerate(names) if n.startswith("onoise_n.") and pick(n)))
+    is_rppd = lambda n: "1/f" in n  # noqa: E731
+    is_mos = lambda n: n.endswith("_flicker")  # noqa: E731
+    res = dict(rms=float(total[0]), at_0p1=float(spec[lo]), at_10k=float(spec[hi]),
+               rppd_share=power(lo, is_rppd) / spec[lo] ** 2, mos_share=power(lo, is_mos) / spec[lo] ** 2,
+               rppd_0p1=math.sqrt(power(lo, is_rppd)), mos_0p1=math.sqrt(power(lo, is_mos)))
+    # a 1/f term falls by sqrt(1e5) = 316 in amplitude from 0.1 Hz to 10 kHz
+    res["rppd_slope"] = res["rppd_0p1"] / math.sqrt(power(hi, is_rppd))
+    res["mos_slope"] = res["mos_0p1"] / math.sqrt(power(hi, is_mos))
+    return res
+
+
+# ----------------------------------------------------------------------------- the transistors
+
+def transistor_total(folder: Path) -> tuple[float, str]:
+    """The transistor figure: `python3 benches/trim_run.py total` (the total bench's own command)
+    at this corner, in this folder (it writes trim_run.sp and ngspice.log there); a non-zero exit
+    or a printout without its total error is a failure. Returns the worst total error and the
+    printout."""
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "trim_run.py"), "total"], cwd=ROOT,
+                          env={**os.environ, "SIGNOFF_DIR": str(folder)}, capture_output=True, text=True,
+                          timeout=3600)
+    (folder / "trim_run_total.log").write_text(done.stdout + "\n--- stderr ---\n" + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"the transistor run (trim_run.py total) exited with {done.returncode}: "
+                         f"{done.stderr.strip()[-300:]}")
+    m = re.findall(rf"^total_err_abs_pct = ({NUM})$", done.stdout, re.M)
+    if len(m) != 1:
+        raise BenchError("the transistor run printed no total error")
+    return float(m[0]), done.stdout
+
+
+# ----------------------------------------------------------------------------- main
+
+def main() -> int:
+    folder = Path(env("SIGNOFF_DIR"))
+    header = env("SIGNOFF_HEADER")
+    temp_c, vdd = float(env("SIGNOFF_TEMP")), float(env("SIGNOFF_VDD"))
+    # 1. nominal block runs
+    bg = run_bg(folder, header, "nom", TEMPS, SUPPLIES)
+    st = run_str(folder, header, "nom", TEMPS)
+    vi = run_vi(folder, header, "nom", TEMPS, SUPPLIES)
+    di = run_dist(folder, header, "nom", TEMPS, SUPPLIES)
+    leak = di[0.0]
+    mirror = (di[I_DIST] - leak) / I_DIST
+
+    # 2. mismatch seeds at 3.3 V
+    it_s = [TEMPS.index(t) for t in SEED_TEMPS]
+    iv33 = SUPPLIES.index(3.3)
+    d_bg, d_ea, d_cp, d_m, d_seg, d_bot, vab27, vin27 = [], [], [], [], [], [], [], []
+    for seed in SEEDS:
+        tag = f"s{seed}"
+        mc_header = folder / f"header_mismatch_{seed}.spice"
+        mc_header.write_text(mismatch_header(Path(header).read_text(), seed))
+        b = run_bg(folder, str(mc_header), tag, SEED_TEMPS, [3.3], EQ_MC)
+        d_bg.append(b["vtap"][:, 0] / bg["vtap"][it_s, iv33] - 1)
+        vab27.append(b["vab"][SEED_TEMPS.index(27.0), 0])
+        v = run_vi(folder, str(mc_header), tag, SEED_TEMPS, [3.3], 16, EQ_MC)
+        d_ea.append(v["vos"][:, 0] - vi["vos"][it_s, iv33])
+        d_cp.append(v["copy"][:, 0] / vi["copy"][it_s, iv33] - 1)
+        vin27.append(v["vin"][SEED_TEMPS.index(27.0), 0])
+        d = run_dist(folder, str(mc_header), tag, SEED_TEMPS, [3.3], (I_DIST,))[I_DIST][:, :, 0]
+        d_m.append((d - leak[:, it_s, iv33]) / I_DIST / mirror[:, it_s, iv33] - 1)     # (4, nTs)
+        s = run_str(folder, str(mc_header), tag, [27.0])["r"][:, 0]
+        r27 = st["r"][:, TEMPS.index(27.0)]
+        d_seg.append((s[:-1] - s[1:]) / (r27[:-1] - r27[1:]) - 1)
+        d_bot.append(s[-1] / r27[-1] - 1)
+    a_bg, b_bg = M.offset_and_drift(SEED_TEMPS, np.array(d_bg))
+    a_ea, b_ea = M.offset_and_drift(SEED_TEMPS, np.array(d_ea))
+    a_cp, b_cp = M.offset_and_drift(SEED_TEMPS, np.array(d_cp))
+    dm = np.array(d_m)                                                   # (seeds, 4, nTs)
+    a_m, b_m = M.offset_and_drift(SEED_TEMPS, dm.reshape(-1, len(SEED_TEMPS)))
+    mc_a, me_a = M.split_common(a_m.reshape(len(SEEDS), 4))
+    mc_b, me_b = M.split_common(b_m.reshape(len(SEEDS), 4))
+    sigma = M.Sigmas(vtap_rel=M.rms(a_bg), vtap_drift_rel_per_k=M.rms(b_bg),
+                     vos_ea_v=M.rms(a_ea), vos_ea_drift_v_per_k=M.rms(b_ea),
+                     copy_rel=M.rms(a_cp), copy_drift_rel_per_k=M.rms(b_cp),
+                     mirror_common_rel=mc_a, mirror_common_drift_rel_per_k=mc_b,
+                     mirror_each_rel=me_a, mirror_each_drift_rel_per_k=me_b,
+                     segment_rel=M.rms(d_seg), bottom_rel=M.rms(d_bot))
+
+    # 3. the model: parameters written, read back, trimmed, population
+    params_path = folder / "model_params.json"
+    M.save(M.Params(temps_c=np.array(TEMPS), supplies_v=np.array(SUPPLIES), vtap_v=bg["vtap"],
+                    vos_ea_v=vi["vos"], r_tap_ohm=st["r"], copy=vi["copy"], mirror=mirror, leak_a=leak,
+                    sigma=sigma), params_path)
+    p = M.load(params_path)
+    tot = M.total_error(p)
+    pop = M.population(p, n=100_000, seed=1)
+    # the array trim against trim.trim() on the first 200 parts of the same population
+    check = M.part_currents_at_trim(p, 200, 1)
+    code_v, ok_v = M.trim_table(check)
+    for j, row in enumerate(check):
+        try:
+            r = trim.trim(lambda c, row=row: float(row[c]), lambda c: None)
+            code_j, ok_j = r.code, r.ok
+        except trim.TrimError:
+            code_j, ok_j = trim.MID, False
+        if code_j != code_v[j] or ok_j != bool(ok_v[j]):
+            raise BenchError(f"trim_table differs from trim.trim() on part {j}: {code_v[j]} against {code_j}")
+
+    # 4. noise at the corner's temperature and supply, at the trimmed code
+    code = tot.trim.code
+    nb = run_noise(folder, "model_noise_bg", header, {})
+    nv = run_noise(folder, "model_noise_vi", header, {"$CODE": str(code)})
+    nd = run_noise(folder, "model_noise_dist", header, {})
+    it_c = np.interp(temp_c, p.temps_c, np.arange(len(p.temps_c)))
+    iv_c = np.interp(vdd, p.supplies_v, np.arange(len(p.supplies_v)))
+
+    def at(table2d):    # bilinear on index axes
+        rows = np.array([np.interp(iv_c, np.arange(table2d.shape[1]), r) for r in table2d])
+        return float(np.interp(it_c, np.arange(len(rows)), rows))
+    r_c = float(np.interp(it_c, np.arange(len(p.temps_c)), p.r_tap_ohm[code]))
+    i_rms = M.noise_rms_a(nb["rms"], nv["rms"], nd["rms"], r_c, at(p.copy), at(p.mirror[0]))
+
+    # 5. the transistors
+    tr_worst, tr_text = transistor_total(folder)
+
+    # ---- figures (model unless named tr_)
+    out = []
+    pr = lambda name, value, f=".5f": out.append(f"{name} = {value:{f}}")  # noqa: E731
+    pr("agree_pp", abs(tot.worst_pct - tr_worst))
+    pr("model_worst_pct", tot.worst_pct)
+    pr("transistor_worst_pct", tr_worst)
+    pr("total_err_abs_pct", pop.p_pct)
+    pr("yield_pct", pop.yield_pct, ".4f")
+    pr("noise_pp_ppm", M.noise_pp_ppm(i_rms), ".3f")
+    pr("model_trim_code", tot.trim.code, "d")
+    pr("model_trimmed_err_pct", tot.trim.error_pct)
+    k, t_w, v_w = tot.where
+    pr("model_worst_output", k, "d")
+    pr("model_worst_temp_c", t_w, ".1f")
+    pr("model_worst_vdd_v", v_w, ".2f")
+    for it, t in enumerate(TEMPS):
+        for iv, v in enumerate(SUPPLIES):
+            tg = f"{'m' if t < 0 else ''}{abs(int(t))}c_{str(v).replace('.', 'v')}"
+            pr(f"model_err_{tg}_pct", float(np.abs(tot.errors_pct[:, it, iv]).max()))
+    for line in tr_text.splitlines():
+        m = re.fullmatch(rf"(\w+) = ({NUM})", line.strip())
+        if m:
+            out.append(f"tr_{m.group(1)} = {m.group(2)}")
+    pr("pop_parts", pop.n, "d")
+    pr("pop_trim_fail_pct", 100 * (1 - pop.ok.mean()), ".4f")
+    pr("pop_median_err_pct", float(np.median(pop.worst_pct[pop.ok])))
+    # parameters
+    for it, t in enumerate(TEMPS):
+        tt = f"{'m' if t < 0 else ''}{abs(int(t))}c"
+        for iv, v in enumerate(SUPPLIES):
+            tg = f"{tt}_{str(v).replace('.', 'v')}"
+            pr(f"p_vtap_{tg}_v", p.vtap_v[it, iv], ".7f")
+            pr(f"p_vos_ea_{tg}_uv", 1e6 * p.vos_ea_v[it, iv], ".3f")
+            pr(f"p_copy_{tg}_ppm", 1e6 * (p.copy[it, iv] - 1), ".2f")
+            pr(f"p_mirror0_{tg}_ppm", 1e6 * (p.mirror[0, it, iv] - 1), ".2f")
+            pr(f"p_vos_bg_{tg}_uv", 1e6 * bg["vab"][it, iv], ".3f")
+        pr(f"p_r16_{tt}_kohm", p.r_tap_ohm[16, it] / 1e3, ".5f")
+        pr(f"p_r_code_{tt}_kohm", p.r_tap_ohm[code, it] / 1e3, ".5f")
+        pr(f"p_tree_{tt}_uv", 1e6 * st["tree_v"][it], ".3f")
+        pr(f"p_leak_max_{tt}_pa", 1e12 * p.leak_a[:, it, :].max(), ".4f")
+    r27 = p.r_tap_ohm[:, TEMPS.index(27.0)]
+    pr("p_lsb16_pct", 100 * (r27[16] / r27[17] - 1), ".4f")
+    it27 = TEMPS.index(27.0)
+    pr("p_line_vtap_27c_pct_per_v", 100 * (p.vtap_v[it27, 2] / p.vtap_v[it27, 0] - 1) / 0.9, ".5f")
+    pr("p_line_copy_27c_pct_per_v", 100 * (p.copy[it27, 2] / p.copy[it27, 0] - 1) / 0.9, ".5f")
+    pr("p_load_mirror0_27c_pct_per_v", 100 * (p.mirror[0, it27, 2] / p.mirror[0, it27, 0] - 1) / 0.9, ".5f")
+    s = p.sigma
+    pr("p_sigma_vtap_pct", 100 * s.vtap_rel, ".5f")
+    pr("p_sigma_vtap_drift_ppm_per_k", 1e6 * s.vtap_drift_rel_per_k, ".4f")
+    pr("p_sigma_vos_ea_uv", 1e6 * s.vos_ea_v, ".2f")
+    pr("p_sigma_vos_ea_drift_nv_per_k", 1e9 * s.vos_ea_drift_v_per_k, ".2f")
+    pr("p_sigma_copy_pct", 100 * s.copy_rel, ".5f")
+    pr("p_sigma_copy_drift_ppm_per_k", 1e6 * s.copy_drift_rel_per_k, ".4f")
+    pr("p_sigma_mirror_common_pct", 100 * s.mirror_common_rel, ".5f")
+    pr("p_sigma_mirror_each_pct", 100 * s.mirror_each_rel, ".5f")
+    pr("p_sigma_mirror_common_drift_ppm_per_k", 1e6 * s.mirror_common_drift_rel_per_k, ".4f")
+    pr("p_sigma_mirror_each_drift_ppm_per_k", 1e6 * s.mirror_each_drift_rel_per_k, ".4f")
+    pr("p_sigma_segment_pct", 100 * s.segment_rel, ".5f")
+    pr("p_sigma_bottom_pct", 100 * s.bottom_rel, ".5f")
+    pr("p_sigma_vos_bg_uv", 1e6 * M.rms(vab27), ".2f")
+    pr("p_sigma_ea_inp_inn_uv", 1e6 * M.rms(vin27), ".2f")
+    pr("p_seeds", len(SEEDS), "d")
+    # noise
+    for tag, n, unit, scale in (("bg", nb, "nv", 1e9), ("vi", nv, "pa", 1e12), ("dist", nd, "pa", 1e12)):
+        pr(f"noise_{tag}_0p1hz_{unit}_rthz", scale * n["at_0p1"], ".4f")
+        pr(f"noise_{tag}_10khz_{unit}_rthz", scale * n["at_10k"], ".4f")
+        pr(f"noise_{tag}_0p1hz_over_10khz", n["at_0p1"] / n["at_10k"], ".3f")
+        pr(f"noise_{tag}_0p1hz_rppd_flicker_share_pct", 100 * n["rppd_share"], ".3f")
+        pr(f"noise_{tag}_0p1hz_mos_flicker_share_pct", 100 * n["mos_share"], ".3f")
+        pr(f"noise_{tag}_rppd_flicker_0p1hz_{unit}_rthz", scale * n["rppd_0p1"], ".4f")
+        pr(f"noise_{tag}_rppd_flicker_0p1hz_over_10khz", n["rppd_slope"], ".2f")
+        pr(f"noise_{tag}_mos_flicker_0p1hz_{unit}_rthz", scale * n["mos_0p1"], ".4f")
+        pr(f"noise_{tag}_mos_flicker_0p1hz_over_10khz", n["mos_slope"], ".2f")
+    pr("noise_bg_vtap_uv_rms", 1e6 * nb["rms"], ".4f")
+    pr("noise_vi_imir_pa_rms", 1e12 * nv["rms"], ".4f")
+    pr("noise_dist_iout0_pa_rms", 1e12 * nd["rms"], ".4f")
+    pr("noise_iout_pa_rms", 1e12 * i_rms, ".4f")
+    print("\n".join(out))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, SimError, M.ModelError, trim.TrimError) as e:
+        print(f"model_run: failed: {e}", file=sys.stderr)
+        sys.exit(1)
