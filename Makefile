@@ -5,7 +5,7 @@ PYTHON  ?= python3
 JOBS    ?= 4
 BENCHES := whole idd rout linereg startup startup_static emi trim_mc total trimdac stab_bg stab_vi
 
-.PHONY: all test pytest signoff pending run layout views plots $(BENCHES) emi-sweep mc300 startup-slow headroom crossings crossings-stab-bg blocks clean
+.PHONY: all test pytest signoff pending run layout views plots $(BENCHES) emi-sweep model-fault mc300 startup-slow headroom crossings crossings-stab-bg blocks clean
 
 all: test
 
@@ -57,6 +57,16 @@ XSTAMP = echo "\# Record of \`make $@\`, run $$(date -u +%F\ %H:%M) UTC on the t
 emi-sweep: layout
 	{ $(XSTAMP); signoff sim sweeps/long.toml emi --corner $(CORNER) -j $(JOBS) --out build/emi-sweep \
 	  --at f_emi=1e9,3e8,1e8,3e7,1e7,3e6,1e6,3e5,1.5e5; } 2>&1 | tee doc/records/emi-sweep-$(CORNER).txt
+
+# The model's figures at tt without and with the planted circuit fault dist_mirror_width (the
+# patch applied to a copy of the project under build/model-fault/proj).
+model-fault: layout
+	{ $(XSTAMP); set -e; rm -rf build/model-fault; mkdir -p build/model-fault/proj/build; \
+	  cp -r cells benches horiref rtl signoff tests build/model-fault/proj/; cp -r build/layout build/model-fault/proj/build/; \
+	  echo "== clean"; signoff sim signoff/horiref.toml model --corner tt -j 1 --out build/model-fault/clean; \
+	  cd build/model-fault/proj && patch -p1 < tests/faults/dist_mirror_width.patch && \
+	  echo "== with tests/faults/dist_mirror_width.patch" && signoff sim signoff/horiref.toml model --corner tt -j 1 --out build/fault; } \
+	  2>&1 | tee doc/records/model-fault.txt
 
 mc300: layout
 	{ $(XSTAMP); signoff sim sweeps/long.toml trim_mc --corner tt --samples 300 -j $(JOBS) --out build/mc300; } \

@@ -10,7 +10,8 @@ supply ramp (0 -> vdd in 10 us through the choke, code 16 from t = 0, no operati
 settled to 30 us, RF off 30..40 us (the RF-off average; each half is printed, R3), RF on from
 40 us, settled 10 us, the RF-on average 50..60 us; a fixed step of 1/25 of the RF period. The
 generator is calibrated without an operating point of the macro: its first amplitude comes from
-an .ac of the RF network alone, with the macro's pin as C_PIN_EST; the pin amplitude is then measured in the transient (peak over the last 20 periods of the RF-on
+an .ac of the RF network alone, with the macro's pin as C_PIN_EST || R_PIN_EST, aimed at
+PIN_TARGET; the pin amplitude is then measured in the transient (peak over the last 20 periods of the RF-on
 window), and if it lies outside PIN_OK (300 mV to 4 % over: never less than the specification's
 amplitude, and a rectified shift grows with it) the generator is scaled by 0.306 V over it and the
 transient runs again (at most twice). The pin amplitude is printed (pin_rf_mv).
@@ -114,15 +115,21 @@ def start(folder: Path, vdd: str) -> list[str]:
 # --- the bench itself (R5): one transient from the supply ramp ---
 T_ON = 40e-6            # RF on
 T_END = 60e-6
-PIN_TARGET = 0.306      # V, the aim of a recalibration
+PIN_TARGET = 0.306      # V, the amplitude at the pin that the generator aims at
 PIN_OK = (0.300, 0.312)  # V, the pin amplitude accepted: at least the specification's 300 mV
-C_PIN_EST = 10e-12      # F, the macro's pin to ground, a first guess for the generator only
+# The macro's pin to ground as C_PIN_EST in parallel with R_PIN_EST, a first guess for the generator
+# only: fitted to the first runs' pin amplitudes of the CI run of commit b32e406 (10 pF alone gave
+# 297.4 mV at 10 MHz and 306.1 mV at 100 MHz for 300 mV aimed at; 5.3 pF with 14 kohm gives both
+# within 0.1 %), so that one run serves where the fit holds (design note 47).
+C_PIN_EST = 5.3e-12     # F
+R_PIN_EST = 14e3        # ohm
 RECORD = ["i(vam0)", "i(vam1)", "i(vam2)", "i(vam3)", "v(vdd)", "v(xdut.vtap)", "ea_d", "bg_d",
           "v(xdut.xbg.va)", "v(xdut.xbg.vb)", "v(xdut.xbg.xcore.ve2)"]
 
 
 def network_gain(folder: Path, f: float) -> float:
-    """|v(pin)| per volt of generator from an .ac of the RF network alone, the macro as C_PIN_EST."""
+    """|v(pin)| per volt of generator from an .ac of the RF network alone, the macro as C_PIN_EST
+    in parallel with R_PIN_EST."""
     text = "\n".join([
         f".param f_emi={f} pi=3.14159265358979",
         "Vsup vsup 0 0",
@@ -132,6 +139,7 @@ def network_gain(folder: Path, f: float) -> float:
         "Rgen g gs 50",
         "Cc gs vdd 6.8n",
         f"Cpin vdd 0 {C_PIN_EST}",
+        f"Rpin vdd 0 {R_PIN_EST}",
         ".control", f"ac lin 1 {f} {f}", "let h = mag(v(vdd))", 'echo "gain = $&h"', ".endc", ".end"])
     log = run(folder, "network", text)
     m = re.search(r"^gain = ([-+0-9.eE]+)\s*$", log, re.M)
@@ -161,7 +169,7 @@ def main() -> int:
     vdd = env("SIGNOFF_VDD")
     f = float(env("SIGNOFF_F_EMI"))
     import emi_post  # noqa: E402  (the record's reader and peak measure)
-    amp = 0.3 / network_gain(folder, f)
+    amp = PIN_TARGET / network_gain(folder, f)
     for attempt in range(3):
         name = f"emi_rec_{attempt}"
         transient(folder, vdd, f, amp, name)

@@ -328,3 +328,29 @@ the same name run on its leaves).
     `sta::worst_slack_cmd` ran after `find_timing_paths`, whose next search frees the path ends:
     the script takes the worst slack first. Routed with 0 violations; with the 5 % derate, setup
     slack 12.12 ns (slow) and hold slack 0.115 ns (fast), in 53 s (`signoff sim ... logic_flow`).
+46. **The model's block runs** (benches/model_run.py). Three things met while building it, in
+    scratch runs of `signoff sim ... model --corner C` on the cells of commit 957d3c6:
+    an `.option seed=N` placed after signoff's header left every seed with the same draw, so
+    the bench writes a header of its own for each of its ten seeds (1001..1010: the same
+    libraries, their `_mismatch` sections, its own seed line); the bandgap alone found no fresh
+    operating point at tt, 85 C, 3.6 V and at fast, 27 C, 3.6 V, so model_bg.sp steps the
+    temperature from 28 C down and from 26 C up, each point starting from the last (itl1 = itl2
+    = 1000, in that deck only: in the loop's deck the same limits made it seven times slower);
+    and hr_dist's `.dc temp` from 27 C stopped near −17 C at tt while its fresh operating points
+    converged, so model_dist.sp takes operating points. What the model shows (the same runs):
+    agreement with the transistors within 0.001 pp at all three corners; the population's
+    99.73rd percentile at 2.74..2.94 % against the 3 % stretch, most of it the bandgap's own
+    mismatch (σ(VTAP) 1.93 % and σ of its slope 65.6 ppm/K, 0.64 % a σ at 125 C after a 27 C
+    trim); and 0.1..10 Hz noise of 420..530 ppm peak to peak, 99.8 % of it MOS flicker at
+    0.1 Hz, mostly from hr_bgamp's first-stage NMOS mirror (2 µm/16 µm) and pMOS pair
+    (8 µm/8 µm): VTAP 53.6 µV/√Hz at 0.1 Hz at tt. Open: no noise limit binds (model_noise is
+    reported); larger first-stage devices in hr_bgamp are the lever if a user needs less.
+47. **The EMI generator's first guess.** With the macro's pin taken as 10 pF, the first runs of the
+    CI run of commit b32e406 gave 303.2 mV at 1 MHz, 297.4 mV at 10 MHz and 306.1 mV at 100 MHz
+    for 300 mV aimed at (the same at every corner within 0.2 mV): every 10 MHz run fell under
+    the 300 mV floor and ran twice, and at 1 GHz a 10 pF guess would have been some 20 % off
+    (make emi-sweep: up to three runs of 1.5 million steps). Fix: the pin as 5.3 pF in parallel
+    with 14 kΩ (fitted to the 10 and 100 MHz ratios, which it meets within 0.1 %) and the first
+    amplitude aimed at 306 mV, the middle of the accepted 300..312 mV: at tt one run each at
+    1 MHz (309.3 mV, shift 0.156 % against 0.150 % at 303 mV) and 10 MHz (305.9 mV), in
+    `signoff sim signoff/horiref.toml emi --corner tt --at f_emi=1e6,1e7`.

@@ -22,11 +22,11 @@ says what it simulated.
 | D8 — start-up off-current and RF in the injector | bench `kick` (benches/kick_run.py), the project's row `kick_off_effect`: the whole circuit at ff, 125 C with hr_startup's KICK connected and opened, from the same settled state, at DC and under 300 mV RF at 10 MHz at the pin: worst output difference (limit 0.1 %); the injector's off-current into KICK, 29 fA at fast, 125 C (a scratch op deck; limit 3 nA) | met (figure in the README) |
 | D9 — start-up row could not fail with a dead start-up | `startup_static` (quasi-static sweep and zero-state op); planted fault `kick_left_open` (tests/faults/kick_open.patch) | met: with the fault, the 1 ms-ramp part gives 99.99 % at every corner and the row fails (CI run of commit ddcecea); note: the zero-state op alone does not catch it (Newton lands on the working point) |
 | D10 — level shifters with VDDD absent or weak | `benches/lshift.sp`: VDD ramp with VDDD = 0 from each latch state, 10 of 10 at tt/slow/fast; toggle ≤ 41 ns at ss, −40 C, 3.6 V, VDDD = 1.08 V; static current < 5 nA | met; limitation kept: VDDD lost while VDD stays up keeps the last valid code (design note 12) |
-| D11 — transient-op fallback | every op deck, the trim driver and the seeded op benches (benches/op_run.py: linereg, rout; emi_run.py; kick_run.py) give `optran 1 1 1 0 10u 0` (fallback off); equilibrium checked (0.1 mV nominal, 10 mV in mismatch runs, with rail checks: design note 15); tests/test_benches.py runs a crippled-op copy of `rout` (tests/faults/crippled_op.patch: itl1=2, no gmin or source stepping, no seeding), which prints no figure | met; the equilibrium bound in mismatch runs departs from the plan's 0.1 mV, with its reason; at fast the EA's systematic offset (0.102 mV) now trips the nominal bound in `rout` (signoff/pending) |
+| D11 — transient-op fallback | every op deck, the trim driver and the seeded op benches (benches/op_run.py: linereg, rout; emi_run.py; kick_run.py) give `optran 1 1 1 0 10u 0` (fallback off); equilibrium checked (0.1 mV nominal, 10 mV in mismatch runs, with rail checks: design note 15); tests/test_benches.py runs a crippled-op copy of `rout` (tests/faults/crippled_op.patch: itl1=2, no gmin or source stepping, no seeding), which prints no figure | met; the equilibrium bound in mismatch runs departs from the plan's 0.1 mV, with its reason; at fast the EA's systematic offset (0.102 mV) tripped the nominal bound in `rout` in that run, mended by R4 (output_compliance has a figure at every corner) |
 | Second review, case 1 — start-up lets go at −40 C on ff | hr_startup ends its kick on VBG − VA (~0.1 V), not on VBG; `bg_startup` at ff, 3.6 V, −40 C, 10 samples: all start; own row `startup_static_ff_cold` (fast corner at −40 C, 10 samples), whose quasi-static sweep half starts every sample (10.07..14.52 %, design note 38) | the start is fixed; the own row stays **open** in signoff/pending: its zero-state operating point converges in too few samples. Found at its cause in part (design note 38): source stepping raised VDDD and the code with VDD, and bit 4's latch sat on a fold at VDD ≈ 1.59 V (holding them gave 5 of 10 samples but broke tt's gmin stepping: taken back); the other samples' Newton diverges where the core begins to conduct (VDD ≈ 1.26 V), where the sweep shows no second state. Three recorded attempts (notes 30 and 38) |
 | R1 — EA output cascodes in triode at ff, 125 C | `make headroom` (doc/records/headroom.txt): Vds − Vdsat (the kit's PSP vdss) of every device of hr_ea, hr_pass, hr_dist and hr_bgamp that must be saturated, at tt, slow, fast and the seven crossings; bias of design note 27 | met: worst 87.1 mV (hr_dist's input cascode MCD, ff with wcs passives); the EA's worst is MP3, 128.5–188.5 mV; MP6 at fast 338 mV (was −261 mV: 39 mV across it against 0.30 V). output_compliance's pending reason was the EA's offset: removed, the row now has a figure at every corner (R4) |
 | R2 — the 100 MHz shift is the core diodes' | CVA/CVB (2 pF) at VA and VB; `emi` prints va_rf_mv, vb_rf_mv, ve2_rf_mv and emi.py's diode term (`vtap_diode_model_pct`, horiref.emi.kuijk_vbg_shift, tests of a known answer at −40 C and 27 C and of garbled input) beside vtap_shift_pct; `stab_bg` rechecked | met: slow, 100 MHz: VA 0.97 mV peak (aim ≤ 2 mV), VTAP −0.0077 % against the model's −0.0083 %; tt: VA 0.22 mV. stab_bg 73.7° at tt (design note 29); every corner in the CI run (README) |
-| R3 — code sources started at 0 | benches/dut.inc: the code sources are DC from t = 0; `emi` prints `off_a_iout0_ua`, `off_b_iout0_ua` and `off_drift_pct` (the RF-off window's halves) | met: off_drift_pct 0.00008 % at slow, 100 MHz |
+| R3 — code sources started at 0 | benches/dut.inc: the code sources are DC from t = 0; `emi` prints `off_a_iout0_ua`, `off_b_iout0_ua` and `off_drift_pct` (the RF-off window's halves). Since commit 744aeae `trim_mc` programs the code through the trim register (benches/trim_reg.inc): reset to 16 at 0.1..0.3 µs and the code loaded at 0.9 µs, while VDD is still under 0.3 V of its ramp (design note 42) | met: off_drift_pct 0.00008 % at slow, 100 MHz |
 | R4 — 0.1 mV equilibrium bound rejected a real offset | benches/op_run.py: each seeded operating point against the averages of its seeding transient (outputs ≤ 0.05 %, INP − INN and VA − VB ≤ 50 µV), rail checks kept; tests/test_benches.py: the crippled-op copy of `rout` prints no figure | met: rout prints a figure at fast (0.015 %); the crippled copy prints none (pytest) |
 | R5 — EMI bench stood on a whole-circuit op | benches/emi_run.py: one transient from the supply ramp (uic, no operating point), generator from an .ac of the RF network alone, then scaled on the measured pin amplitude (printed: pin_rf_mv, calibration_runs) | met at the three corners (CI run) and run at the crossings (`make crossings`, doc/records/crossings.txt) |
 | R6 — stab_vi at code 16 only | `stab_vi` prints pm_deg_c0, pm_deg_c16, pm_deg_c31; pm_deg is the worst | met: slow 49.1° (code 0), 53.2°, 57.1° |
