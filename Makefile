@@ -5,7 +5,7 @@ PYTHON  ?= python3
 JOBS    ?= 4
 BENCHES := whole idd rout linereg startup startup_static emi trim_mc total trimdac stab_bg stab_vi
 
-.PHONY: all test pytest signoff pending run layout views plots $(BENCHES) emi-sweep model-fault mc300 startup-slow headroom crossings crossings-stab-bg blocks clean
+.PHONY: all test pytest signoff pending run layout views plots $(BENCHES) emi-sweep emi-sweep-collect model-fault mc300 startup-slow headroom crossings crossings-stab-bg blocks clean
 
 all: test
 
@@ -57,6 +57,14 @@ XSTAMP = echo "\# Record of \`make $@\`, run $$(date -u +%F\ %H:%M) UTC on the t
 emi-sweep: layout
 	{ $(XSTAMP); signoff sim sweeps/long.toml emi --corner $(CORNER) -j $(JOBS) --out build/emi-sweep \
 	  --at f_emi=1e9,3e8,1e8,3e7,1e7,3e6,1e6,3e5,1.5e5; } 2>&1 | tee doc/records/emi-sweep-$(CORNER).txt
+
+# A sweep stopped before its end prints nothing: this keeps its record's first line (the run's
+# stamp) and adds the finished runs' figures from build/emi-sweep (tools/emi_sweep_collect.py).
+emi-sweep-collect:
+	{ head -1 doc/records/emi-sweep-$(CORNER).txt; \
+	  echo "# Stopped before its end; collected $$(date -u +%F\ %H:%M) UTC from build/emi-sweep by \`make emi-sweep-collect\` (tools/emi_sweep_collect.py):"; \
+	  $(PYTHON) tools/emi_sweep_collect.py build/emi-sweep $(CORNER); } > build/emi-sweep-record.txt
+	mv build/emi-sweep-record.txt doc/records/emi-sweep-$(CORNER).txt
 
 # The model's figures at tt without and with the planted circuit fault dist_mirror_width (the
 # patch applied to a copy of the project under build/model-fault/proj).

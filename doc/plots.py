@@ -95,10 +95,13 @@ def plot_emi(record: Path) -> None:
     """Output shift against the RF frequency at the VDD pin (make emi-sweep, tt)."""
     if not record.is_file():
         raise SystemExit(f"plots.py: {record} is missing (make emi-sweep)")
-    points = []
+    points, unfinished = [], []
     for line in record.read_text().splitlines():
-        m = re.match(r"^emi tt f_emi=([-+0-9.eE]+)\S*: (.*)$", line)
+        m = re.match(r"^emi tt f_emi=([-+0-9.eE]+)[^:]*: (.*)$", line)
         if m:
+            if m.group(2).startswith("did not finish"):     # tools/emi_sweep_collect.py's word
+                unfinished.append(float(m.group(1)))
+                continue
             s = re.search(r"\bshift_abs_pct=([-+0-9.eE]+)", m.group(2))
             if not s:
                 raise SystemExit(f"plots.py: no shift_abs_pct in {record}: {line[:120]}")
@@ -112,7 +115,8 @@ def plot_emi(record: Path) -> None:
     ax.axhline(0.3, color="k", lw=0.8, ls="--")
     ax.set_xlabel("RF frequency at the VDD pin (Hz)")
     ax.set_ylabel("worst output shift (%)")
-    ax.set_title("300 mV peak at the pin, 3.3 V, tt (make emi-sweep, extracted core); 1 % and 0.3 %", fontsize=9)
+    missing = f"; not finished: {', '.join(f'{f / 1e6:g} MHz' for f in unfinished)}" if unfinished else ""
+    ax.set_title(f"300 mV peak at the pin, 3.3 V, tt (make emi-sweep, extracted core){missing}", fontsize=8)
     save(fig, "plot_emi.png")
 
 
@@ -135,7 +139,6 @@ def plot_startup(folder: Path) -> None:
     a1.legend(fontsize=7)
     a2.set_ylabel("IOUT0 (uA)")
     a2.set_xlabel("time (us)")
-    a2.set_ylim(0, 12)
     save(fig, "plot_startup.png")
 
 

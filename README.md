@@ -25,14 +25,21 @@ cap_cmim only.
 Pins (top cell `horiref`, cells/horiref.spice): `VDD VSS VDDD TRIM4..TRIM0 IOUT3..IOUT0`.
 VDDD (1.08–1.32 V) feeds only the level shifters; TRIM is the code at VDDD level (16 is
 mid-code, the current rises 1.4 % a code); with VDDD absent the macro powers up at code 16.
+The code comes from the trim register `horiref_trim_reg` (rtl/horiref_trim_reg.sv, the kit's
+standard cells on VDDD: asynchronous active-low reset to 16, `ld` loads `d[4:0]` on the rising
+clock edge), which the production trim programs in the whole-circuit bench `trim_mc`. The
+datasheet is doc/datasheet.md.
 
 ## Results
 
-From one CI run, `bash .ci/run` with an empty HOME in a clean clone of commit e0ab664 on
-2026-12-23 (its `signoff run signoff/horiref.toml` ended `SIGNOFF OPEN`; the whole CI took
-44.8 min wall on 8 cores, 323 CPU-min, alone on the machine: 79.3 min for commit 958ef23 and
-53.9 min for 9dcaa3b before the trim's read-back and the startup bench's shorter run, design
-note 40). The four leaves of the reference core — hr_bgcore, hr_bgamp, hr_ea, hr_trim — are
+From one CI run, `bash .ci/run` with an empty HOME in a clean clone of commit 9f49068 on
+2026-12-24 (its `signoff run signoff/horiref.toml` ended `SIGNOFF OPEN`, the one open row being
+startup_static_ff_cold; `signoff/horiref_core.toml` ended `SIGNOFF PASS`). CI time: 35.8 min wall on 8 cores for
+commit 9f49068, with `make emi-sweep` running three jobs beside it (the benches' CPU 241 min; its
+tail the emi runs at 100 MHz, about 16 min each); the CI run of commit b32e406, alone on the
+machine, took 29.7 min (design note 41). Before the solver change of note 41: 44.8 min
+(e0ab664), 53.9 min (9dcaa3b), 79.3 min (958ef23).
+The four leaves of the reference core — hr_bgcore, hr_bgamp, hr_ea, hr_trim — are
 **drawn and extracted** (C only) in every row; hr_startup, hr_pass, hr_lshift and hr_dist are
 **schematic** with their estimated wire loads (signoff's table therefore says "on the
 schematic"). Corners: tt (3.3 V, 27 C), slow (ss, 2.7 V, −40 C, wcs) and fast (ff, 3.6 V,
@@ -45,19 +52,24 @@ schematic"). Corners: tt (3.3 V, 27 C), slow (ss, 2.7 V, −40 C, wcs) and fast 
 | trim_span | ≥ 40 % | 43.12 % | slow | met |
 | trim_step_max / trim_step_min | ≤ 1.8 / ≥ 0.8 % | 1.401 / 1.398 % | tt / slow | met |
 | trimmed_1pct: IOUT0 after a 27 C trim, 30 samples at each corner | ≤ 1 % | 0.65 / 0.70 / 0.72 % | tt / slow / fast | met |
-| outputs_1p5pct: worst output after the trim, 30 samples at each corner | ≤ 1.5 % | 1.09 / 0.82 / 1.08 % | tt / slow / fast | met |
+| outputs_1p5pct: worst output after the trim, 30 samples at each corner | ≤ 1.5 % | 1.09 / 0.83 / 1.08 % | tt / slow / fast | met |
 | untrimmed_spread (reported) | — | mean 0.04 %, σ 1.65 % | tt, 30 samples | reported |
 | total_error: after the trim, −40..125 C × 2.7..3.6 V (extracted core) | ≤ 5 % | 0.76 % | tt | met |
 | line_regulation, 30 samples | ≤ 1 % | 0.029 % | slow | met |
 | output_compliance 0.8 V → VDD | ≤ 0.5 % | 0.015 % | fast | met (a figure at every corner: R4) |
-| emi_shift: 300 mV at the pin, 1/10/100 MHz (extracted core) | ≤ 1 % | 0.201 % | slow, 1 MHz | met |
-| emi_shift_stretch | ≤ 0.3 % | 0.201 % | slow, 1 MHz | met (stretch) |
-| startup: 20 µs after a 10 µs ramp, 10 samples | ≤ 1 % | 0.070 % | slow | met |
+| emi_shift: 300 mV at the pin, 1/10/100 MHz (extracted core) | ≤ 1 % | 0.209 % | slow, 1 MHz | met |
+| emi_shift_stretch | ≤ 0.3 % | 0.209 % | slow, 1 MHz | met (stretch) |
+| startup: 20 µs after a 10 µs ramp, 10 samples | ≤ 1 % | 0.071 % | slow | met |
 | startup_static | ≤ 15 % | 9.72 % | fast | met |
 | supply_current (outputs excluded) | ≤ 100 µA | 43.8 µA | tt | met |
 | bg_phase_margin | ≥ 45° | 69.8° | fast | met |
 | vi_phase_margin: worst of codes 0, 16, 31 (R6) | ≥ 45° | 48.2° | slow | met |
-| model_*, logic_* | | not built yet | | signoff/pending |
+| model_agreement: model against transistors, worst total error | ≤ 0.5 pp | 0.0009 pp | slow | met |
+| model_total_error: 99.73rd percentile of 10⁵ model parts (stretch) | ≤ 3 % | 2.94 % | fast | met (stretch) |
+| model_yield / model_noise (reported) | — | 100 % / 423–531 ppm p-p (0.1–10 Hz) | every corner | reported |
+| logic_failures / logic_unknown_after_reset (Icarus) | 0 / 0 | 0 / 0 | — | met |
+| logic_setup_slack / logic_hold_slack (stock OpenROAD flow, slow and fast, 5 % derate) | ≥ 0 ns | 12.12 / 0.115 ns | — | met |
+| logic_route_violations / logic_derate | 0 / ≥ 5 % | 0 / 5 % | — | met |
 | own row startup_static_ff_cold (second review, case 1) | ≤ 15 % | no figure in 9 of 10 samples (its quasi-static sweep: 10.07..14.52 % in all 10, design note 38) | fast at −40 C | **open** (signoff/pending, design notes 30 and 38) |
 | own row kick_off_effect (D8) | ≤ 0.1 % | 0.0000 % | fast, 10 MHz | met |
 | own row bg_bias_loop_ringing (R8) | ≤ 25 % | 3.76 % | tt | met |
@@ -75,17 +87,17 @@ extracted tail capacitances):
 
 | corner | f | pin RF | shift | VA RF | VTAP shift / diode model | EA pair RF | EA offset: transient / model / model drawn | generator runs |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1 MHz | 303 mV | 0.150 % | 2.13 mV | -0.0970 / -0.0162 % | 15.44 mV | -0.398 / 0.059 / 0.061 mV | 1 |
-| tt | 10 MHz | 306 mV | 0.017 % | 1.31 mV | -0.0113 / -0.0115 % | 3.97 mV | -0.029 / 0.032 / 0.049 mV | 2 |
+| tt | 1 MHz | 309 mV | 0.156 % | 2.17 mV | -0.1010 / -0.0168 % | 15.75 mV | -0.414 / 0.062 / 0.064 mV | 1 |
+| tt | 10 MHz | 306 mV | 0.017 % | 1.31 mV | -0.0113 / -0.0115 % | 3.97 mV | -0.029 / 0.032 / 0.049 mV | 1 |
 | tt | 100 MHz | 306 mV | 0.006 % | 1.04 mV | -0.0067 / -0.0074 % | 0.29 mV | 0.032 / 0.013 / 0.020 mV | 1 |
-| slow | 1 MHz | 303 mV | 0.201 % | 2.14 mV | -0.1182 / -0.0227 % | 14.65 mV | -0.540 / 0.056 / 0.058 mV | 1 |
-| slow | 10 MHz | 306 mV | 0.013 % | 1.16 mV | -0.0112 / -0.0118 % | 3.20 mV | -0.017 / 0.026 / 0.040 mV | 2 |
-| slow | 100 MHz | 306 mV | 0.005 % | 0.97 mV | -0.0077 / -0.0084 % | 0.26 mV | 0.036 / 0.011 / 0.017 mV | 1 |
-| fast | 1 MHz | 303 mV | 0.098 % | 2.12 mV | -0.0746 / -0.0112 % | 15.50 mV | -0.254 / 0.060 / 0.062 mV | 1 |
-| fast | 10 MHz | 306 mV | 0.022 % | 1.46 mV | -0.0105 / -0.0107 % | 4.79 mV | -0.038 / 0.039 / 0.060 mV | 2 |
+| slow | 1 MHz | 309 mV | 0.209 % | 2.19 mV | -0.1231 / -0.0237 % | 14.94 mV | -0.563 / 0.059 / 0.060 mV | 1 |
+| slow | 10 MHz | 306 mV | 0.013 % | 1.16 mV | -0.0112 / -0.0118 % | 3.20 mV | -0.017 / 0.026 / 0.040 mV | 1 |
+| slow | 100 MHz | 306 mV | 0.0045 % | 0.97 mV | -0.0077 / -0.0084 % | 0.26 mV | 0.035 / 0.011 / 0.017 mV | 1 |
+| fast | 1 MHz | 309 mV | 0.102 % | 2.16 mV | -0.0777 / -0.0116 % | 15.82 mV | -0.265 / 0.062 / 0.064 mV | 1 |
+| fast | 10 MHz | 306 mV | 0.022 % | 1.46 mV | -0.0105 / -0.0107 % | 4.79 mV | -0.038 / 0.039 / 0.060 mV | 1 |
 | fast | 100 MHz | 306 mV | 0.006 % | 1.12 mV | -0.0056 / -0.0065 % | 0.33 mV | 0.026 / 0.014 / 0.022 mV | 1 |
 
-At 1 MHz the RF is inside the bandgap loop's bandwidth and the VTAP shift (−0.07 to −0.12 %) is
+At 1 MHz the RF is inside the bandgap loop's bandwidth and the VTAP shift (−0.08 to −0.12 %) is
 several times the core-diode term: there the loop's own large-signal response sets the mean
 (design note 36); the output shift stays within the 0.3 % stretch. At 10 and 100 MHz VTAP's shift
 agrees with the diode term within 15 %.
@@ -114,11 +126,17 @@ point; with 1 pS rshunt in the bench, `make crossings-stab-bg` gives 70.7–76.4
 absent; case 1: the bandgap alone starts from its zero state in 10 of 10 samples at ff, −40 C.
 `make mc300` (commit 20ae531, the drawn leaves extracted): trim_mc at tt, 300 samples, all meet
 both rows — trimmed IOUT0 at most 0.70 %, worst output 1.18 %, codes 9–21, untrimmed mean ± 3σ from −8.1 % to +7.5 %.
-`make emi-sweep` has not been run yet.
+`make emi-sweep` (commit 805254b, tt, extracted; doc/records/emi-sweep-tt.txt): worst output shift
+0.343 % at 150 kHz (where the 10 µs window holds 1.5 RF periods), 0.0002–0.16 % from 300 kHz to
+300 MHz; the 1 GHz point was stopped unfinished after two hours (no figure).
 
 Project rows (signoff/horiref.toml): `startup_static_ff_cold` (the second review's case 1),
 `kick_off_effect` (D8), `bg_bias_loop_ringing` (R8) and `idd_excludes_outputs` (R7). The planted
-fault `kick_left_open` (tests/faults/kick_open.patch) fails startup_static in the same run. The
+faults fail their rows in the same run: `kick_left_open` (tests/faults/kick_open.patch) fails
+startup_static, `dist_mirror_width` (hr_dist's mirror 2 drawn 44 µm for 40 µm) fails
+function_typical and moves the model (at tt its total error 2.86 → 12.21 %, yield 100 → 0 %: `make
+model-fault`, doc/records/model-fault.txt), and `trim_reg_sync_reset` (the register's reset made
+synchronous) fails logic_failures. The
 design reviews' findings and their runs are in doc/review.md, the design failures met on the way
 in doc/design-notes.md, the second review's cases in doc/design_review.rst. What is not met or not
 built stands in `signoff/pending`, which CI prints.
@@ -136,6 +154,9 @@ netgen (for the sign-off's DRC, LVS and extraction), Python 3 and GNU make.
                  # supply current
     make test    # the tests: product-code tests (pytest), `signoff run` on each
                  # configuration in signoff/, and the pending list
+    make plots   # the datasheet's curves (doc/plot_*.png) from a sign-off run folder
+                 # (RUN=...), a start-up waveform run and the emi-sweep record; needs
+                 # matplotlib (requirements-doc.txt)
 
 One bench at one corner while designing: `make whole CORNER=slow` (any bench name of
 signoff/horiref.toml). `make layout` draws the reference core (build/layout/*.gds, generated, never
@@ -145,7 +166,10 @@ saturated, at the three corners and the crossings), `make crossings` (whole, sta
 stab_vi, emi and headroom at the seven crossings of the specification's ranges,
 sweeps/crossings.toml; `make crossings-stab-bg` runs stab_bg alone there), `make blocks` (the block benches the docs cite), `make emi-sweep`
 (150 kHz–1 GHz), `make mc300` (300-sample trim Monte Carlo), `make startup-slow` (slow supply
-ramp); the last three run with the drawn leaves extracted (sweeps/long.toml).
+ramp), `make model-fault` (the model at tt without and with the planted fault
+dist_mirror_width); the last four run with the drawn leaves extracted (sweeps/long.toml).
+The trim register's bench and flow run in CI with the rest; alone: `signoff sim
+signoff/horiref.toml logic_tb logic_flow` (Icarus; the kit's stock OpenROAD flow).
 
 ## Layout of the repository
 
@@ -155,11 +179,20 @@ ramp); the last three run with the drawn leaves extracted (sweeps/long.toml).
   `tools/gen_hr_lshift.py` (tests/test_generated.py checks the committed output).
 - `benches/` — plain ngspice decks, and command benches where a procedure is needed
   (trim_run.py: the production trim per sample and the total error; op_run.py: line regulation and
-  output compliance at seeded operating points; emi_run.py: the EMI bench; kick_run.py: D8). `benches/dut.inc` is the whole-circuit fixture: the code pins driven at VDDD
-  level through 2 kΩ with 10 ns edges, each output into the standard next-stage load.
+  output compliance at seeded operating points; emi_run.py: the EMI bench; kick_run.py: D8;
+  model_run.py: the model's block runs and its own whole-circuit trim; logic_tb.py and
+  logic_flow.py: the trim register's Icarus bench and its OpenROAD flow). `benches/dut.inc` is
+  the whole-circuit fixture (KLU and a 1 pS rshunt, design note 41): the code pins driven at VDDD
+  level through 2 kΩ, each output into the standard next-stage load; in `trim_mc` the trim
+  register (benches/trim_reg.inc, Icarus under d_cosim) drives the code pins instead.
+- `rtl/` — `horiref_trim_reg.sv`, the trim register (SystemVerilog); `flow/horiref_trim_reg/` —
+  its configuration, constraints and hooks for the kit's stock OpenROAD flow.
 - `horiref/` — product code: `trim.py` (the production trim against measure(code)/set(code), with
   an ngspice implementation), `emi.py` (the EMI offset model, eqs. 2.1–2.18, and the average-shift
-  measurement).
+  measurement), `model.py` (the model of errors and 0.1–10 Hz noise: its equations, the trim of a
+  model part by trim.py, a 10⁵-part population).
+- `doc/` — datasheet.md, review.md, design-notes.md, records/ (the make targets' outputs),
+  plots.py (the datasheet's curves, plot_*.png) and the layout views.
 - `layout/` — `core.py` (klayout.db with the kit's PCells) calls one drawing file a leaf:
   `hr_bgcore.py`, `hr_bgamp.py`, `hr_ea.py`, `hr_trim.py`; `common.py` (layers and small helpers);
   `views.py` (the PNG views in doc/).
@@ -169,6 +202,9 @@ ramp); the last three run with the drawn leaves extracted (sweeps/long.toml).
   equal copy of the lock), `pending`.
 - `sweeps/` — `long.toml` and `crossings.toml`: configurations of the make targets outside CI.
 - `tests/` — product-code tests; `tests/faults/` planted faults (patches applied to a copy):
-  kick_open.patch (a circuit), trim_serpentine.patch (the layout), crippled_op.patch (a bench, D11).
+  kick_open.patch and dist_mirror_width.patch (circuits; the second moves the model's figures),
+  trim_serpentine.patch (the layout), trim_reg_sync_reset.patch (the logic), crippled_op.patch (a
+  bench, D11).
 
-CI (`.ci/run`) installs the Python packages the tests import and runs `make test`.
+CI (`.ci/run`) checks the machine's tools, installs the Python packages the tests import and runs
+`make test`.

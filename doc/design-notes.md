@@ -354,3 +354,9 @@ the same name run on its leaves).
     amplitude aimed at 306 mV, the middle of the accepted 300..312 mV: at tt one run each at
     1 MHz (309.3 mV, shift 0.156 % against 0.150 % at 303 mV) and 10 MHz (305.9 mV), in
     `signoff sim signoff/horiref.toml emi --corner tt --at f_emi=1e6,1e7`.
+48. **make emi-sweep at 1 GHz does not end in a session.** Run on commit 805254b at tt with three
+    jobs: eight frequencies from 150 kHz to 300 MHz finished (300 MHz needed a second run: the
+    first guess gave 332.5 mV at the pin, the fit of note 47 holds to 100 MHz only); the 1 GHz
+    run had not finished its first transient (1.5 million steps of 40 ps) after two hours and
+    was stopped. `make emi-sweep-collect` keeps the finished runs' figures in the record. Open:
+    the 1 GHz point (a shorter settling before the RF, or a run of its own overnight).
