@@ -36,8 +36,9 @@ From one CI run, `bash .ci/run` with an empty HOME in a clean clone of commit 9f
 2026-12-24 (its `signoff run signoff/horiref.toml` ended `SIGNOFF OPEN`, the one open row being
 startup_static_ff_cold; `signoff/horiref_core.toml` ended `SIGNOFF PASS`). CI time: 35.8 min wall on 8 cores for
 commit 9f49068, with `make emi-sweep` running three jobs beside it (the benches' CPU 241 min; its
-tail the emi runs at 100 MHz, about 16 min each); the CI run of commit b32e406, alone on the
-machine, took 29.7 min (design note 41). Before the solver change of note 41: 44.8 min
+tail the emi runs at 100 MHz); the CI run of commit d5b5e7b (docs changed since 9f49068, the same
+figures in every row), alone on the machine, took **27.0 min** (benches' CPU 169 min, the spec
+check 23.1 min) and the one of b32e406 29.7 min (design note 41). Before the solver change of note 41: 44.8 min
 (e0ab664), 53.9 min (9dcaa3b), 79.3 min (958ef23).
 The four leaves of the reference core — hr_bgcore, hr_bgamp, hr_ea, hr_trim — are
 **drawn and extracted** (C only) in every row; hr_startup, hr_pass, hr_lshift and hr_dist are
