@@ -15,8 +15,9 @@ parameters of the deck (alterparam and reset), never an edited device line.
   Icarus once a process, so each transient is a new ngspice process on the same deck: the same
   seed and netlist order draw the same mismatch sample in each (tests/test_samples.py).
 - total: the code sources of dut.inc (the register's place is shown by trim_mc; with any XSPICE
-  bridge in the deck a transient takes about 40 % more time points, design note 42), in ONE
-  interactive ngspice process, whose sample stays across alterparam and reset.
+  bridge in the deck a transient takes about 40 % more time points, design note 42), in one
+  interactive ngspice process, whose sample stays across alterparam and reset; a new process on
+  the same deck and seed only for a transient rerun on Sparse 1.3 (design note 43).
 
 Each operating point must be a real one: a transient-op fallback, an ngspice error, or a loop out
 of equilibrium (|INP - INN| at the EA pair or |VA - VB| at the bandgap amplifier over the bound
