@@ -4,7 +4,7 @@ hr_bandgap alone: operating point, IBN, supply current, VTAP and VTAP/R_ref over
 .include $ROOT/cells/hr_bandgap.spice
 .param vdd={vdd}
 VDD vdd 0 {vdd}
-XDUT vdd 0 vtap ibn hr_bandgap
+XDUT vdd 0 vtap ibn bypb hr_bandgap
 * stand-in for hr_ea's bias input: diode-connected sg13_hv_pmos from VDD, through an ammeter
 VEA vea 0 {vdd}
 XEA ibnd ibnd vea vea sg13_hv_pmos w=4u l=4u

@@ -18,7 +18,7 @@ hr_bandgap start-up alone: quasi-static VDD sweep, zero-state operating point, 1
 .param vdd={vdd}
 .param vtapnom=0.600
 VDD vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-XDUT vdd 0 vtap ibn hr_bandgap
+XDUT vdd 0 vtap ibn bypb hr_bandgap
 XEA ibn ibn vdd vdd sg13_hv_pmos w=4u l=4u
 CT vtap 0 1p
 .nodeset v(vtap)=0 v(ibn)=0 v(xdut.vbg)=0 v(xdut.va)=0 v(xdut.vb)=0 v(xdut.kick)=0

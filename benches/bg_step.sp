@@ -14,7 +14,7 @@ bg_step: the bandgap's loops after a small step (R8: the bias loop through RB an
 *   overshoot_pct is the worst of the two steps.
 .include $ROOT/cells/hr_bandgap.spice
 VDD vdd 0 PWL(0 0 10u {vdd} 120u {vdd} 120.1u {vdd+0.1})
-XBG vdd 0 vtap ibn hr_bandgap
+XBG vdd 0 vtap ibn bypb hr_bandgap
 IST 0 xbg.vbg PULSE(0 0.5u 60u 10n 10n 30u 1)
 XEAB ibn ibn vdd vdd sg13_hv_pmos w=4u l=4u
 XRF1 vtap vf1 0 rppd w=0.5u l=48u

@@ -22,7 +22,7 @@ EP inp cm vd 0 0.5
 EN inn cm vd 0 -0.5
 VSET set 0 1.1
 BVD vd 0 V = max(-0.1, min(0.1, 1000 * (v(set) - v(out))))
-XAMP vdd 0 inp inn out ibn kick hr_bgamp
+XAMP vdd 0 inp inn out ibn kick vdd 0 vdd hr_bgamp
 VLD vld 0 0.75
 XR2A out vld 0 rppd w=0.5u l=392u
 XR2B out vld 0 rppd w=0.5u l=392u
@@ -30,7 +30,9 @@ XRD out 0 0 rppd w=0.5u l=1946u
 CL out 0 20p
 VEA vea 0 {vdd}
 XEA ibn ibn vea vea sg13_hv_pmos w=4u l=4u
-.nodeset v(out)=1.1
+* the sweep starts at 1.12 V: with the tail-gate filter (F1) a nodeset at 1.1 V left the first
+* point without a dc solution at every corner (schematic of 8d9ab17); at the first point it converges
+.nodeset v(out)=1.12
 .control
 * transient-op fallback off (D11)
 optran 1 1 1 0 10u 0

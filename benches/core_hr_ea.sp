@@ -26,7 +26,7 @@ EP inp cm vin 0 1
 VNS nsrc 0 0.6
 RNS nsrc inn 300k
 IBN ibn 0 2u
-XEA vdd 0 inp inn out ibn hr_ea
+XEA vdd 0 inp inn out ibn vdd hr_ea
 XCG vdd out cap_cmim w=100u l=100u
 XPG pd out vdd vdd sg13_hv_pmos w=32u l=8u ng=4
 VPD pd 0 1.5

@@ -12,14 +12,23 @@ amplifier's inputs, VA, VB and the Q2 bank's node VE2), and prints, with horiref
   ea_rf_mv           peak RF of v(INP) - v(INN) at the EA pair, RF on (D2)
   bg_rf_mv           peak RF of v(VA) - v(VB) at the bandgap amplifier, RF on (D3)
   ea_vos_tran_mv     the EA pair's rectified offset in the transient: mean(INP - INN), on - off
-  ea_vos_model_mv    emi.py's bound for the same pair (|cos| = 1) from the measured ea_rf and the
-                     pin's RF, with the pair as the schematic states it (horiref.emi.EA_PAIR)
-  ea_vos_model_drawn_mv  the same with the extracted tail capacitances (horiref.emi.EA_PAIR_DRAWN)
-  bg_vos_model_mv    the same for the bandgap amplifier's pair (horiref.emi.BG_PAIR, D3)
+  ea_vos_model_mv    emi.py's signed prediction of the same (eq. 2.3 with the tail gate, -V_OS: the
+                     shift the loop makes), from the phasors of INP - INN, VDD and VDD - IBNF (the tail
+                     gate MT) at the RF, with the pair as extracted (horiref.emi.EA_PAIR_DRAWN) at
+                     $SIGNOFF_TEMP; ea_vos_model_ct_mv and ea_vos_model_gate_mv its two terms (C_T's
+                     Y v_CM and the tail gate's g_m,T v_sg,T); ea_vos_ratio = tran / model
+  bg_vos_tran_mv, bg_vos_model_mv  the same for the bandgap amplifier's pair (mean(VA - VB); the
+                     tail gate MPT on NPF; horiref.emi.BG_PAIR, D3)
+  vdd_ibn_rf_mv, vdd_ibnf_rf_mv  peak RF of VDD - IBN (hr_ea's bias diode) and of VDD - IBNF (its
+                     tail and bias gates behind the RC, F1)
+  vdd_np_rf_mv, vdd_npf_rf_mv    the same for hr_bgamp's tail diode NP and tail gate NPF (F1)
+  vdd_p7_rf_mv       peak RF of VDD - P7, hr_bgamp's M7 gate (F2); vbg_rf_mv VBG's peak RF
   va_rf_mv, vb_rf_mv, ve2_rf_mv  peak RF at the core's nodes VA, VB (common mode at the pair) and
                      VE2 (across the Q2 bank), RF on (R2)
   vtap_diode_model_pct  emi.py's prediction of VTAP's shift from the core diodes' rectification
                      of the measured RF at VA (Q1) and VE2 (Q2), at $SIGNOFF_TEMP (R2)
+The RF-on averages and phasors take the whole RF periods at the end of the RF-on window
+(horiref.emi.whole_periods: at 150 kHz one period of 6.7 us, not the window's 1.5).
 Any missing or garbled record fails the run.
 """
 
@@ -31,10 +40,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from horiref import emi  # noqa: E402
 
-OFF = (30e-6, 40e-6)
-ON = (50e-6, 60e-6)
+OFF = (40e-6, 50e-6)
+ON = (60e-6, 70e-6)
 NEED = ["i(vam0)", "i(vam1)", "i(vam2)", "i(vam3)", "v(vdd)", "v(xdut.vtap)", "ea_d", "bg_d",
-        "v(xdut.xbg.va)", "v(xdut.xbg.vb)", "v(xdut.xbg.xcore.ve2)"]
+        "v(xdut.xbg.va)", "v(xdut.xbg.vb)", "v(xdut.xbg.xcore.ve2)", "v(xdut.ibn)", "v(xdut.xvi.xea.ibnf)",
+        "v(xdut.xbg.xamp.np)", "v(xdut.xbg.xamp.npf)", "v(xdut.xbg.xamp.p7)", "v(xdut.xbg.vbg)"]
 
 
 def load(path) -> dict:
@@ -74,31 +84,57 @@ def main() -> int:
     temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
     if not -273.15 < temp < 1000:
         raise emi.EmiError(f"$SIGNOFF_TEMP is not a temperature: {os.environ.get('SIGNOFF_TEMP')!r}")
+    on = emi.whole_periods(ON, f)
     shifts, drifts = [], []
     half = (OFF[0] + OFF[1]) / 2
     for k in range(4):
         t, y = rec[f"i(vam{k})"]
-        shifts.append(emi.average_shift(t, y, OFF, ON).shift_pct)
+        shifts.append(emi.average_shift(t, y, OFF, on).shift_pct)
         drift = emi.average_shift(t, y, (OFF[0], half), (half, OFF[1]))
         drifts.append(drift.shift_pct)
         if k == 0:
             off_a, off_b = drift.off, drift.on
-    vtap = emi.average_shift(*rec["v(xdut.vtap)"], OFF, ON)
+    vtap = emi.average_shift(*rec["v(xdut.vtap)"], OFF, on)
+    t, vdd = rec["v(vdd)"]
+
+    def across(name):  # VDD minus a node, on the common time axis
+        tn, yn = rec[name]
+        if tn != t:
+            raise emi.EmiError(f"{name} is not on the record's time axis")
+        return [a - b for a, b in zip(vdd, yn)]
+
     t, ea = rec["ea_d"]
     ea_rf = peak(t, ea, ON, f)
-    ea_vos = emi.window_average(t, ea, *ON) - emi.window_average(t, ea, *OFF)
-    bg_rf = peak(*rec["bg_d"], ON, f)
+    ea_vos = emi.window_average(t, ea, *on) - emi.window_average(t, ea, *OFF)
+    t, bg = rec["bg_d"]
+    bg_rf = peak(t, bg, ON, f)
+    bg_vos = emi.window_average(t, bg, *on) - emi.window_average(t, bg, *OFF)
     pin = peak(*rec["v(vdd)"], ON, f)
     va_rf = peak(*rec["v(xdut.xbg.va)"], ON, f)
     vb_rf = peak(*rec["v(xdut.xbg.vb)"], ON, f)
     ve2_rf = peak(*rec["v(xdut.xbg.xcore.ve2)"], ON, f)
     vbg_shift = emi.kuijk_vbg_shift(va_rf, ve2_rf, emi.BG_R2_OVER_R1, temp)
+    sg_ea = across("v(xdut.xvi.xea.ibnf)")
+    sg_bg = across("v(xdut.xbg.xamp.npf)")
+    # the signed eq. 2.3 with the tail gate, from the phasors over the RF-on window's whole periods
+    ph = {k: emi.phasor(t, y, f, on) for k, y in (("ea", ea), ("bg", bg), ("vdd", vdd), ("sg_ea", sg_ea), ("sg_bg", sg_bg))}
+    ea_pair = emi.pair_at(emi.EA_PAIR_DRAWN, temp, emi.EA_GM_TAIL)
+    bg_pair = emi.pair_at(emi.BG_PAIR, temp, emi.BG_GM_TAIL)
+    ea_model = ea_pair.loop_input_shift(f, ph["ea"], ph["vdd"], ph["sg_ea"])
+    ea_ct = ea_pair.loop_input_shift(f, ph["ea"], ph["vdd"], 0j)
+    bg_model = bg_pair.loop_input_shift(f, ph["bg"], ph["vdd"], ph["sg_bg"])
     print(f"off_a_iout0_ua = {1e6 * off_a:.5f}")
     print(f"off_b_iout0_ua = {1e6 * off_b:.5f}")
     print(f"off_drift_pct = {max(abs(d) for d in drifts):.5f}")
     print(f"va_rf_mv = {1e3 * va_rf:.4f}")
     print(f"vb_rf_mv = {1e3 * vb_rf:.4f}")
     print(f"ve2_rf_mv = {1e3 * ve2_rf:.4f}")
+    print(f"vdd_ibn_rf_mv = {1e3 * peak(t, across('v(xdut.ibn)'), ON, f):.4f}")
+    print(f"vdd_ibnf_rf_mv = {1e3 * peak(t, sg_ea, ON, f):.4f}")
+    print(f"vdd_np_rf_mv = {1e3 * peak(t, across('v(xdut.xbg.xamp.np)'), ON, f):.4f}")
+    print(f"vdd_npf_rf_mv = {1e3 * peak(t, sg_bg, ON, f):.4f}")
+    print(f"vdd_p7_rf_mv = {1e3 * peak(t, across('v(xdut.xbg.xamp.p7)'), ON, f):.4f}")
+    print(f"vbg_rf_mv = {1e3 * peak(*rec['v(xdut.xbg.vbg)'], ON, f):.4f}")
     # VTAP is a fixed fraction of VBG: its relative shift is VBG's
     print(f"vtap_diode_model_pct = {100 * vbg_shift / (vtap.off / VTAP_OVER_VBG):.5f}")
     print(f"pin_rf_mv = {1e3 * pin:.3f}")
@@ -107,9 +143,14 @@ def main() -> int:
     print(f"ea_rf_mv = {1e3 * ea_rf:.5f}")
     print(f"bg_rf_mv = {1e3 * bg_rf:.5f}")
     print(f"ea_vos_tran_mv = {1e3 * ea_vos:.5f}")
-    print(f"ea_vos_model_mv = {1e3 * emi.EA_PAIR.offset_bound(f, ea_rf, pin):.5f}")
-    print(f"ea_vos_model_drawn_mv = {1e3 * emi.EA_PAIR_DRAWN.offset_bound(f, ea_rf, pin):.5f}")
-    print(f"bg_vos_model_mv = {1e3 * emi.BG_PAIR.offset_bound(f, bg_rf, pin):.5f}")
+    print(f"ea_vos_model_mv = {1e3 * ea_model:.5f}")
+    print(f"ea_vos_model_ct_mv = {1e3 * ea_ct:.5f}")
+    print(f"ea_vos_model_gate_mv = {1e3 * (ea_model - ea_ct):.5f}")
+    if ea_model == 0:
+        raise emi.EmiError("the model's EA offset is zero: no ratio")
+    print(f"ea_vos_ratio = {ea_vos / ea_model:.4f}")
+    print(f"bg_vos_tran_mv = {1e3 * bg_vos:.5f}")
+    print(f"bg_vos_model_mv = {1e3 * bg_model:.5f}")
     print(f"shift_abs_pct = {max(abs(s) for s in shifts):.5f}")
     return 0
 

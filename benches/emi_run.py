@@ -7,8 +7,10 @@ RF-ridden VDD pin itself (the loads are used so), through its own 0 V ammeter.
 
 No DC operating point of the whole circuit is on the bench's path (R5): one transient from the
 supply ramp (0 -> vdd in 10 us through the choke, code 16 from t = 0, no operating point: uic),
-settled to 30 us, RF off 30..40 us (the RF-off average; each half is printed, R3), RF on from
-40 us, settled 10 us, the RF-on average 50..60 us; a fixed step of 1/25 of the RF period. The
+settled to 40 us, RF off 40..50 us (the RF-off average; each half is printed, R3), RF on from
+50 us, settled 10 us, the RF-on average 60..70 us; a fixed step of 1/25 of the RF period. (The
+RF-off window was 30..40 us until issue 12: with the bias gates' RC bypass released after the
+start-up, the whole circuit settles to 0.01 % only by ~40 us at slow; design note 64.) The
 generator is calibrated without an operating point of the macro: its first amplitude comes from
 an .ac of the RF network alone, with the macro's pin as C_PIN_EST || R_PIN_EST, aimed at
 PIN_TARGET; the pin amplitude is then measured in the transient (peak over the last 20 periods of the RF-on
@@ -33,7 +35,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import ngbatch  # noqa: E402
-from horiref.trim import NO_OP_FALLBACK  # noqa: E402
+from ngspice_dut import NO_OP_FALLBACK  # noqa: E402
 
 
 def env(name: str) -> str:
@@ -61,34 +63,14 @@ def circuit(supply: str, fixture: str | None = None) -> str:
         "Cc gs vdd 6.8n",
         "Vload vdd vload 0",
         "Vddd vddd 0 {vddd}",
-        ".option rshunt=1e10 itl1=1000 itl2=1000",
+        ".option rshunt=1e12 itl1=1000 itl2=1000",
     ])
 
-
-MAIN = f"""
-.control
-{NO_OP_FALLBACK}
-set wr_singlescale
-set wr_vecnames
-ac lin 1 $&fe $&fe
-let h = mag(v(vdd))
-let amp = 0.3/h
-echo "generator_v = $&amp"
-alter @vgen[sin] = [ 0 $&amp $&fe 12u 0 0 ]
-save i(vam0) i(vam1) i(vam2) i(vam3) v(vdd) v(xdut.vtap) v(xdut.xvi.xea.inpf) v(xdut.xvi.xea.innf) v(xdut.xbg.va) v(xdut.xbg.vb)
-let tmax = 1/(25*fe)
-tran $&tmax 32u 0 $&tmax
-let ea_d = v(xdut.xvi.xea.inpf) - v(xdut.xvi.xea.innf)
-let bg_d = v(xdut.xbg.va) - v(xdut.xbg.vb)
-wrdata emi_rec.txt i(vam0) i(vam1) i(vam2) i(vam3) v(vdd) v(xdut.vtap) ea_d bg_d
-.endc
-.end
-"""
 
 START = f"""
 .control
 {NO_OP_FALLBACK}
-tran 50n 40u
+tran 50n 50u
 wrnodev start.ic
 .endc
 .end
@@ -113,8 +95,8 @@ def start(folder: Path, vdd: str) -> list[str]:
 
 
 # --- the bench itself (R5): one transient from the supply ramp ---
-T_ON = 40e-6            # RF on
-T_END = 60e-6
+T_ON = 50e-6            # RF on
+T_END = 70e-6
 PIN_TARGET = 0.306      # V, the amplitude at the pin that the generator aims at
 PIN_OK = (0.300, 0.312)  # V, the pin amplitude accepted: at least the specification's 300 mV
 # The macro's pin to ground as C_PIN_EST in parallel with R_PIN_EST, a first guess for the generator
@@ -123,8 +105,13 @@ PIN_OK = (0.300, 0.312)  # V, the pin amplitude accepted: at least the specifica
 # within 0.1 %), so that one run serves where the fit holds (design note 47).
 C_PIN_EST = 5.3e-12     # F
 R_PIN_EST = 14e3        # ohm
-RECORD = ["i(vam0)", "i(vam1)", "i(vam2)", "i(vam3)", "v(vdd)", "v(xdut.vtap)", "ea_d", "bg_d",
-          "v(xdut.xbg.va)", "v(xdut.xbg.vb)", "v(xdut.xbg.xcore.ve2)"]
+# Saved: the outputs, the pin, VTAP, both pairs' gates, the core's nodes and (F1, F2) the bias
+# diodes' nodes IBN and NP, the tail gates behind their RC (IBNF, NPF), M7's gate P7 and VBG.
+SAVE = ["i(vam0)", "i(vam1)", "i(vam2)", "i(vam3)", "v(vdd)", "v(xdut.vtap)", "v(xdut.xvi.xea.inpf)",
+        "v(xdut.xvi.xea.innf)", "v(xdut.xbg.va)", "v(xdut.xbg.vb)", "v(xdut.xbg.xcore.ve2)", "v(xdut.ibn)",
+        "v(xdut.xvi.xea.ibnf)", "v(xdut.xbg.xamp.np)", "v(xdut.xbg.xamp.npf)", "v(xdut.xbg.xamp.p7)",
+        "v(xdut.xbg.vbg)"]
+RECORD = ["i(vam0)", "i(vam1)", "i(vam2)", "i(vam3)", "v(vdd)", "v(xdut.vtap)", "ea_d", "bg_d"] + SAVE[8:]
 
 
 def network_gain(folder: Path, f: float) -> float:
@@ -155,8 +142,7 @@ def transient(folder: Path, vdd: str, f: float, amp: float, name: str) -> None:
     tmax = 1.0 / (25.0 * f)
     control = "\n".join([
         ".control", NO_OP_FALLBACK, "set wr_singlescale", "set wr_vecnames",
-        "save i(vam0) i(vam1) i(vam2) i(vam3) v(vdd) v(xdut.vtap) v(xdut.xvi.xea.inpf) v(xdut.xvi.xea.innf)"
-        " v(xdut.xbg.va) v(xdut.xbg.vb) v(xdut.xbg.xcore.ve2)",
+        "save " + " ".join(SAVE),
         f"tran {tmax:.4g} {T_END:g} 0 {tmax:.4g} uic",
         "let ea_d = v(xdut.xvi.xea.inpf) - v(xdut.xvi.xea.innf)",
         "let bg_d = v(xdut.xbg.va) - v(xdut.xbg.vb)",

@@ -2,7 +2,7 @@
 
     python3 benches/headroom_run.py        (signoff runs it: make headroom, make crossings)
 
-The whole circuit at code 16 from a 10 us supply ramp to SIGNOFF_VDD, settled to 40 us (no DC
+The whole circuit at code 16 from a 10 us supply ramp to SIGNOFF_VDD, settled to 70 us (no DC
 operating point of the whole circuit is used: benches/trim_run.py says why). At the end of the
 transient each device's own operating-point values are read: vds and vdss, the kit's PSP
 saturation voltage, both of the device's own polarity (positive for a saturated pMOS too).
@@ -22,7 +22,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import ngbatch  # noqa: E402
-from horiref.trim import NO_OP_FALLBACK  # noqa: E402
+from ngspice_dut import NO_OP_FALLBACK  # noqa: E402
 
 # Instance path of each checked leaf in the whole-circuit fixture (benches/dut.inc).
 CELLS = {"hr_ea": "xdut.xvi.xea", "hr_pass": "xdut.xvi.xpass", "hr_dist": "xdut.xdi", "hr_bgamp": "xdut.xbg.xamp"}
@@ -67,7 +67,7 @@ def main() -> int:
     devs = devices()
     lines = [f".include {env('SIGNOFF_HEADER')}", f".include {env('SIGNOFF_NETLIST')}", fixture,
              f"Vdd vdd 0 PWL(0 0 10u {vdd})", f"Vload vload 0 PWL(0 0 10u {vdd})", "Vddd vddd 0 {vddd}",
-             ".control", NO_OP_FALLBACK, "tran 50n 40u"]
+             ".control", NO_OP_FALLBACK, "tran 50n 70u"]
     for k, (_, _, flat) in enumerate(devs):
         lines.append(f"let m{k} = 1000*(@{flat}[vds] - @{flat}[vdss])")
         lines.append(f'echo "hr{k} = $&m{k}"')

@@ -62,7 +62,7 @@ def fixture(opened: bool) -> str:
     line = next(x for x in bandgap.splitlines() if x.split()[:1] == ["XSU"])
     parts = line.split()
     if parts[5] != "KICK":
-        raise SystemExit(f"kick_run: hr_bandgap's XSU line is not VDD VSS VBG VA KICK: {line}")
+        raise SystemExit(f"kick_run: hr_bandgap's XSU line is not VDD VSS VBG VA KICK ...: {line}")
     bandgap = bandgap.replace(line, " ".join(parts[:5] + ["KICK_OPENED"] + parts[6:]))
     include = f".include {ROOT}/cells/hr_bandgap.spice"
     if include not in text:

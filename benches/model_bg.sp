@@ -7,14 +7,17 @@ model_bg: hr_bandgap alone for the model: VTAP, VBG and VA - VB at each temperat
 * Records "@bg T VDD", then v(vtap), v(xdut.vbg), VA - VB (the amplifier's input offset at the
 * loop's equilibrium) and the IBN current. Two .dc temp sweeps in 1 K steps, 28 C down to the
 * lowest temperature and 26 C up to the highest, each point seeded by the last: operating points
-* from scratch at each temperature did not all converge (tt 85 C 3.6 V, fast 27 C 3.6 V).
+* from scratch at each temperature did not all converge (tt 85 C 3.6 V, fast 27 C 3.6 V). The
+* mismatch seeds (3.3 V alone) take one sweep from the highest temperature down ($DNFROM = the
+* highest, $UPSWEEP = 0): one operating point from scratch instead of two, about 1 s less a seed;
+* benches/model_run.py runs the two sweeps where that one does not converge.
 .include $ROOT/cells/hr_bandgap.spice
 * Newton's iteration limits raised as in benches/op_run.py: the first point of a sweep at fast,
 * 3.6 V did not converge with the defaults (100 and 50); the other decks keep the defaults (the
 * raised limits made the V-to-I deck 7x slower at tt, through its gmin steps)
 .option itl1=1000 itl2=1000
 VDD vdd 0 {vdd}
-XDUT vdd 0 vtap ibn hr_bandgap
+XDUT vdd 0 vtap ibn bypb hr_bandgap
 VEA vea 0 {vdd}
 XEA ibnd ibnd vea vea sg13_hv_pmos w=4u l=4u
 VIBN ibnd ibn 0
@@ -26,10 +29,10 @@ foreach vs $SUPPLIES
   alterparam vdd = $vs
   reset
   optran 1 1 1 0 1u 0
-  dc temp 28 $TMIN -1
+  dc temp $DNFROM $TMIN -1
   foreach t $TEMPS
-    if $t <= 27
-      let n = 28 - $t
+    if $t <= $DNLAST
+      let n = $DNFROM - $t
       let d1 = v(vtap)[n]
       let d2 = v(xdut.vbg)[n]
       let d3 = v(xdut.va)[n] - v(xdut.vb)[n]
@@ -38,16 +41,18 @@ foreach vs $SUPPLIES
       print d1 d2 d3 d4
     end
   end
-  dc temp 26 $TMAX 1
-  foreach t $TEMPS
-    if $t > 27
-      let n = $t - 26
-      let d1 = v(vtap)[n]
-      let d2 = v(xdut.vbg)[n]
-      let d3 = v(xdut.va)[n] - v(xdut.vb)[n]
-      let d4 = i(vibn)[n]
-      echo "@bg $t $vs"
-      print d1 d2 d3 d4
+  if $UPSWEEP = 1
+    dc temp 26 $TMAX 1
+    foreach t $TEMPS
+      if $t > $DNLAST
+        let n = $t - 26
+        let d1 = v(vtap)[n]
+        let d2 = v(xdut.vbg)[n]
+        let d3 = v(xdut.va)[n] - v(xdut.vb)[n]
+        let d4 = i(vibn)[n]
+        echo "@bg $t $vs"
+        print d1 d2 d3 d4
+      end
     end
   end
 end

@@ -9,7 +9,7 @@ model_noise_bg: hr_bandgap alone, .noise of VTAP (for the model's 0.1-10 Hz outp
 * a decade, integrated by ngspice (onoise_total, V rms).
 .include $ROOT/cells/hr_bandgap.spice
 VDD vdd 0 dc {vdd} ac 1
-XDUT vdd 0 vtap ibn hr_bandgap
+XDUT vdd 0 vtap ibn bypb hr_bandgap
 VEA vea 0 {vdd}
 XEA ibnd ibnd vea vea sg13_hv_pmos w=4u l=4u
 VIBN ibnd ibn 0

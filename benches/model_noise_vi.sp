@@ -36,7 +36,7 @@ rtb3 tb3s tb3 10k
 rtb2 tb2s tb2 10k
 rtb1 tb1s tb1 10k
 rtb0 tb0s tb0 10k
-xea vdd_ea 0 sense vtap gate ibn hr_ea
+xea vdd_ea 0 sense vtap gate ibn vdd_ea hr_ea
 xpass vdd_p 0 gate istr imir hr_pass
 vam_str istr top 0
 xtrim top sense 0 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 hr_trim

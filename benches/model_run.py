@@ -8,8 +8,9 @@ SIGNOFF_VDD and SIGNOFF_TEMP set. At that corner's process it
    (loop error referred to VTAP, copy ratio) and model_dist.sp (mirror ratios, leakage) at
    -40/0/27/85/125 C x 2.7/3.3/3.6 V (operating points, or .dc temp sweeps from 27 C where an
    operating point from scratch did not converge; the transient-op fallback is off);
-2. runs the same decks with mismatch, SEEDS fixed seeds (the header's libraries switched to their
-   mismatch sections and its `.option seed` set to each seed), at -40/27/125 C and 3.3 V, and takes each
+2. runs the same decks with mismatch, SEEDS fixed seeds (100) (the header's libraries switched to their
+   mismatch sections and its `.option seed` set to each seed), at -40/27/125 C and 3.3 V (the bandgap
+   and the loop on one .dc temp sweep from 125 C down, or the two sweeps where it fails), and takes each
    sigma (offset at 27 C and drift per K) as the rms over the seeds of the deviation from the
    nominal run (rms about zero: mismatch has zero mean);
 3. writes the parameters as model_params.json, reads them back with horiref.model.load, trims the
@@ -19,6 +20,14 @@ SIGNOFF_VDD and SIGNOFF_TEMP set. At that corner's process it
    corner's temperature and supply (benches/model_noise_*.sp, no dut.inc: KLU breaks .noise),
    integrates 0.1-10 Hz and prints noise_pp_ppm, with each block's noise at 0.1 Hz against
    10 kHz and the share of rppd 1/f and MOS flicker noise at 0.1 Hz;
+4b. at the record's corner (tt), compares the population's untrimmed sigma and slope sigma with
+   the whole-circuit samples of doc/records/mc300.txt (`make mc300`; benches/trim_run.py
+   trim_mc_spread) by horiref.model's eq. 4: spread_z_abs is the larger |ln(sigma ratio)| in
+   units of its sd from both counts (row model_spread: at most 3). The record must name the
+   circuit that this run simulates (benches/trim_run.py circuit_id of this run's netlist and the
+   fixture) and hold at least MIN_SAMPLES samples; otherwise no spread figure is printed and the
+   reason goes to stderr (command.log): the row model_spread fails as not measured, while the
+   bench's other rows are still judged (make model-fault runs on a planted circuit);
 5. runs the transistor figure itself: the whole circuit trimmed at 27 C, 3.3 V and run at the 15
    temperature x supply points by `python3 benches/trim_run.py total` (the total bench's command:
    one ngspice process on the whole-circuit fixture benches/dut.inc, its KLU included), and
@@ -43,14 +52,17 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import trim_run  # noqa: E402
 from horiref import model as M  # noqa: E402
 from horiref import trim  # noqa: E402
-from horiref.trim import FAILED, SimError  # noqa: E402
+from ngspice_dut import FAILED, SimError  # noqa: E402
 
 TEMPS = [-40.0, 0.0, 27.0, 85.0, 125.0]
 SUPPLIES = [2.7, 3.3, 3.6]
 SEED_TEMPS = [-40.0, 27.0, 125.0]
-SEEDS = list(range(1001, 1011))     # ten fixed mismatch seeds
+SEEDS = list(range(1001, 1101))     # 100 fixed mismatch seeds (F4: a sigma from 10 seeds is known to 0.69-1.83x)
+RECORD = ROOT / "doc" / "records" / "mc300.txt"   # the whole-circuit samples (make mc300)
+MIN_SAMPLES = 100                   # whole-circuit samples that the spread comparison needs (M3)
 I_DIST = 10e-6                      # hr_dist's fixture input, A
 I_STR = 10e-6                       # the string bench's current, A
 EQ_NOM = 1e-4                       # |INP - INN|, |VA - VB| at a nominal operating point, V
@@ -160,10 +172,27 @@ def fmt(xs) -> str:
 
 # ----------------------------------------------------------------------------- block runs
 
-def run_bg(folder, header, tag, temps, supplies, eq=EQ_NOM):
+def sweeps(temps, single: bool) -> dict[str, str]:
+    """The decks' .dc temp sweeps: 28 C down and 26 C up (two operating points from scratch), or
+    one sweep from the highest temperature down (one)."""
+    if single:
+        return {"$DNFROM": fmt([max(temps)]), "$DNLAST": fmt([max(temps)]), "$UPSWEEP": "0"}
+    return {"$DNFROM": "28", "$DNLAST": "27", "$UPSWEEP": "1"}
+
+
+def run_swept(folder, tag, run_one):
+    """A seed's deck on one sweep, or on two where one did not converge (noted in its log)."""
+    try:
+        return run_one(True)
+    except BenchError as e:
+        (folder / f"{tag}.note").write_text(f"one sweep failed, run on two: {e}\n")
+        return run_one(False)
+
+
+def run_bg(folder, header, tag, temps, supplies, eq=EQ_NOM, single=False):
     out = run(folder, f"model_bg_{tag}", deck_text("model_bg", header, {
         "$SUPPLIES": fmt(supplies), "$TEMPS": fmt(temps), "$TMIN": fmt([min(temps)]),
-        "$TMAX": fmt([max(temps)])}))
+        "$TMAX": fmt([max(temps)]), **sweeps(temps, single)}))
     recs = records(out, "bg", 4)
     key = lambda a: (float(a[0]), float(a[1]))  # noqa: E731
     vtap, vbg, vab, ibn = (grid(recs, key, temps, supplies, c) for c in range(4))
@@ -189,10 +218,10 @@ def run_str(folder, header, tag, temps):
     return dict(r=r, tree_v=table[:, 32] - table[:, 16])
 
 
-def run_vi(folder, header, tag, temps, supplies, code=16, eq=EQ_NOM):
+def run_vi(folder, header, tag, temps, supplies, code=16, eq=EQ_NOM, single=False):
     out = run(folder, f"model_vi_{tag}", deck_text("model_vi", header, {
         "$SUPPLIES": fmt(supplies), "$TEMPS": fmt(temps), "$TMIN": fmt([min(temps)]),
-        "$TMAX": fmt([max(temps)]), "$CODES": str(code)}))
+        "$TMAX": fmt([max(temps)]), "$CODES": str(code), **sweeps(temps, single)}))
     recs = records(out, "vi", 5)
     key = lambda a: (float(a[1]), float(a[2]))  # noqa: E731
     istr, imir, vos, vin, vg = (grid(recs, key, temps, supplies, c) for c in range(5))
@@ -276,6 +305,54 @@ def run_noise(folder, name, header, subs) -> dict:
     return res
 
 
+# ----------------------------------------------------------------------------- spread against samples
+
+def spread_check(p: M.Params, record_text: str, circuit: str, corner: str, n_seeds: int,
+                 min_samples: int = MIN_SAMPLES) -> list[tuple[str, float]]:
+    """The population's untrimmed sigma and slope sigma against the record's whole-circuit samples
+    (horiref.model eq. 4). Raises BenchError, with the reason, for a record that cannot serve: made
+    on another circuit or corner, too few samples, garbled."""
+    try:
+        rec_corner, rec_circuit, values = trim_run.read_record(record_text)
+    except trim_run.RecordError as e:
+        raise BenchError(f"the samples' record cannot serve: {e}") from None
+    if rec_circuit != circuit:
+        raise BenchError(f"the samples' record was made on circuit {rec_circuit[:12]}, this run simulates "
+                         f"{circuit[:12]}: the record is stale; rerun make mc300 on these cells")
+    if rec_corner != corner:
+        raise BenchError(f"the samples' record is of corner {rec_corner}, not {corner}")
+    u = np.array(values["untrimmed_err_pct"])
+    k = np.array(values["untrimmed_slope_ppm_per_k"])
+    if len(u) < min_samples:
+        raise BenchError(f"the samples' record holds {len(u)} samples, the comparison needs {min_samples}")
+    if not (np.all(np.isfinite(u)) and np.all(np.isfinite(k))):
+        raise BenchError("the samples' record holds a non-finite figure")
+    sp = M.spread(p, n=100_000, seed=1)
+    su, sk = float(np.std(u, ddof=1)), float(np.std(k, ddof=1))
+    zu = M.sigma_ratio_z(sp.untrimmed_sigma_pct, su, n_seeds, len(u))
+    zk = M.sigma_ratio_z(sp.slope_sigma_ppm_per_k, sk, n_seeds, len(k))
+    lo, hi = M.sigma_ratio_bound(n_seeds, len(u))
+    return [("spread_z_abs", max(abs(zu), abs(zk))),
+            ("spread_untrimmed_ratio", sp.untrimmed_sigma_pct / su), ("spread_slope_ratio", sp.slope_sigma_ppm_per_k / sk),
+            ("spread_ratio_lo", lo), ("spread_ratio_hi", hi),
+            ("spread_untrimmed_z", zu), ("spread_slope_z", zk),
+            ("spread_untrimmed_sigma_pct", sp.untrimmed_sigma_pct), ("spread_untrimmed_sigma_samples_pct", su),
+            ("spread_slope_sigma_ppm_per_k", sp.slope_sigma_ppm_per_k), ("spread_slope_sigma_samples_ppm_per_k", sk),
+            ("spread_untrimmed_mean_pct", sp.untrimmed_mean_pct), ("spread_untrimmed_mean_samples_pct", float(u.mean())),
+            ("spread_slope_mean_ppm_per_k", sp.slope_mean_ppm_per_k), ("spread_slope_mean_samples_ppm_per_k", float(k.mean())),
+            ("spread_samples", len(u)), ("spread_seeds", n_seeds)]
+
+
+def spread_main(argv: list[str]) -> int:
+    """`python3 benches/model_run.py spread PARAMS RECORD CIRCUIT SEEDS [MIN]`: the comparison alone,
+    on a parameter file and a record (tests/test_model_spread.py runs it on planted model faults)."""
+    params, record_path, circuit, seeds = argv[:4]
+    minimum = int(argv[4]) if len(argv) > 4 else MIN_SAMPLES
+    for name, value in spread_check(M.load(params), Path(record_path).read_text(), circuit, "tt", int(seeds), minimum):
+        print(f"{name} = {value:.5f}")
+    return 0
+
+
 # ----------------------------------------------------------------------------- the transistors
 
 def transistor_total(folder: Path) -> tuple[float, str]:
@@ -318,10 +395,12 @@ def main() -> int:
         tag = f"s{seed}"
         mc_header = folder / f"header_mismatch_{seed}.spice"
         mc_header.write_text(mismatch_header(Path(header).read_text(), seed))
-        b = run_bg(folder, str(mc_header), tag, SEED_TEMPS, [3.3], EQ_MC)
+        b = run_swept(folder, f"model_bg_{tag}",
+                      lambda one: run_bg(folder, str(mc_header), tag, SEED_TEMPS, [3.3], EQ_MC, one))
         d_bg.append(b["vtap"][:, 0] / bg["vtap"][it_s, iv33] - 1)
         vab27.append(b["vab"][SEED_TEMPS.index(27.0), 0])
-        v = run_vi(folder, str(mc_header), tag, SEED_TEMPS, [3.3], 16, EQ_MC)
+        v = run_swept(folder, f"model_vi_{tag}",
+                      lambda one: run_vi(folder, str(mc_header), tag, SEED_TEMPS, [3.3], 16, EQ_MC, one))
         d_ea.append(v["vos"][:, 0] - vi["vos"][it_s, iv33])
         d_cp.append(v["copy"][:, 0] / vi["copy"][it_s, iv33] - 1)
         vin27.append(v["vin"][SEED_TEMPS.index(27.0), 0])
@@ -379,6 +458,17 @@ def main() -> int:
     r_c = float(np.interp(it_c, np.arange(len(p.temps_c)), p.r_tap_ohm[code]))
     i_rms = M.noise_rms_a(nb["rms"], nv["rms"], nd["rms"], r_c, at(p.copy), at(p.mirror[0]))
 
+    # 4b. the spread against the whole-circuit samples, at the record's corner
+    spread, spread_fail = [], None
+    if env("SIGNOFF_CORNER") == "tt":
+        try:
+            record_text = RECORD.read_text() if RECORD.is_file() else ""
+            if not record_text:
+                raise BenchError(f"no record of whole-circuit samples at {RECORD.relative_to(ROOT)} (make mc300)")
+            spread = spread_check(p, record_text, trim_run.circuit_id(env("SIGNOFF_NETLIST")), "tt", len(SEEDS))
+        except BenchError as e:
+            spread_fail = str(e)
+
     # 5. the transistors
     tr_worst, tr_text = transistor_total(folder)
 
@@ -405,6 +495,8 @@ def main() -> int:
         m = re.fullmatch(rf"(\w+) = ({NUM})", line.strip())
         if m:
             out.append(f"tr_{m.group(1)} = {m.group(2)}")
+    for name, value in spread:
+        pr(name, value, "d" if isinstance(value, int) else ".5f")
     pr("pop_parts", pop.n, "d")
     pr("pop_trim_fail_pct", 100 * (1 - pop.ok.mean()), ".4f")
     pr("pop_median_err_pct", float(np.median(pop.worst_pct[pop.ok])))
@@ -460,11 +552,15 @@ def main() -> int:
     pr("noise_dist_iout0_pa_rms", 1e12 * nd["rms"], ".4f")
     pr("noise_iout_pa_rms", 1e12 * i_rms, ".4f")
     print("\n".join(out))
+    if spread_fail:
+        print(f"model_run: no spread figure (row model_spread fails): {spread_fail}", file=sys.stderr)
     return 0
 
 
 if __name__ == "__main__":
     try:
+        if len(sys.argv) > 1 and sys.argv[1] == "spread":
+            sys.exit(spread_main(sys.argv[2:]))
         sys.exit(main())
     except (BenchError, SimError, M.ModelError, trim.TrimError) as e:
         print(f"model_run: failed: {e}", file=sys.stderr)

@@ -9,7 +9,8 @@ model_vi: V-to-I loop alone for the model (hr_ea + hr_pass + hr_trim wired as hr
 * Records "@vi CODE T VDD", then i(vam_str), i(vam_imir), v(sense) - v(vtap) (the loop's error
 * referred to VTAP: the EA's offset and finite gain), v(inpf) - v(innf) and v(gate) (equilibrium
 * checks). Two .dc temp sweeps in 1 K steps, 28 C down to the lowest temperature and 26 C up to
-* the highest, each point seeded by the last.
+* the highest, each point seeded by the last; the mismatch seeds take one sweep from the highest
+* temperature down ($DNFROM = the highest, $UPSWEEP = 0), and the two where that one fails.
 .param code=16
 .param b4='floor(code/16)' b3='floor(code/8)-2*floor(code/16)' b2='floor(code/4)-2*floor(code/8)'
 .param b1='floor(code/2)-2*floor(code/4)' b0='code-2*floor(code/2)'
@@ -39,7 +40,7 @@ rtb3 tb3s tb3 10k
 rtb2 tb2s tb2 10k
 rtb1 tb1s tb1 10k
 rtb0 tb0s tb0 10k
-xea vdd_ea 0 sense vtap gate ibn hr_ea
+xea vdd_ea 0 sense vtap gate ibn vdd_ea hr_ea
 xpass vdd_p 0 gate istr imir hr_pass
 vam_str istr top 0
 xtrim top sense 0 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 hr_trim
@@ -51,10 +52,10 @@ foreach c $CODES
     alterparam vdd = $vs
     reset
     optran 1 1 1 0 1u 0
-    dc temp 28 $TMIN -1
+    dc temp $DNFROM $TMIN -1
     foreach t $TEMPS
-      if $t <= 27
-      let n = 28 - $t
+      if $t <= $DNLAST
+      let n = $DNFROM - $t
       let d1 = i(vam_str)[n]
       let d2 = i(vam_imir)[n]
       let d3 = v(sense)[n] - v(vtap)[n]
@@ -64,17 +65,19 @@ foreach c $CODES
       print d1 d2 d3 d4 d5
       end
     end
-    dc temp 26 $TMAX 1
-    foreach t $TEMPS
-      if $t > 27
-      let n = $t - 26
-      let d1 = i(vam_str)[n]
-      let d2 = i(vam_imir)[n]
-      let d3 = v(sense)[n] - v(vtap)[n]
-      let d4 = v(xea.inpf)[n] - v(xea.innf)[n]
-      let d5 = v(gate)[n]
-      echo "@vi $c $t $vs"
-      print d1 d2 d3 d4 d5
+    if $UPSWEEP = 1
+      dc temp 26 $TMAX 1
+      foreach t $TEMPS
+        if $t > $DNLAST
+        let n = $t - 26
+        let d1 = i(vam_str)[n]
+        let d2 = i(vam_imir)[n]
+        let d3 = v(sense)[n] - v(vtap)[n]
+        let d4 = v(xea.inpf)[n] - v(xea.innf)[n]
+        let d5 = v(gate)[n]
+        echo "@vi $c $t $vs"
+        print d1 d2 d3 d4 d5
+        end
       end
     end
   end

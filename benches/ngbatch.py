@@ -3,7 +3,7 @@
 import subprocess
 from pathlib import Path
 
-from horiref.trim import FAILED
+from ngspice_dut import FAILED
 
 
 def run(folder: Path, name: str, text: str, bench: str) -> str:

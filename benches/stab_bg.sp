@@ -9,8 +9,8 @@ hr_bandgap loop stability: Tian probe between hr_bgamp OUT and hr_bgcore VBG
 * Fixtures: VDD supply; VEA/XEA stand-in for hr_ea's IBN diode; CT the EA filter at VTAP.
 .param vdd={vdd}
 VDD vdd 0 {vdd}
-XSU vdd 0 x va kick hr_startup
-XAMP vdd 0 va vb a ibn kick hr_bgamp
+XSU vdd 0 x va kick bypb kon konb hr_startup
+XAMP vdd 0 va vb a ibn kick bypb kon konb hr_bgamp
 VI x a dc 0 ac 1
 II 0 x dc 0 ac 0
 XCORE x va vb vtap 0 hr_bgcore

@@ -46,7 +46,7 @@ vi gp eo dc 0 ac {vinj}
 ii 0 eo dc 0 ac {iinj}
 
 * --- the loop's leaves, wired as hr_vtoi ---
-xea vdd 0 sense vtap eo ibn hr_ea
+xea vdd 0 sense vtap eo ibn vdd hr_ea
 xpass vdd 0 gp top imir hr_pass
 xtrim top sense 0 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 hr_trim
 

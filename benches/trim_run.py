@@ -1,7 +1,10 @@
 """Command benches trim_mc and total: the production trim (horiref/trim.py) on the simulated part.
 
-    python3 benches/trim_run.py trim_mc    rows trimmed_1pct, outputs_1p5pct, untrimmed_spread
-    python3 benches/trim_run.py total      row total_error (and the D7 slope record)
+    python3 benches/trim_run.py trim_mc          rows trimmed_1pct, outputs_1p5pct, untrimmed_spread
+    python3 benches/trim_run.py total            row total_error (and the D7 slope record)
+    python3 benches/trim_run.py trim_mc_spread   trim_mc, then IOUT0 at code 16 and 3.3 V at -40 and
+                                                 125 C: its slope (make mc300, sweeps/long.toml)
+    python3 benches/trim_run.py record FOLDER    the samples of a trim_mc_spread run for the record
 
 signoff runs it once per corner and mismatch sample, in the project's root, with SIGNOFF_HEADER
 (models, seed, temperature), SIGNOFF_NETLIST (the leaf cells), SIGNOFF_DIR, SIGNOFF_VDD,
@@ -14,6 +17,11 @@ parameters of the deck (alterparam and reset), never an edited device line.
   16 and loaded by a clock edge as the supply ramps, drives the TRIM pins. ngspice's d_cosim runs
   Icarus once a process, so each transient is a new ngspice process on the same deck: the same
   seed and netlist order draw the same mismatch sample in each (tests/test_samples.py).
+- trim_mc_spread (`make mc300`): trim_mc's figures, and the untrimmed slope of IOUT0 at code 16,
+  (I(125 C) - I(-40 C)) / (I(27 C) x 165 K), from two more transients at 3.3 V. It writes the
+  circuit's identity (`circuit_id`: what the samples ran on) to SIGNOFF_DIR/circuit.sha256.
+  `record FOLDER` collects the samples and that identity for doc/records/mc300.txt, which the
+  model bench compares with its own population (benches/model_run.py, `read_record`).
 - total: the code sources of dut.inc (the register's place is shown by trim_mc; with any XSPICE
   bridge in the deck a transient takes about 40 % more time points, design note 42), in one
   interactive ngspice process, whose sample stays across alterparam and reset; a new process on
@@ -23,11 +31,13 @@ Each operating point must be a real one: a transient-op fallback, an ngspice err
 of equilibrium (|INP - INN| at the EA pair or |VA - VB| at the bandgap amplifier over the bound
 below, VTAP outside 0.45..0.75 V, or the pass gate within 0.2 V of a rail) stops the run with a
 non-zero exit, so that no figure is printed. ngspice's transient-op fallback is turned off after
-every reset (horiref.trim.NO_OP_FALLBACK), so a failed operating point is an error.
+every reset (NO_OP_FALLBACK of benches/ngspice_dut.py, the trim's ngspice adapter), so a failed
+operating point is an error.
 """
 
 from __future__ import annotations
 
+import hashlib
 import os
 import re
 import subprocess
@@ -36,8 +46,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
-from horiref.trim import FAILED, TARGET, NgspiceDut, SimError, trim  # noqa: E402
+from horiref.trim import TARGET, trim  # noqa: E402
+from ngspice_dut import FAILED, NgspiceDut, SimError  # noqa: E402
 
 # Nets that show the loops' equilibrium (flat names of the whole-circuit fixture).
 EA_INP = "v(xdut.xvi.xea.inpf)"
@@ -52,9 +64,12 @@ EQ_LIMIT = 10e-3 if os.environ.get("SIGNOFF_SEED") else 1e-4
 GATE = "v(xdut.xvi.gate)"
 VTAP_RANGE = (0.45, 0.75)
 
-FINAL = ("50u", "60u")      # averaging window of a measurement
-EARLIER = ("40u", "50u")    # the window before it, for the settling check
-LAST = ("59u", "60u")       # equilibrium at the end
+# A measurement's transient runs to 70 us (60 us until issue 12: with the bias gates' RC bypass
+# released after the start-up, IOUT0 at ss, 27 C, 3.3 V overshoots to +0.28 % at 35 us and settles by
+# ~55 us, so 40..50 against 50..60 us moved 0.057 % and the run stopped; design note 65).
+FINAL = ("60u", "70u")      # averaging window of a measurement
+EARLIER = ("50u", "60u")    # the window before it, for the settling check
+LAST = ("69u", "70u")       # equilibrium at the end
 SETTLED = 2e-4              # 0.02 %: the outputs may move no more than this between the two windows
 
 TEMPS = [-40.0, 0.0, 27.0, 85.0, 125.0]
@@ -113,7 +128,7 @@ def write_deck(folder: Path, register: bool) -> Path:
 
 class Part(NgspiceDut):
     """The simulated part. Each measurement starts it from a 10 us supply ramp (as in use) and runs
-    it to 60 us; the outputs are averaged over 50..60 us and must agree with 40..50 us within
+    it to 70 us; the outputs are averaged over 60..70 us and must agree with 50..60 us within
     SETTLED, and the loops must be in equilibrium at the end, or the run stops (no figure). A
     code already settled at the same supply and temperature is read back, not run again.
     The whole circuit's DC operating point is not used: Newton with gmin and source stepping does
@@ -130,10 +145,15 @@ class Part(NgspiceDut):
         # trim's own measurements of codes already settled are read from here, not run again.
         self.settled: dict[tuple[int, float, float], tuple[list[float], float]] = {}
         self.on_sparse = False
+        # total runs every transient on Sparse 1.3: in the CI run of commit d5a75fd its KLU transient
+        # at slow (code 23, 2.7 V, -40 C) stopped with "timestep too small" in Q1 at 3 us, and the
+        # bench's rerun on Sparse, though it gave a figure, left a failed simulation in its output,
+        # so the run gave no value (design note 68). trim_mc keeps KLU with the rerun of note 43.
+        self.always_sparse = not register
         # Steps of at most 100 ns: past the start-up (about 20 us) the outputs are flat and the
         # step sits at its cap; 100 ns against 50 ns gave IOUT0 over 50..60 us the same to seven
         # digits with a quarter fewer time points (design note 44).
-        super().__init__(str(deck), OUTPUTS[0], analysis="tran 100n 60u", cwd=str(deck.parent), log=str(log),
+        super().__init__(str(deck), OUTPUTS[0], analysis="tran 100n 70u", cwd=str(deck.parent), log=str(log),
                          code_commands=self.commands)
 
     def commands(self, code: int) -> list[str]:
@@ -154,7 +174,7 @@ class Part(NgspiceDut):
         return self.value(name)
 
     def simulate(self, code: int):
-        self.on_sparse = False
+        self.on_sparse = self.always_sparse
         if self.register:
             self.restart()  # d_cosim runs Icarus once a process: a new process for each transient
         try:
@@ -201,7 +221,7 @@ class Part(NgspiceDut):
             early = self.meas(f"early{k}", probe, EARLIER)
             if not late > 0 or abs(early / late - 1) > SETTLED:
                 raise SimError(f"code {code} at {self.vsup} V, {self.temp} C: IOUT{k} not settled "
-                               f"({early:.6e} A at 40..50 us, {late:.6e} A at 50..60 us)")
+                               f"({early:.6e} A at 50..60 us, {late:.6e} A at 60..70 us)")
             result.append(late)
         return result, -self.meas("idd", "i(vdd)", FINAL)
 
@@ -254,16 +274,122 @@ def run_total(part: Part) -> None:
     print(f"total_err_abs_pct = {worst:.5f}")
 
 
+SLOPE_TEMPS = (-40.0, 125.0)
+
+
+def run_trim_mc_spread(part: Part) -> None:
+    """trim_mc, then IOUT0 at code 16 and 3.3 V at the slope's two temperatures."""
+    run_trim_mc(part)
+    part.at(3.3, 27.0)
+    i27 = part.outputs(16)[0]       # the untrimmed measurement itself at 3.3 V, read back
+    ends = []
+    for temp in SLOPE_TEMPS:
+        part.at(3.3, temp)
+        ends.append(part.outputs(16)[0])
+    slope = 1e6 * (ends[1] - ends[0]) / (i27 * (SLOPE_TEMPS[1] - SLOPE_TEMPS[0]))
+    print(f"untrimmed_slope_ppm_per_k = {slope:.4f}")
+
+
+# ---------------------------------------------------------------- what the samples ran on
+
+# Files that the whole-circuit fixture reads beside $SIGNOFF_NETLIST (the parents and the fixture).
+CIRCUIT_FILES = ["cells/horiref.spice", "cells/hr_bandgap.spice", "cells/hr_vtoi.spice", "benches/dut.inc",
+                 "benches/trim_reg.inc", "rtl/horiref_trim_reg.sv"]
+
+
+def circuit_id(netlist: str | Path, root: Path = ROOT) -> str:
+    """sha256 of what a whole-circuit run simulates: signoff's leaf netlist (schematic or extracted,
+    its comment lines left out: they name the bench) and the files of CIRCUIT_FILES."""
+    h = hashlib.sha256()
+    text = Path(netlist).read_text()
+    h.update("\n".join(l for l in text.splitlines() if not l.lstrip().startswith("*")).encode())
+    for name in CIRCUIT_FILES:
+        h.update(f"\n== {name}\n".encode())
+        h.update((root / name).read_bytes())
+    return h.hexdigest()
+
+
+RECORD_HEAD = "# samples of trim_mc_spread:"
+SAMPLE_FIGURES = ("untrimmed_err_pct", "untrimmed_slope_ppm_per_k")
+NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def record(out: Path) -> int:
+    """Print the samples of a trim_mc_spread run (signoff sim ... --out OUT) for the record: a head
+    line with the corner, the count and the circuit's identity, then one line a sample. A sample
+    with no figure is listed as failed; samples that ran on different circuits stop the record."""
+    folders = sorted((out / "spec" / "trim_mc").glob("*_sample_*"), key=lambda f: int(f.name.rsplit("_", 1)[1]))
+    if not folders:
+        print(f"trim_run record: no sample folders under {out}/spec/trim_mc", file=sys.stderr)
+        return 1
+    corners = {f.name.split("_temp_")[0] for f in folders}
+    ids, lines, failed = set(), [], []
+    for f in folders:
+        n = int(f.name.rsplit("_", 1)[1])
+        log = (f / "command.log").read_text() if (f / "command.log").is_file() else ""
+        vals = [re.findall(rf"^{name} = ({NUM})$", log, re.M) for name in SAMPLE_FIGURES]
+        sid = (f / "circuit.sha256").read_text().strip() if (f / "circuit.sha256").is_file() else ""
+        if sid:
+            ids.add(sid)
+        if all(len(v) == 1 for v in vals) and sid:
+            lines.append(f"sample {n} " + " ".join(f"{name}={v[0]}" for name, v in zip(SAMPLE_FIGURES, vals)))
+        else:
+            failed.append(n)
+    if len(ids) != 1 or len(corners) != 1:
+        print(f"trim_run record: the samples ran on {len(ids)} circuits at corners {sorted(corners)}", file=sys.stderr)
+        return 1
+    print(f"{RECORD_HEAD} corner {corners.pop()} samples {len(lines)} failed {len(failed)} circuit {ids.pop()}")
+    if failed:
+        print(f"# failed samples (no figure): {' '.join(map(str, failed))}")
+    print("\n".join(lines))
+    return 0
+
+
+class RecordError(ValueError):
+    """A record of samples that cannot serve the comparison."""
+
+
+def read_record(text: str) -> tuple[str, str, dict[str, list[float]]]:
+    """(corner, circuit identity, each figure's samples) from a record that `record` wrote."""
+    heads = [l for l in text.splitlines() if l.startswith(RECORD_HEAD)]
+    if len(heads) != 1:
+        raise RecordError(f"the record holds {len(heads)} head lines '{RECORD_HEAD} ...', expected one "
+                          "(a record made before the samples carried their circuit)")
+    m = re.fullmatch(rf"{re.escape(RECORD_HEAD)} corner (\w+) samples (\d+) failed (\d+) circuit ([0-9a-f]{{64}})", heads[0])
+    if not m:
+        raise RecordError(f"garbled head line: {heads[0]!r}")
+    corner, count, circuit = m.group(1), int(m.group(2)), m.group(4)
+    pat = re.compile(r"sample (\d+) " + " ".join(rf"{name}=({NUM})" for name in SAMPLE_FIGURES))
+    seen, values = set(), {name: [] for name in SAMPLE_FIGURES}
+    for line in text.splitlines():
+        if not line.startswith("sample "):
+            continue
+        s = pat.fullmatch(line)
+        if not s or int(s.group(1)) in seen:
+            raise RecordError(f"garbled or repeated sample line: {line!r}")
+        seen.add(int(s.group(1)))
+        for k, name in enumerate(SAMPLE_FIGURES):
+            values[name].append(float(s.group(k + 2)))
+    if len(seen) != count:
+        raise RecordError(f"the head line counts {count} samples, the record lists {len(seen)}")
+    return corner, circuit, values
+
+
 def main(argv: list[str]) -> int:
-    if len(argv) != 1 or argv[0] not in ("trim_mc", "total"):
-        print("usage: python3 benches/trim_run.py trim_mc|total", file=sys.stderr)
+    if len(argv) == 2 and argv[0] == "record":
+        return record(Path(argv[1]))
+    if len(argv) != 1 or argv[0] not in ("trim_mc", "total", "trim_mc_spread"):
+        print("usage: python3 benches/trim_run.py trim_mc|total|trim_mc_spread|record FOLDER", file=sys.stderr)
         return 2
     folder = Path(env("SIGNOFF_DIR"))
-    register = argv[0] == "trim_mc"     # the production trim programs the part through its register
+    register = argv[0] != "total"       # the production trim programs the part through its register
     deck = write_deck(folder, register)
+    if argv[0] == "trim_mc_spread":
+        (folder / "circuit.sha256").write_text(circuit_id(env("SIGNOFF_NETLIST")) + "\n")
+    run = {"trim_mc": run_trim_mc, "total": run_total, "trim_mc_spread": run_trim_mc_spread}[argv[0]]
     try:
         with Part(deck, folder / "ngspice.log", register) as part:
-            (run_trim_mc if argv[0] == "trim_mc" else run_total)(part)
+            run(part)
     except SimError as e:
         print(f"trim_run: simulation failed: {e}", file=sys.stderr)
         return 1

@@ -40,7 +40,7 @@ rtb1 tb1s tb1 10k
 rtb0 tb0s tb0 10k
 
 .include $ROOT/cells/hr_vtoi.spice
-xdut vdd 0 vtap ibn t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 imir hr_vtoi
+xdut vdd 0 vtap ibn t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 imir vdd hr_vtoi
 
 .control
 optran 1 1 1 0 1u 0

@@ -6,12 +6,13 @@
 *   TRIM4..0 trim code at VDDD level, 16 = mid-code, current rises with code
 *   IOUT3..0 four 10 uA sinks, 0.8 V..VDD
 .subckt horiref VDD VSS VDDD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IOUT3 IOUT2 IOUT1 IOUT0
-* bandgap: VTAP ~ 0.6 V with the string's TC; IBN sinks the error amplifier's bias
-Xbg  VDD VSS VTAP IBN hr_bandgap
+* bandgap: VTAP ~ 0.6 V with the string's TC; IBN sinks the error amplifier's bias; BYPB is the
+* start-up's bypass of the bias-gate filters in hr_bgamp and hr_ea
+Xbg  VDD VSS VTAP IBN BYPB hr_bandgap
 * 1.2 -> 3.3 V level shifters: Q = code bits at VDD level, QB their complements; code 16 with VDDD absent
 Xls  VDD VDDD VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0 hr_lshift
 * V-to-I loop: forces VTAP across R(tap->VSS) of the trim string; IMIR is the matched copy
-Xvi  VDD VSS VTAP IBN T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0 IMIR hr_vtoi
+Xvi  VDD VSS VTAP IBN T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0 IMIR BYPB hr_vtoi
 * distribution: IMIR into a cascoded NMOS diode, four 1:1 cascoded sinks
 Xdi  VDD VSS IMIR IOUT3 IOUT2 IOUT1 IOUT0 hr_dist
 .ends horiref

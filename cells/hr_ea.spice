@@ -80,7 +80,7 @@
 * Tail (2 fingers, drain shared in the middle): ad 0.76 um^2, pd 4.76 um, as 1.36 um^2, ps 9.36 um.
 * ---------------------------------------------------------------------------------------------
 
-.subckt hr_ea VDD VSS INP INN OUT IBN
+.subckt hr_ea VDD VSS INP INN OUT IBN BYPB
 
 * --- matched input RC filters (D2) ---
 XRFP1 INP inpm VSS rppd w=0.5u l=48u  ; 25 kohm, half of the INP filter resistor
@@ -92,8 +92,36 @@ XCFN INNF VSS cap_cmim w=26u l=26u  ; 1.0 pF, same as XCFP
 
 * --- bias input and tail ---
 XMB IBN IBN VDD VDD sg13_hv_pmos w=4u l=4u  ; IBN diode: 2.0 uA from hr_bgamp, Vsg ~1.03 V (IBN ~1 V below VDD)
-XCB VDD IBN cap_cmim w=15u l=15u  ; 0.34 pF: tail and bias gates bypassed to VDD at RF
-XMT TAIL IBN VDD VDD sg13_hv_pmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; tail 2.0 uA (1:1), centre drain: small C_T
+XCB VDD IBN cap_cmim w=15u l=15u  ; 0.34 pF: the diode's own node held to VDD at RF
+* Tail and bias gates isolated from the IBN diode (F1): IBN -> RIB -> IBNF, IBNF held to VDD by
+* CIBF. The diode MB (1/gm ~ 13..40 kohm) swamps CB, so IBN follows its sink MBI (in hr_bgamp),
+* whose gate carries VBG's RF; the tail's Vsg must not. RIB 16 x 96u rppd (~0.79 Mohm), CIBF
+* 42u x 42u (~2.7 pF): corner 75 kHz tt, 63 kHz slow, 91 kHz fast, 94 kHz at res/cap bcs and
+* -40 C, the highest (<= 100 kHz; scratch ac deck of the RC, build/h1-scratch/rc); 38u x 38u gave
+* 114 kHz there. Gate current only: at ff, 125 C, 3.6 V the junction leakage into IBNF drops
+* 2.0 uV on RIB (operating point of core_hr_ea's fixture, scratch deck), 0.005 % of the tail.
+* RIB's body (bn) is VDD, drawn over P2's VDD well: the kit's rppd card puts ~0.15 pF of body
+* capacitance on the 16 segments, which on VSS divided VDD's RF against CIBF (10.2 mV of 1 MHz on
+* VDD - IBNF at ss, -40 C, drawn core, scratch copy of the emi deck).
+XRIB1 IBN ib1 VDD rppd w=0.5u l=96u  ; RIB segment
+XRIB2 ib1 ib2 VDD rppd w=0.5u l=96u  ; RIB segment
+XRIB3 ib2 ib3 VDD rppd w=0.5u l=96u  ; RIB segment
+XRIB4 ib3 ib4 VDD rppd w=0.5u l=96u  ; RIB segment
+XRIB5 ib4 ib5 VDD rppd w=0.5u l=96u  ; RIB segment
+XRIB6 ib5 ib6 VDD rppd w=0.5u l=96u  ; RIB segment
+XRIB7 ib6 ib7 VDD rppd w=0.5u l=96u  ; RIB segment
+XRIB8 ib7 ib8 VDD rppd w=0.5u l=96u  ; RIB segment
+XRIB9 ib8 ib9 VDD rppd w=0.5u l=96u  ; RIB segment
+XRIB10 ib9 ib10 VDD rppd w=0.5u l=96u  ; RIB segment
+XRIB11 ib10 ib11 VDD rppd w=0.5u l=96u  ; RIB segment
+XRIB12 ib11 ib12 VDD rppd w=0.5u l=96u  ; RIB segment
+XRIB13 ib12 ib13 VDD rppd w=0.5u l=96u  ; RIB segment
+XRIB14 ib13 ib14 VDD rppd w=0.5u l=96u  ; RIB segment
+XRIB15 ib14 ib15 VDD rppd w=0.5u l=96u  ; RIB segment
+XRIB16 ib15 IBNF VDD rppd w=0.5u l=96u  ; RIB segment
+XCIBF IBNF VDD cap_cmim w=42u l=42u  ; 2.7 pF: with RIB the 75 kHz (tt) .. 94 kHz (bcs, -40 C) corner; top plate IBNF, so the VDD bottom plate shields it from the wiring below
+XSIB IBNF BYPB IBN VDD sg13_hv_pmos w=1u l=1u  ; bypass of RIB while hr_startup kicks and a few us after (M2); BYPB at VDD in operation (off, Vds ~ 0: junction leakage only); 1u/1u: small junctions on IBNF
+XMT TAIL IBNF VDD VDD sg13_hv_pmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; tail 2.0 uA (1:1), centre drain: small C_T
 
 * --- input pair: well (bulk) on TAIL, four half-width instances as drawn ---
 XM1a f1 INPF TAIL TAIL sg13_hv_pmos w=10u l=2u as=1.9p ad=3.4p ps=10.38u pd=20.68u  ; half of M1, weak inversion at 0.5 uA
@@ -114,9 +142,9 @@ XMP5 x1 VCPE y1 VDD sg13_hv_pmos w=16u l=1u  ; cascode of the mirror input; W/L 
 XMP6 OUT VCPE y2 VDD sg13_hv_pmos w=16u l=1u  ; cascode of the output: high Rout at OUT; Vsd = Vsg(pass) - I*RCB >= 0.38 V
 
 * --- bias branches (1 uA each) ---
-XMPB1 VBN IBN VDD VDD sg13_hv_pmos w=2u l=4u  ; 1 uA (half of MB) into the sink diode
+XMPB1 VBN IBNF VDD VDD sg13_hv_pmos w=2u l=4u  ; 1 uA (half of MB) into the sink diode
 XMNB VBN VBN VSS VSS sg13_hv_nmos w=2u l=8u  ; sink diode: MN1/MN2 at 2x its current
-XMPB2 VCN IBN VDD VDD sg13_hv_pmos w=2u l=4u  ; 1 uA into the cascode-bias diode
+XMPB2 VCN IBNF VDD VDD sg13_hv_pmos w=2u l=4u  ; 1 uA into the cascode-bias diode
 XMNCB VCN VCN VSS VSS sg13_hv_nmos w=1u l=20u  ; strong-inversion diode: VCN = Vgs(MC) + ~0.5 V
 XMNS VCPE VBN VSS VSS sg13_hv_nmos w=2u l=8u  ; 1 uA pulled through the pMOS cascode-bias stack
 * pMOS cascode bias (R1): VCPE = VDD - I*RCB - Vsg(MPCB), MPCB a copy of the cascodes MP5/MP6 at
@@ -139,7 +167,7 @@ XCCN VCN VSS cap_cmim w=10u l=10u  ; 0.15 pF: NMOS cascode gates held to VSS at 
 XCCP VDD VCPE cap_cmim w=10u l=10u  ; 0.15 pF: pMOS cascode gates held to VDD at RF
 
 * --- slew assist (start-up): off in steady state ---
-XMAT TA IBN VDD VDD sg13_hv_pmos w=1u l=4u  ; detector tail, 1/4 of MB: 0.5 uA (0.36 uA at slow)
+XMAT TA IBNF VDD VDD sg13_hv_pmos w=1u l=4u  ; detector tail, 1/4 of MB: 0.5 uA (0.36 uA at slow)
 XMA1 XA INPF TA TA sg13_hv_pmos w=2u l=2u  ; detector, SENSE side; small (4 um^2) so the filter load stays ~15 fF; well on TA
 XMA2 DA INNF TA TA sg13_hv_pmos w=2u l=2u  ; detector, VTAP side, equal to MA1 (same load on both filtered inputs)
 XMA3 DA DA VSS VSS sg13_hv_nmos w=1u l=4u  ; load diode of MA2

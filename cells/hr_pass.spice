@@ -2,9 +2,12 @@
 *
 * MP1/MP1C source the string current into ISTR (hr_trim TOP); MP2/MP2C source a matched copy
 * into IMIR (hr_dist IIN, 1.0..1.7 V). The error amplifier drives GATE.
-* GATE is held to VDD at RF by CG (cap_cmim, 15 pF, plus ~3 pF of MP1/MP2 gate): the pass Vsg
+* GATE is held to VDD at RF by CG (cap_cmim, ~19.8 pF, plus ~3 pF of MP1/MP2 gate): the pass Vsg
 * stays constant under supply RF, and CG with the EA's output resistance is the V-to-I loop's
-* dominant pole (unity gain 380 kHz at tt; 5.4 pF gave 36 deg of margin, 15 pF gives 63 deg).
+* dominant pole. 5.4 pF gave 36 deg of margin at tt; 15 pF (100u x 100u) gave 57.6 deg at tt but
+* 49.6 deg at slow, code 0 (stab_vi, schematic, commit dc3b123: the review's 48.2 deg); 115u x
+* 115u (~19.8 pF) gives 55.8 / 59.6 / 63.2 deg at slow (codes 0 / 16 / 31), 63.2 deg at tt and
+* 70.7 deg at fast (code 0), unity gain 399 / 330 / 243 kHz (stab_vi, schematic, this commit).
 * The cascode gate VCP is held to VDD by CCP and set by a low-voltage-cascode bias branch
 * (MB1 replica of the pass -> MNB1/MNB2 mirror -> MA/MD stack), 0.6 uA each of two branches.
 *
@@ -33,7 +36,7 @@ XMA a1 VCP VDD VDD sg13_hv_pmos w=1u l=24u  ; weak device in triode: its Vsd (~0
 XMD VCP VCP a1 VDD sg13_hv_pmos w=2u l=2u  ; diode at the cascode's current density: Vsg(MD) = Vsg(MP1C)
 
 * --- RF hold and dominant pole ---
-XCG VDD GATE cap_cmim w=100u l=100u  ; 15 pF: holds Vsg of MP1/MP2 at RF; loop dominant pole with the EA Rout
+XCG VDD GATE cap_cmim w=115u l=115u  ; ~19.8 pF: holds Vsg of MP1/MP2 at RF; loop dominant pole with the EA Rout, sized for >= 55 deg at slow, code 0
 XCCP VDD VCP cap_cmim w=20u l=20u  ; 0.6 pF: holds the cascode gate to VDD at RF
 
 Cw_GATE GATE VSS 30f  ; estimated wire load, leaves the schematic once drawn

@@ -3,8 +3,8 @@
 * current is VTAP / R(tap->VSS); IMIR is its matched copy for hr_dist.
 * Loop sign (D1): SENSE -> EA INP, VTAP -> EA INN (each through the EA's own input RC).
 
-.subckt hr_vtoi VDD VSS VTAP IBN T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0 IMIR
-xea VDD VSS SENSE VTAP GATE IBN hr_ea
+.subckt hr_vtoi VDD VSS VTAP IBN T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0 IMIR BYPB
+xea VDD VSS SENSE VTAP GATE IBN BYPB hr_ea
 xpass VDD VSS GATE TOP IMIR hr_pass
 xtrim TOP SENSE VSS T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0 hr_trim
 .ends hr_vtoi

@@ -23,6 +23,21 @@ common-mode disturbance: C_T is the capacitance that ties node T to VDD (tail dr
 the tail's Cgd and Cds), while the well-to-substrate capacitance of the pair's own well ties T to
 VSS, which is quiet, and so joins 2 C_gs in the denominator of (2.6) (`c_quiet` below).
 
+The tail current also moves when the tail device's own gate carries RF against its source (the
+review of the landed design, F1: the tail gate hangs on a bias diode whose node follows the RF of
+its sink). With phasors at the RF frequency, the tail current that the pair sees is then
+
+    I_T = Y v_CM + g_m,T v_sg,T * 2 g_m / (2 g_m + 1/R0 + s (2 C_gs + C_quiet + C_T))  (tail gate)
+
+(the tail-gate current divides at the tail node as C_T's does in 2.6 and 2.17), and eq. 2.3 holds
+with I_T in place of Y v_CM, signed:
+
+    i_OS = (g_p / 2) Re(conj(V_D) I_T),   V_OS = i_OS / g_m                          (2.3, 2.1)
+
+which for I_T = Y V_CM is (g_p / 2) V_Dpk V_CMpk |Y| cos(phi + angle(Y)) again. A loop closed around
+the pair holds the mean of its differential current, so the DC differential input moves by -V_OS
+(g_p / g_m = 1 / I_T for the tanh law: the shift is -Re(conj(V_D) I_T) / (2 I_T), free of n).
+
 The bandgap core's diodes rectify too (first cut's review, R2): a diode held at a DC current by a
 high-impedance source and driven by an RF voltage v_pk across it draws, at fixed V, a mean current
 I_S exp(V/V_T) I0(v_pk/V_T) (I0 the modified Bessel function of order zero); with the current held,
@@ -175,9 +190,30 @@ class Pair:
     c_t: float             # F, tail node to the disturbed rail (2.18)
     c_quiet: float = 0.0   # F, tail node to a quiet node (the pair's well to the substrate)
     r0: float = math.inf   # ohm, tail source output resistance
+    gm_tail: float = 0.0   # S, the tail device's transconductance (its gate's RF against its source)
 
     def y(self, freq: float) -> complex:
         return tail_admittance(freq, self.gm, self.c_gs, self.c_t, self.c_quiet, self.r0)
+
+    def tail_current(self, freq: float, v_cm: complex, v_sg_tail: complex = 0j) -> complex:
+        """(tail gate) the RF tail current as a phasor: Y v_CM plus the tail gate's g_m,T v_sg,T,
+        divided at the tail node between the pair (2 g_m) and its capacitances."""
+        f = _finite("freq", freq, positive=True)
+        s = 2j * math.pi * f
+        g_r0 = 0.0 if math.isinf(self.r0) else 1.0 / self.r0
+        share = 2 * self.gm / (2 * self.gm + g_r0 + s * (2 * self.c_gs + self.c_quiet + self.c_t))
+        return self.y(f) * complex(v_cm) + _finite("gm_tail", self.gm_tail, nonnegative=True) * complex(v_sg_tail) * share
+
+    def offset_signed(self, freq: float, v_d: complex, v_cm: complex, v_sg_tail: complex = 0j) -> float:
+        """(2.3, 2.1) the signed input-referred offset V_OS = (g_p / 2) Re(conj(V_D) I_T) / g_m in volts,
+        from the phasors of the differential RF V_D, the common-mode (supply) RF V_CM and the tail
+        gate's RF v_sg,T (source minus gate), all at freq."""
+        i_t = self.tail_current(freq, v_cm, v_sg_tail)
+        return offset_voltage(self.gp / 2 * (complex(v_d).conjugate() * i_t).real, self.gm)
+
+    def loop_input_shift(self, freq: float, v_d: complex, v_cm: complex, v_sg_tail: complex = 0j) -> float:
+        """The DC shift of the pair's differential input that a loop around it makes: -V_OS."""
+        return -self.offset_signed(freq, v_d, v_cm, v_sg_tail)
 
     def offset(self, freq: float, v_d_pk: float, v_cm_pk: float, phi: float = 0.0) -> float:
         """Input-referred rectified offset V_OS in volts at one frequency (2.1, 2.3)."""
@@ -288,6 +324,41 @@ def average_shift(t: Sequence[float], y: Sequence[float], off: tuple[float, floa
     return Shift(a_off, a_on, 100.0 * (a_on / a_off - 1.0))
 
 
+def whole_periods(window: tuple[float, float], freq: float) -> tuple[float, float]:
+    """The window's end part that holds a whole number of RF periods (as many as fit, at least one):
+    an average over it holds no part of a period. A window shorter than one period fails."""
+    lo, hi = (_finite("window start", window[0]), _finite("window stop", window[1]))
+    f = _finite("freq", freq, positive=True)
+    n = math.floor((hi - lo) * f * (1 + 1e-9))
+    if n < 1:
+        raise EmiError(f"the window [{lo}, {hi}] is shorter than one RF period ({1 / f} s)")
+    return hi - n / f, hi
+
+
+def phasor(t: Sequence[float], y: Sequence[float], freq: float, window: tuple[float, float]) -> complex:
+    """The RF fundamental of a waveform as a complex peak amplitude (y ~ Re(A e^{j w t})), from
+    (2/T) times the integral of y e^{-j w t} over the whole periods at the window's end (trapezoids)."""
+    t, y = _record(t, y)
+    lo, hi = whole_periods(window, freq)
+    if lo < t[0] or hi > t[-1]:
+        raise EmiError(f"the window [{lo}, {hi}] leaves the record [{t[0]}, {t[-1]}]")
+    w = 2 * math.pi * freq
+    inner = [(x, v) for x, v in zip(t, y) if lo < x < hi]
+    if len(inner) < 8:
+        raise EmiError(f"too few points ({len(inner)}) in [{lo}, {hi}] for a phasor")
+
+    def at(x: float) -> float:  # linear between the samples around x
+        k = max(i for i, ti in enumerate(t) if ti <= x) if x < t[-1] else len(t) - 2
+        return y[k] + (y[k + 1] - y[k]) * (x - t[k]) / (t[k + 1] - t[k])
+
+    pts = [(lo, at(lo))] + inner + [(hi, at(hi))]
+    mean = sum((x1 - x0) * (v0 + v1) / 2 for (x0, v0), (x1, v1) in zip(pts, pts[1:])) / (hi - lo)
+    acc = 0j
+    for (x0, v0), (x1, v1) in zip(pts, pts[1:]):
+        acc += (x1 - x0) * ((v0 - mean) * cmath.exp(-1j * w * x0) + (v1 - mean) * cmath.exp(-1j * w * x1)) / 2
+    return 2 * acc / (hi - lo)
+
+
 def read_wrdata(path: str) -> dict[str, tuple[list[float], list[float]]]:
     """Read an ngspice `wrdata` file whose first line names its columns (`set wr_vecnames`,
     `set wr_singlescale`): the first column is time, the others are vectors. Any line that does not
@@ -329,6 +400,10 @@ EA_C_TAIL_EXTRA = 1.1e-15    # F: tail drain sidewall and gate edge 0.1 fF, tail
 EA_C_GS = 53e-15             # F: each side's gate capacitance to the tail node (weak inversion, overlap incl.)
 EA_C_QUIET = 11e-15          # F: the pair's drains to their well (quiet nodes); the well-to-substrate adds more
 EA_R0 = 20e6                 # ohm: the tail source's output resistance (~50 nS)
+# The tail MT (sg13_hv_pmos W/L 4/4, ng = 2) at 2.0 uA, drain at 1.3 V: g_m,T from an operating
+# point of the kit's tt model (a scratch deck, the device fed its current as a diode and copied):
+# 11.9 uS at -40 C, 10.3 uS at 27 C, 8.4 uS at 125 C (moderate inversion, IC ~ 20).
+EA_GM_TAIL = {-40.0: 11.9e-6, 27.0: 10.3e-6, 125.0: 8.4e-6}
 
 EA_PAIR = Pair(
     i_tail=EA_I_TAIL,
@@ -338,6 +413,7 @@ EA_PAIR = Pair(
     c_t=tail_capacitance(EA_CJ, EA_A_SB_PAIR, EA_A_DB_TAIL, EA_C_TAIL_EXTRA),
     c_quiet=EA_C_QUIET,
     r0=EA_R0,
+    gm_tail=EA_GM_TAIL[27.0],
 )
 
 
@@ -358,6 +434,7 @@ EA_PAIR_DRAWN = Pair(
     c_t=tail_capacitance(EA_CJ, EA_A_SB_PAIR, EA_A_DB_TAIL, EA_C_TAIL_EXTRA + EA_C_TAIL_WIRING),
     c_quiet=EA_C_QUIET + EA_C_QUIET_WIRING,
     r0=EA_R0,
+    gm_tail=EA_GM_TAIL[27.0],
 )
 
 
@@ -372,4 +449,27 @@ BG_PAIR = Pair(
     c_gs=0.25 * 4.97e-3 * 256e-12 + 5.6e-15,     # F: 0.25 Cox W L + overlap, weak inversion
     c_t=tail_capacitance(EA_CJ, 0.0, 1.52e-12, 1.6e-15),
     r0=20e6,
+    gm_tail=9.2e-6,
 )
+# The tail MPT (sg13_hv_pmos W/L 8/4, ng = 2) at 1.0 uA, as EA_GM_TAIL: 10.8, 9.2, 7.5 uS.
+BG_GM_TAIL = {-40.0: 10.8e-6, 27.0: 9.2e-6, 125.0: 7.5e-6}
+
+
+def at_temperature(table: dict[float, float], temp_c: float) -> float:
+    """A figure tabulated at a few temperatures, linear between them (held beyond the ends)."""
+    temp_c = _finite("temp_c", temp_c)
+    pts = sorted(table.items())
+    if temp_c <= pts[0][0]:
+        return pts[0][1]
+    for (t0, v0), (t1, v1) in zip(pts, pts[1:]):
+        if temp_c <= t1:
+            return v0 + (v1 - v0) * (temp_c - t0) / (t1 - t0)
+    return pts[-1][1]
+
+
+def pair_at(pair: Pair, temp_c: float, gm_tail_table: dict[float, float], n: float = EA_N) -> Pair:
+    """The pair at another temperature: its g_m (2.2) and g_p (2.5) at temp_c, its tail's g_m,T
+    from the table; the capacitances as at 27 C."""
+    import dataclasses
+    return dataclasses.replace(pair, gm=gm_weak(pair.i_tail, n, temp_c), gp=gp_weak(n, temp_c),
+                               gm_tail=at_temperature(gm_tail_table, temp_c))

@@ -39,6 +39,21 @@ against trim.trim() part by part); a part whose trim fails or whose total error 
 total-error row) is a loss. The stretch figure is the 99.73rd percentile of the trimmed parts'
 total error (a percentile of the population, not an RSS of budget terms).
 
+Spread against whole-circuit samples (F4, M3). The population's untrimmed spread is set by the
+block sigmas; `spread` gives two of its figures at the corner, each part at mid-code (16) and
+3.3 V as drawn by `population` (same seed, same order):
+    untrimmed error  e_u = 100 (IOUT0(27 C) / 10 uA - 1) %
+    slope            s   = (IOUT0(125 C) - IOUT0(-40 C)) / (IOUT0(27 C) x 165 K), ppm/K
+and their standard deviations. They are compared with the same figures of n whole-circuit
+mismatch samples at the same corner (benches/trim_run.py trim_mc_spread, `make mc300`) by the
+ratio r = sigma_model / sigma_samples. The model's sigmas rest on the block sigmas from m seeds
+(each an rms about zero, m degrees of freedom; their sum has at least m), the samples' sigma on
+n - 1, so for normal draws
+    sd(ln r) = sqrt(1 / (2 m) + 1 / (2 (n - 1)))                                           (4)
+and the comparison holds while |ln r| <= 3 sd(ln r) (`sigma_ratio_z`, `sigma_ratio_bound`):
+0.78..1.28 for m = 100, n = 300; 0.74..1.35 for m = n = 100. A model with half or double the
+true spread (|ln r| = 0.69) lies 8.5 sd outside at 100 and 300.
+
 Noise. 0.1-10 Hz output noise from .noise of three blocks (ngspice's own integral):
     i_n^2 = (v_n,bg / R_tap * copy * mirror_0)^2 + (i_n,vi * mirror_0)^2 + i_n,dist^2         (3)
 v_n,bg the bandgap's VTAP noise, i_n,vi the loop's IMIR noise with a noiseless VTAP, i_n,dist
@@ -65,6 +80,8 @@ N_OUT = 4
 LIMIT_PCT = 5.0                 # total error after trim, the specification's row
 PP_PER_RMS = 6.6                # peak to peak of Gaussian noise, 99.9 % of the time
 PERCENTILE = 99.73              # the population figure (3 sigma of a normal distribution)
+SLOPE_TEMPS = (-40.0, 125.0)    # C, the ends of the slope (eq. 4's figures)
+Z_MAX = 3.0                     # the spread comparison's bound, in sd(ln r) of eq. 4
 
 
 class ModelError(ValueError):
@@ -232,13 +249,13 @@ class ModelPart:
         self.measured: list[int] = []
 
     def measure(self, code: int) -> float:
-        _trim._check_code(code)
+        _trim.check_code(code)
         self.measured.append(code)
         it, iv = self.p.i_trim
         return float(currents(self.p, code)[0, it, iv])
 
     def set(self, code: int) -> None:
-        self.code = _trim._check_code(code)
+        self.code = _trim.check_code(code)
 
 
 def worst(errors_pct: np.ndarray) -> tuple[float, tuple[int, ...]]:
@@ -385,6 +402,51 @@ def part_currents_at_trim(p: Params, n: int, seed: int) -> np.ndarray:
     """(n, 32): the population's IOUT0 at every code, 27 C and 3.3 V, drawn as population() draws
     them (same seed, same order); for the check of trim_table against trim.trim()."""
     return _trim_view(p, _draws(np.random.default_rng(seed), p.sigma, n))
+
+
+# ----------------------------------------------------------------------------- spread against samples
+
+@dataclass
+class Spread:
+    n: int
+    untrimmed_sigma_pct: float          # sigma of IOUT0's error at code 16, 27 C, 3.3 V
+    slope_sigma_ppm_per_k: float        # sigma of IOUT0's slope at code 16, 3.3 V, -40..125 C
+    untrimmed_mean_pct: float
+    slope_mean_ppm_per_k: float
+
+
+def spread(p: Params, n: int = 100_000, seed: int = 1) -> Spread:
+    """The population's untrimmed error and slope at mid-code and 3.3 V (eq. 4's figures)."""
+    if n < 2:
+        raise ModelError("the spread needs at least two parts")
+    dr = _draws(np.random.default_rng(seed), p.sigma, n)
+    it27, iv = p.i_trim
+    lo, hi = (_index(p.temps_c, t, "temps_c") for t in SLOPE_TEMPS)
+    i0 = {it: _part_currents(p, dr, it, iv, _string(p, it, dr)[:, _trim.MID])[:, 0] for it in (lo, it27, hi)}
+    e_u = error_pct(i0[it27])
+    slope = 1e6 * (i0[hi] - i0[lo]) / (i0[it27] * (SLOPE_TEMPS[1] - SLOPE_TEMPS[0]))
+    return Spread(n, float(np.std(e_u)), float(np.std(slope)), float(np.mean(e_u)), float(np.mean(slope)))
+
+
+def sigma_ratio_sd(n_model: int, n_samples: int) -> float:
+    """Eq. 4: sd of ln(sigma_model / sigma_samples) for m seeds and n samples."""
+    if n_model < 2 or n_samples < 3:
+        raise ModelError(f"a sigma ratio needs two or more seeds and three or more samples, got {n_model} and {n_samples}")
+    return math.sqrt(1.0 / (2 * n_model) + 1.0 / (2 * (n_samples - 1)))
+
+
+def sigma_ratio_bound(n_model: int, n_samples: int, z: float = Z_MAX) -> tuple[float, float]:
+    """The ratios that the comparison accepts: exp(-+ z sd(ln r))."""
+    sd = sigma_ratio_sd(n_model, n_samples)
+    return math.exp(-z * sd), math.exp(z * sd)
+
+
+def sigma_ratio_z(model_sigma: float, sample_sigma: float, n_model: int, n_samples: int) -> float:
+    """ln(sigma_model / sigma_samples) in units of eq. 4's sd; the comparison holds for |z| <= Z_MAX."""
+    for name, x in (("model_sigma", model_sigma), ("sample_sigma", sample_sigma)):
+        if not (math.isfinite(x) and x > 0):
+            raise ModelError(f"{name} must be a positive sigma, got {x!r}")
+    return math.log(model_sigma / sample_sigma) / sigma_ratio_sd(n_model, n_samples)
 
 
 # ----------------------------------------------------------------------------- sigmas from seeds

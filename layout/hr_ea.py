@@ -27,10 +27,18 @@
 #   RCB: eight straight 96 um rppd segments turned horizontal, joined by M1 at the heads, both
 #       free ends at the right (VDD, vcr), substrate taps below and above.
 #   P2 (VDD well): MT (right over the pair: centre drain = TAIL, one short M2 drop to the pair's
-#       source column), MB, MAT (over the TA well), MPB1, MPB2 on one IBN gate bar; MXR, MPCB.
+#       source column), MAT (over the TA well), MPB1, MPB2 on one IBNF gate bar (F1); then SIB
+#       (RIB's bypass, gate BYPB), whose drain is strapped onto that bar, and the IBN diode MB
+#       beside it; MXR, MPCB.
+#   Above P2 (F1): RIB, sixteen straight 96 um rppd segments on P2's well carried up under
+#       them (body VDD), both free heads at the left over
+#       SIB (IBNF on the lowest row, one Metal2 vertical down to the IBNF bar; IBN on the highest,
+#       reached over the rows from MB's right side); CIBF (42 um) over RIB and P2, bottom plate
+#       VDD (on P2's rail), top plate IBNF, its pad on IBNF's vertical. IBNF meets no diode net
+#       and no OUT wire: MB's IBN is beyond SIB, MXR (gate OUT) beyond MB.
 import klayout.db as db
 
-from mos import Mos, Router, cap_terms, cont_row, tbox, via1, via2, vstack  # noqa: F401
+from mos import Mos, Router, cap_terms, cont_row, m2_up, tbox, via1, via12, via2, vstack  # noqa: F401
 from common import layer, pcell, place, rect, wire, pin, um
 
 # --- device sizes, named as in the schematic (cells/hr_ea.spice and the LVS copy) ---
@@ -39,6 +47,9 @@ CF = dict(w=26.0, l=26.0)                       # XCFP, XCFN
 CB = dict(w=15.0, l=15.0)                       # XCB
 CBY = dict(w=10.0, l=10.0)                      # XCBN, XCCN, XCCP
 RCB_W, RCB_L, RCB_N = 0.5, 96.0, 8              # XRCB1..8
+RIB_L, RIB_N = 96.0, 16                         # XRIB1..16, w 0.5u
+CIBF = dict(w=42.0, l=42.0)                     # XCIBF
+SIB = dict(w=1.0, l=1.0, ng=1)                  # XSIB
 MB = dict(w=4.0, l=4.0, ng=1)
 MT = dict(w=4.0, l=4.0, ng=2)                   # centre finger = drain (ad 0.76p, small C_T)
 M12 = dict(w=10.0, l=2.0)                       # XM1a/b, XM2a/b: one finger each
@@ -367,17 +378,27 @@ def draw(ly):
     YT = Y1 + M12["w"] + 5.0
     # MT: centre drain over xs_c, its drain bar only 0.4 um long, clear of the gate poly (C_T: TAIL to VDD/IBN)
     mt = Mos(top, "pmosHV", xs_c - (MT["l"] + 0.53), YT, flip=True, dspan=(xs_c - 0.2, xs_c + 0.2), **MT)
-    mb = Mos(top, "pmosHV", mt.x1 + 1.4, YT, flip=True, **MB)
     mat = Mos(top, "pmosHV", 25.0, YT, flip=True, **MAT)
     mpb1 = Mos(top, "pmosHV", mat.x1 + 1.4, YT, flip=True, **MPB)
     mpb2 = Mos(top, "pmosHV", mpb1.x1 + 1.4, YT, flip=True, **MPB)
-    mxr = Mos(top, "pmosHV", mpb2.x1 + 3.0, YT, flip=True, **MXR)
+    sib = Mos(top, "pmosHV", mpb2.x1 + 1.6, YT, flip=True, **SIB)
+    mb = Mos(top, "pmosHV", sib.x1 + 1.5, YT, flip=True, **MB)
+    mxr = Mos(top, "pmosHV", mb.x1 + 3.0, YT, flip=True, **MXR)
     mpcb = Mos(top, "pmosHV", XR - 4.5, YT, flip=True, **MPCB)
-    rect(top, "Metal1", mt.gx0, mt.gbar[0], mpb2.gx1, mt.gbar[1])    # IBN: MT MB MAT MPB1 MPB2
+    rect(top, "Metal1", mt.gx0, mt.gbar[0], mpb2.gx1, mt.gbar[1])    # IBNF: MT MAT MPB1 MPB2
     mb.diode(top, right=True)
+    # IBNF: SIB's drain bar carried left, down past its gate bar's end and onto the IBNF bar
+    xsf = sib.gx0 - 0.5
+    rect(top, "Metal1", xsf - 0.2, sib.dbar[0], sib.x0, sib.dbar[1])
+    rect(top, "Metal1", xsf - 0.2, mt.gbar[0], xsf + 0.2, sib.dbar[1])
+    rect(top, "Metal1", mpb2.gx1, mt.gbar[0], xsf + 0.2, mt.gbar[1])
+    # IBN: MB's drain bar carried right to IBN's vertical (x_ibn), which SIB's source joins by a
+    # Metal2 jumper and which climbs over RIB to its highest head
+    x_ibn = mb.x1 + 0.6
+    rect(top, "Metal1", mb.x1, mb.dbar[0], x_ibn + 0.145, mb.dbar[1])
     mpcb.diode(top, right=False)
     yr2 = htap(top, "ntap1", mt.x0 - 1.0, YT + 5.3, XR + 3.5 - mt.x0, 1.0)
-    for m in (mt, mb, mat, mpb1, mpb2, mxr):
+    for m in (mt, mb, mat, mpb1, mpb2, mxr):                         # (not SIB: its source is IBN)
         rect(top, "Metal1", m.x0, m.sbar[0], m.x0 + 0.4, yr2)
         rect(top, "Metal1", m.x1 - 0.4, m.sbar[0], m.x1, yr2)
     rect(top, "NWell", mt.x0 - 1.7, YT - 0.8, XR + 3.2, YT + 7.0)
@@ -390,10 +411,44 @@ def draw(ly):
     R.drop("TA", (mat.x0 + mat.x1) / 2, mat.yc("d"), yta)
     # vcr: RCB's last head up to MPCB's source bar
     R.drop("vcr", hr, yv, mpcb.yc("s"))
-    add("IBN", mb.x1 - 0.3, mb.yc("g"))          # off the pair well
+    add("IBN", x_ibn, mb.yc("d"))                # off the pair well
+
+    # ------------------------------------------------------------------ above P2: RIB and CIBF
+    YRI = YT + 9.0
+    XRI = xsf + RIB_L + 0.28                          # left heads over the IBNF strap
+    rpi = pcell(ly, "rppd", w=f"{RCB_W:g}u", l=f"{RIB_L:g}u", b="0")
+    yri = [YRI + 1.5 * i for i in range(RIB_N)]
+    for y in yri:
+        place(top, rpi, XRI, y, rot=90)
+    # RIB's body on VDD: P2's well carried up under the rows (the rppd's bn, as the schematic)
+    rect(top, "NWell", xsf - 1.5, YT - 0.8, XRI + 1.5, yri[-1] + 2.0)
+    for i in range(RIB_N - 1):                       # joints 0-1 right, 1-2 left, ...: free heads left
+        hx = XRI + 0.28 if i % 2 == 0 else xsf
+        rect(top, "Metal1", hx - 0.15, yri[i] + 0.02, hx + 0.15, yri[i + 1] + 0.48)
+    # IBNF: one vertical from the strap to the lowest head, CIBF's top-plate pad on it
+    y_ibnf_pad = YT + 7.8
+    m2_up(top, xsf, mt.yc("g"), y_ibnf_pad)
+    via1(top, xsf, yri[0] + 0.25)
+    wire(top, "Metal2", [(xsf, y_ibnf_pad), (xsf, yri[0] + 0.25)], WT)
+    R.v.append(("IBNF", xsf, mt.yc("g"), yri[0] + 0.25))
+    YCI = yr2 - 1.8
+    (xcb_, ycb_), (xct_, yct_) = cap_terms(top, xsf + 2.9, YCI, CIBF["w"], CIBF["l"], yr2 - YCI,
+                                           y_ibnf_pad - YCI, top_left=True)
+    via12(top, xcb_, ycb_)                           # bottom plate (VDD) down to P2's rail
+    # IBN: up from MB's drain over RIB, across to the highest head
+    y_over = yri[-1] + 1.6
+    via1(top, x_ibn, mb.yc("d"))
+    wire(top, "Metal2", [(x_ibn, mb.yc("d")), (x_ibn, y_over), (xsf, y_over), (xsf, yri[-1] + 0.25)], WT)
+    via1(top, xsf, yri[-1] + 0.25)
+    R.v.append(("IBN", x_ibn, mb.yc("d"), y_over))
+    via1(top, sib.x1 - 0.35, sib.yc("s"))
+    wire(top, "Metal2", [(sib.x1 - 0.35, sib.yc("s")), (x_ibn, sib.yc("s"))], WT)
+    # BYPB: SIB's gate, a port on Metal2
+    via1(top, sib.x1 - 0.5, sib.yc("g"))
+    pin(top, "Metal2", "BYPB", sib.x1 - 0.645, sib.yc("g") - 0.26, sib.x1 - 0.355, sib.yc("g") + 0.26)
     add("VBN", mpb1.x0 + 2.3, mpb1.yc("d"))
     add("VCN", mpb2.x0 + 2.3, mpb2.yc("d"))
-    add("XE", mxr.x0 + 3.8, mxr.yc("d")); add("OUT", mxr.x0 + 6.0, mxr.yc("g"))
+    add("XE", mxr.x0 + 4.8, mxr.yc("d")); add("OUT", mxr.x0 + 6.0, mxr.yc("g"))
     add("VCPE", mpcb.x0 + 1.0, mpcb.yc("d"))
     add("VDD", hr + 1.3, yr2)                     # at the right, off the pair well
 

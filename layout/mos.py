@@ -167,3 +167,18 @@ def cap_terms(top, x, y, w, l, yb, yt, top_left=False):
     vstack(top, "Metal5", xb, y + yb)
     vstack(top, "TopMetal1", xt, y + yt)
     return (xb, y + yb), (xt, y + yt)
+
+
+def via12(top, x, y):
+    """Via1 and Via2 stacked at (x, y): Metal1 up to Metal3, its Metal2 landing long enough for
+    M2's minimum area (M2.d)."""
+    via1(top, x, y)
+    via2(top, x, y)
+    rect(top, "Metal2", x - 0.145, y - 0.26, x + 0.145, y + 0.26)
+
+
+def m2_up(top, x, y1, y2):
+    """A Metal2 vertical from a via1 on Metal1 at y1 to a via2 onto Metal3 at y2 (no Metal1 at y2)."""
+    via1(top, x, y1)
+    via2(top, x, y2)
+    wire(top, "Metal2", [(x, y1), (x, y2)], WT)

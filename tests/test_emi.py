@@ -227,3 +227,105 @@ def test_drawn_pair_adds_only_the_extracted_wiring():
     # more C_T to the disturbed rail rectifies more at 100 MHz (C_T 2.5 fF against 1.5 fF)
     ratio = E.EA_PAIR_DRAWN.offset_bound(1e8, 1e-3, 0.3) / E.EA_PAIR.offset_bound(1e8, 1e-3, 0.3)
     assert 1.4 < ratio < 1.7
+
+
+# ---------------------------------------------------------------- the tail gate's term (F1)
+# A known tail-gate drive, worked in the time domain with the tanh law itself: a weakly inverted
+# pair at I_T0 = 2 uA (n = 1.35, 27 C) whose tail current is I_T0 + g_m,T v_sg(t) (no tail
+# capacitance, an ideal tail: the share at the tail node is 1), with v_D(t) = V_D cos(w t) and
+# v_sg(t) = V_S cos(w t + theta). A loop holds the mean differential current at zero:
+#     mean[(I_T0 + g_m,T v_sg(t)) tanh((V_dc + v_D(t)) / (2 n V_t))] = 0,
+# solved for V_dc by bisection; the model's loop_input_shift must give it within 2 %. The planted
+# model faults tests/faults/emi_tail_gate_double.patch (the term doubled) and
+# tests/faults/emi_tail_gate_sign.patch (its sign flipped) must make this test fail
+# (test_planted_tail_gate_faults_fail below).
+
+def _loop_shift_by_tanh(i0, gm_t, n, v_d, v_s, theta, steps=4000):
+    vt2 = 2 * n * E.thermal_voltage(27.0)
+    ts = [(k + 0.5) / steps for k in range(steps)]  # one period, w t = 2 pi x
+
+    def mean_current(v_dc):
+        return sum((i0 + gm_t * v_s * math.cos(2 * math.pi * x + theta))
+                   * math.tanh((v_dc + v_d * math.cos(2 * math.pi * x)) / vt2) for x in ts) / steps
+
+    lo, hi = -5e-3, 5e-3
+    assert mean_current(lo) < 0 < mean_current(hi)
+    for _ in range(60):
+        mid = (lo + hi) / 2
+        if mean_current(mid) < 0:
+            lo = mid
+        else:
+            hi = mid
+    return (lo + hi) / 2
+
+
+@pytest.mark.parametrize("theta_deg", [0.0, 60.0, 135.0, 180.0, 250.0])
+def test_tail_gate_term_against_the_tanh_law(theta_deg):
+    i0, gm_t, n = 2e-6, 10.3e-6, 1.35
+    v_d, v_s = 15e-3, 18.5e-3           # the slow 1 MHz case of the review's F1: 15 mV at the gates, 18.5 mV on VDD - IBN
+    theta = math.radians(theta_deg)
+    pair = E.Pair(i_tail=i0, gm=E.gm_weak(i0, n), gp=E.gp_weak(n), c_gs=0.0, c_t=0.0, gm_tail=gm_t)
+    model = pair.loop_input_shift(1e6, complex(v_d), 0j, v_s * complex(math.cos(theta), math.sin(theta)))
+    ref = _loop_shift_by_tanh(i0, gm_t, n, v_d, v_s, theta)
+    # by hand at theta = 0: -(g_p / 2) V_D g_m,T V_S / g_m = -V_D g_m,T V_S / (2 I_T0) = -0.714 mV
+    if theta_deg == 0.0:
+        assert model == pytest.approx(-0.7144e-3, rel=1e-3)
+    assert model == pytest.approx(ref, rel=0.02, abs=2e-6)
+
+
+def test_signed_form_is_eq_2_3():
+    gm = E.gm_weak(20e-6, 1.3)
+    pair = E.Pair(20e-6, gm, E.gp_weak(1.3), 100e-15, 200e-15)
+    for phi in (0.0, 1.0, math.pi, 4.0):
+        v_cm = 0.3 * complex(math.cos(phi), math.sin(phi))
+        assert pair.offset_signed(100e6, 1e-3, v_cm) == pytest.approx(pair.offset(100e6, 1e-3, 0.3, phi), rel=1e-9)
+        assert pair.loop_input_shift(100e6, 1e-3, v_cm) == -pair.offset_signed(100e6, 1e-3, v_cm)
+    # the tail gate's current divides at the tail node as C_T's does: far above the pole it is shared
+    p2 = E.Pair(20e-6, gm, E.gp_weak(1.3), 100e-15, 0.0, gm_tail=10e-6)
+    share = p2.tail_current(1e12, 0j, 1.0)
+    assert abs(share) < 1e-3 * 10e-6
+
+
+def test_phasor_and_whole_periods():
+    f, a, th = 1.5e5, 2e-3, 0.7
+    t = [k * 1e-8 for k in range(6001)]          # 0 .. 60 us
+    y = [0.5 + a * math.cos(2 * math.pi * f * x + th) + 1e-3 * math.cos(4 * math.pi * f * x) for x in t]
+    lo, hi = E.whole_periods((50e-6, 60e-6), f)
+    assert hi == 60e-6 and (hi - lo) * f == pytest.approx(1.0)
+    p = E.phasor(t, y, f, (50e-6, 60e-6))
+    assert abs(p) == pytest.approx(a, rel=1e-3)
+    assert math.atan2(p.imag, p.real) == pytest.approx(th, abs=1e-3)
+    # the mean over whole periods holds no part of a period; over 1.5 periods it would
+    assert E.window_average(t, y, lo, hi) == pytest.approx(0.5, abs=1e-6)
+    assert abs(E.window_average(t, y, 50e-6, 60e-6) - 0.5) > 1e-5
+    assert E.whole_periods((50e-6, 60e-6), 3e5) == (50e-6, 60e-6)
+    with pytest.raises(E.EmiError):
+        E.whole_periods((50e-6, 55e-6), 1.5e5)
+
+
+def test_pairs_carry_their_tail_gm():
+    assert E.EA_PAIR.gm_tail == E.EA_GM_TAIL[27.0] == E.EA_PAIR_DRAWN.gm_tail
+    assert E.BG_PAIR.gm_tail == E.BG_GM_TAIL[27.0]
+    hot = E.pair_at(E.EA_PAIR_DRAWN, 125.0, E.EA_GM_TAIL)
+    assert hot.gm_tail == E.EA_GM_TAIL[125.0] and hot.gm < E.EA_PAIR_DRAWN.gm
+    assert E.at_temperature(E.EA_GM_TAIL, 76.0) == pytest.approx((10.3e-6 + 8.4e-6) / 2, rel=1e-6)
+
+
+@pytest.mark.parametrize("fault", ["emi_tail_gate_double", "emi_tail_gate_sign"])
+def test_planted_tail_gate_faults_fail(tmp_path, fault):
+    import shutil
+    import subprocess
+    import sys
+    from pathlib import Path
+    root = Path(__file__).resolve().parent.parent
+    dest = tmp_path / "proj"
+    for part in ("horiref", "tests"):
+        shutil.copytree(root / part, dest / part, ignore=shutil.ignore_patterns("__pycache__"))
+    patch = (dest / "tests" / "faults" / f"{fault}.patch").read_text()
+    assert patch.splitlines()[0].startswith("Deliberate test bug")
+    subprocess.run(["patch", "-p1"], input=patch, cwd=dest, text=True, check=True, capture_output=True)
+    done = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
+                           "tests/test_emi.py", "-k", "tail_gate_term_against"],
+                          cwd=dest, capture_output=True, text=True, timeout=300)
+    assert done.returncode != 0, done.stdout[-2000:]
+    assert "failed" in done.stdout

@@ -102,16 +102,37 @@ def test_code_out_of_range_refused():
 
 
 def test_correction_steps_toward_target():
-    # The step between 16 and 17 reads 1.4 %, but code 24 reads 1.5 % under the law: 9.80 uA
-    # instead of 9.95 uA. The correction steps round(ln(10/9.80)/ln(1.014)) = +1 to 25
-    # (10.09 uA), within 1 %.
-    i16 = 9.95e-6 / 1.014 ** 8
+    # The law puts code 24 at 9.935 uA (the first code: 8 + round(ln(10/9.935)/ln 1.014) = 8 + 0
+    # above 16), but code 24 reads 1 % low, 9.8357 uA (-1.64 %). The correction steps
+    # round(ln(10/9.8357)/ln(1.014)) = +1 to 25 (10.074 uA, +0.74 %), within the 0.8 % verify.
+    i16 = 9.935e-6 / 1.014 ** 8
     def measure(code):
         base = i16 * 1.014 ** (code - 16)
-        return base * (0.985 if code == 24 else 1.0)
+        return base * (0.99 if code == 24 else 1.0)
     sets = []
     r = T.trim(measure, sets.append)
     assert sets == [24, 25] and r.ok and r.code == 25
+    assert r.error_pct == pytest.approx(100 * (9.935 * 1.014 / 10 - 1), abs=1e-9)
+
+
+def test_verify_is_tighter_than_the_row():
+    # trimmed_1pct holds IOUT0 within 1 %: the verify is tighter, and above half the nominal step
+    assert 0.5 * T.NOMINAL_LSB < T.TOLERANCE < 0.01
+    # A part whose step 16 -> 17 reads 1.4 % but whose steps above 17 are s = 1.558 %: the first
+    # code is 16 + round(ln(10/9.5)/ln 1.014) = 16 + round(3.689) = 20, which reads
+    # 9.5 x 1.014 x (1 + s)^3 = 10.09 uA (+0.9 %): inside the row, outside the verify. The
+    # correction round(ln(10/10.09)/ln 1.014) = round(-0.644) = -1 sets 19: 10.09 / (1 + s) =
+    # 9.935 uA (-0.65 %). A verify at the row's own 1 % would have kept code 20.
+    s = (10.09 / (9.5 * 1.014)) ** (1 / 3) - 1
+    def measure(code):
+        return 9.5e-6 if code == 16 else 9.5e-6 * 1.014 * (1 + s) ** (code - 17)
+    sets = []
+    r = T.trim(measure, sets.append)
+    assert sets == [20, 19] and r.ok
+    assert r.error_pct == pytest.approx(100 * (10.09 / (1 + s) / 10 - 1), abs=1e-9)
+    assert r.error_pct == pytest.approx(-0.65, abs=0.01)
+    sets = []
+    assert T.trim(measure, sets.append, tolerance=0.01).ok and sets == [20]
 
 
 def test_failure_reported_plainly():

@@ -32,19 +32,25 @@ datasheet is doc/datasheet.md.
 
 ## Results
 
-From one CI run, `bash .ci/run` with an empty HOME in a clean clone of commit 9f49068 on
-2026-12-24 (its `signoff run signoff/horiref.toml` ended `SIGNOFF OPEN`, the one open row being
-startup_static_ff_cold; `signoff/horiref_core.toml` ended `SIGNOFF PASS`). CI time: 35.8 min wall on 8 cores for
-commit 9f49068, with `make emi-sweep` running three jobs beside it (the benches' CPU 241 min; its
-tail the emi runs at 100 MHz); the CI run of commit d5b5e7b (docs changed since 9f49068, the same
-figures in every row), alone on the machine, took **27.0 min** (benches' CPU 169 min, the spec
-check 23.1 min) and the one of b32e406 29.7 min (design note 41). Before the solver change of note 41: 44.8 min
-(e0ab664), 53.9 min (9dcaa3b), 79.3 min (958ef23).
-The four leaves of the reference core — hr_bgcore, hr_bgamp, hr_ea, hr_trim — are
-**drawn and extracted** (C only) in every row; hr_startup, hr_pass, hr_lshift and hr_dist are
-**schematic** with their estimated wire loads (signoff's table therefore says "on the
-schematic"). Corners: tt (3.3 V, 27 C), slow (ss, 2.7 V, −40 C, wcs) and fast (ff, 3.6 V,
-125 C, bcs).
+**State of this tree (issue 12: the review's repairs).** The CI run of commit d5a75fd (`bash
+.ci/run`, empty HOME, clean clone, 2026-12-24, 27.2 min wall on 8 cores, the benches' runs summing
+195 min) ended `SIGNOFF FAIL` on one row: total_error gave no value at slow, where a KLU transient
+stopped ("timestep too small" in Q1 at 3 µs) and the bench's rerun on Sparse 1.3 left that failure
+in its output; every other row of `signoff/horiref.toml` was met, the planted faults failed their
+rows, and the stretch row model_total_error was missed (3.14–3.38 %, 3.38 % at fast; see
+signoff/pending). Commit 22a99ea runs total on Sparse 1.3 (design note 68). **Its CI run** (`bash .ci/run`, empty
+HOME, clean clone, started 10:29 UTC) **passed: exit 0, 26.5 min wall, `SIGNOFF PASS` for
+signoff/horiref.toml and signoff/horiref_core.toml**; its total_error read
+0.765/0.568/0.447 % at tt/slow/fast and model_spread's |z| 2.12 (limit 3); the stretch row
+model_total_error stays missed (3.14–3.38 %). Only commits of docs follow 22a99ea.
+The table below is the CI run of 9f49068, before the repairs; the figures of the repairs follow it.
+
+Each bench's run time in the CI run of d5a75fd (runs are single-threaded; the sum of each run's
+wall time, from its run folder's file times): trim_mc 53.0 min (90 runs), emi 47.6 (9; the
+longest single run 14.2 min, 100 MHz), model 34.4 (3; 100 seeds a corner, 11.7 min each), linereg
+19.6, startup 12.8 (70 runs with the two new rows), startup_static 8.9, total 7.3, trimdac 3.3, kick
+2.0, rout 1.4, whole 1.2, bg_step 1.2, stab_vi 1.0, idd 0.7, logic_flow 0.7, stab_bg 0.1: 195 min.
+total on Sparse 1.3 costs about four times its KLU figure (design note 41).
 
 | row | limit | figure (worst) | where | state |
 |---|---|---|---|---|
@@ -81,7 +87,29 @@ The same run's trim codes at the typical part are 16 (tt), 23 (slow) and 9 (fast
 −24 ppm/K (D7's record, bench total); the worst IOUTk/IOUT0 ratio error over the 90 trimmed
 samples is 0.54 % (D4).
 
-EMI bench (benches/emi_run.py and emi_post.py, with horiref/emi.py), same run, worst output shift,
+**The repairs of issue 12, with their runs** (drawn leaves extracted unless said; design notes
+49–68, doc/review.md rows F1–F5 and M2–M4):
+
+- F1, F2 — EMI at 1, 3 and 10 MHz, `make emi-model` on b03c8b5 (doc/records/emi-model.txt): output
+  shift 0.0004–0.013 % at tt, slow and fast (0.209 % at slow, 1 MHz before); VDD − IBNF 1.4–2.2 mV
+  against VDD − IBN 13–26 mV, VDD − NPF 1.0–1.5 mV against VDD − NP 8–16 mV, VDD − P7 2.7–3.1 mV,
+  VBG 8.7–15.5 mV of RF (tt); the EA pair's offset has the signed model's sign and lies under its
+  magnitude at all 9 points, within its factor-2 band at 3 (design note 67). The bandgap loop's
+  crossover is about 100–150 kHz, so 1 MHz lies outside it (design note 36 corrected). The emi
+  bench averages the RF-off state over 40–50 µs and the RF-on state over 60–70 µs (design note 64).
+- F3 — start-up, drawn (H4's runs on c324d18): the locked row ≤ 0.25 % at tt, slow and fast
+  (10 samples), own rows startup_slow_hot 0.19–0.93 % (30 samples, aim 0.5 % open) and
+  startup_fast_cold 0.001–0.026 % (10).
+- F4 — the model's block σ's from 100 seeds; own row model_spread against `make mc300` on b03c8b5
+  (doc/records/mc300.txt: 300 samples, untrimmed σ 2.27 %, trimmed IOUT0 ≤ 0.693 %, worst output
+  1.172 %, codes 12–20).
+- F5 — startup_static counts the bandgap's equilibria by a loop-broken sweep: one at every corner,
+  three with kick_left_open; startup_static_ff_cold 7.45–13.02 % (10 samples), its pending row gone.
+- Loose ends: stab_vi ≥ 54.7° at every code and corner (hr_pass's CG ~19.8 pF; the 55° aim missed
+  by 0.3° at slow, code 0), the trim's verify at ±0.8 %, `make run` on a fresh clone (tested in
+  `make test`), the emi sweep's 1 GHz point: 0.0057 % (doc/records/emi-sweep-tt.txt, 805254b).
+
+Before the repairs: EMI bench (benches/emi_run.py and emi_post.py, with horiref/emi.py), same run, worst output shift,
 the RF at the pin and at the core's node VA (R2), the VTAP shift against emi.py's core-diode term,
 and the EA pair's RF with its rectified offset, transient against the model (schematic areas /
 extracted tail capacitances):
@@ -165,8 +193,9 @@ committed); `make views` redraws the PNG views in doc/. Longer runs outside CI, 
 output in doc/records/, failures too: `make headroom` (Vds − Vdsat of every device that must be
 saturated, at the three corners and the crossings), `make crossings` (whole, startup, stab_bg,
 stab_vi, emi and headroom at the seven crossings of the specification's ranges,
-sweeps/crossings.toml; `make crossings-stab-bg` runs stab_bg alone there), `make blocks` (the block benches the docs cite), `make emi-sweep`
-(150 kHz–1 GHz), `make mc300` (300-sample trim Monte Carlo), `make startup-slow` (slow supply
+sweeps/crossings.toml; `make crossings-stab-bg` runs stab_bg alone there, `make crossings-emi` the emi bench at 1 MHz), `make blocks` (the block benches the docs cite), `make emi-sweep`
+(150 kHz–1 GHz), `make emi-model` (the EA pair's rectified offset, transient against
+horiref/emi.py's signed model with the tail gate, at 1, 3 and 10 MHz at the three corners), `make mc300` (300-sample trim Monte Carlo), `make startup-slow` (slow supply
 ramp), `make model-fault` (the model at tt without and with the planted fault
 dist_mirror_width); the last four run with the drawn leaves extracted (sweeps/long.toml).
 The trim register's bench and flow run in CI with the rest; alone: `signoff sim
@@ -182,15 +211,16 @@ signoff/horiref.toml logic_tb logic_flow` (Icarus; the kit's stock OpenROAD flow
   (trim_run.py: the production trim per sample and the total error; op_run.py: line regulation and
   output compliance at seeded operating points; emi_run.py: the EMI bench; kick_run.py: D8;
   model_run.py: the model's block runs and its own whole-circuit trim; logic_tb.py and
-  logic_flow.py: the trim register's Icarus bench and its OpenROAD flow). `benches/dut.inc` is
+  logic_flow.py: the trim register's Icarus bench and its OpenROAD flow; ngspice_dut.py: the trim's
+  ngspice adapter). `benches/dut.inc` is
   the whole-circuit fixture (KLU and a 1 pS rshunt, design note 41): the code pins driven at VDDD
   level through 2 kΩ, each output into the standard next-stage load; in `trim_mc` the trim
   register (benches/trim_reg.inc, Icarus under d_cosim) drives the code pins instead.
 - `rtl/` — `horiref_trim_reg.sv`, the trim register (SystemVerilog); `flow/horiref_trim_reg/` —
   its configuration, constraints and hooks for the kit's stock OpenROAD flow.
-- `horiref/` — product code: `trim.py` (the production trim against measure(code)/set(code), with
-  an ngspice implementation), `emi.py` (the EMI offset model, eqs. 2.1–2.18, and the average-shift
-  measurement), `model.py` (the model of errors and 0.1–10 Hz noise: its equations, the trim of a
+- `horiref/` — product code: `trim.py` (the production trim against measure(code)/set(code); its
+  ngspice adapter NgspiceDut is a bench's, benches/ngspice_dut.py), `emi.py` (the EMI offset model,
+  eqs. 2.1–2.18 with the tail gate's term, and the average-shift measurement), `model.py` (the model of errors and 0.1–10 Hz noise: its equations, the trim of a
   model part by trim.py, a 10⁵-part population).
 - `doc/` — datasheet.md, review.md, design-notes.md, records/ (the make targets' outputs),
   plots.py (the datasheet's curves, plot_*.png) and the layout views.
@@ -202,8 +232,12 @@ signoff/horiref.toml logic_tb logic_flow` (Icarus; the kit's stock OpenROAD flow
   row on each leaf alone, the planted layout fault), `horiref.limits.toml` (the locked rows, an
   equal copy of the lock), `pending`.
 - `sweeps/` — `long.toml` and `crossings.toml`: configurations of the make targets outside CI.
+- `tools/` — the generators of hr_trim and hr_lshift, and the readers of two records
+  (emi_sweep_collect.py, emi_model_table.py).
 - `tests/` — product-code tests; `tests/faults/` planted faults (patches applied to a copy):
   kick_open.patch and dist_mirror_width.patch (circuits; the second moves the model's figures),
+  model_vtap_sigma_half/double.patch and emi_tail_gate_double/sign.patch (the model and the EMI
+  model, each failing its test),
   trim_serpentine.patch (the layout), trim_reg_sync_reset.patch (the logic), crippled_op.patch (a
   bench, D11).
 

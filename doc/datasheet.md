@@ -137,7 +137,7 @@ there carries part of the output's ripple as well as its rectified shift.
 
 0.1–10 Hz output noise 470 ppm peak to peak at tt (423 slow, 531 fast; 6.6 × rms; model from
 `.noise` of hr_bandgap, the V-to-I loop and hr_dist). At 0.1 Hz 99.8 % of it is MOS flicker
-noise, most of it in hr_bgamp's first stage (its 2 µm/16 µm NMOS mirror and 8 µm/8 µm pMOS
+noise, most of it in hr_bgamp's first stage (its 2 µm/16 µm NMOS mirror and 32 µm/8 µm pMOS
 pair): VTAP 53.6 µV/√Hz at 0.1 Hz against 0.44 µV/√Hz at 10 kHz (tt). The rppd string's 1/f
 term is present and small (0.2 % of the 0.1 Hz noise; it falls by 309 from 0.1 Hz to 10 kHz,
 316 for pure 1/f). ngspice's devices are silent in transient: no transient figure above holds

@@ -190,11 +190,13 @@ the same name run on its leaves).
     whole bandgap settling without ringing (R8). Fix of the bench: the core's resistors as its
     load; the cell is unchanged, and the finding stands beside R8 in the review table.
 36. **Open: the 1 MHz EMI shift grew with CVA/CVB** (CI run of commit 958ef23, emi at slow, 1 MHz:
-    output 0.20 %, VTAP −0.118 %, against 0.071 % and −0.008 % in the first cut). At 1 MHz the RF
-    is inside the bandgap loop's bandwidth (crossover ~130 kHz); the differential RF at VA − VB rose
+    output 0.20 %, VTAP −0.118 %, against 0.071 % and −0.008 % in the first cut). [Corrected by
+    the review of the landed design, F2: the loop's crossover is 96–148 kHz, so 1 MHz lies
+    outside it, not inside as first written; the shift was the drawn amplifier's M7 gate P7,
+    coupled to OUT and KICK and held by only 0.34 pF: note 63.] The differential RF at VA − VB rose
     from 0.42 to 3.0 mV with equal 2 pF on nodes of unequal impedance (VA ~12 kΩ, VB ~25 kΩ), and
     the core-diode term explains only −0.023 %. Within the 0.3 % stretch; the next pass sizes CVB
-    against CVA for equal RF at the pair (inside the loop: stab_bg rechecks).
+    against CVA for equal RF at the pair (stab_bg rechecks).
 37. **Start-up settles close to its limit at ss, 125 C, 2.7 V** (`make crossings`, 10 samples:
     0.98 % against 1 %, 20 µs after the ramp). Met; the slow corner of the specification (−40 C)
     reads ~0.01 %. Noted for hr_startup's next pass.
@@ -343,7 +345,7 @@ the same name run on its leaves).
     mismatch (σ(VTAP) 1.93 % and σ of its slope 65.6 ppm/K, 0.64 % a σ at 125 C after a 27 C
     trim); and 0.1..10 Hz noise of 420..530 ppm peak to peak, 99.8 % of it MOS flicker at
     0.1 Hz, mostly from hr_bgamp's first-stage NMOS mirror (2 µm/16 µm) and pMOS pair
-    (8 µm/8 µm): VTAP 53.6 µV/√Hz at 0.1 Hz at tt. Open: no noise limit binds (model_noise is
+    (32 µm/8 µm; first written 8 µm/8 µm): VTAP 53.6 µV/√Hz at 0.1 Hz at tt. Open: no noise limit binds (model_noise is
     reported); larger first-stage devices in hr_bgamp are the lever if a user needs less.
 47. **The EMI generator's first guess.** With the macro's pin taken as 10 pF, the first runs of the
     CI run of commit b32e406 gave 303.2 mV at 1 MHz, 297.4 mV at 10 MHz and 306.1 mV at 100 MHz
@@ -360,3 +362,188 @@ the same name run on its leaves).
     run had not finished its first transient (1.5 million steps of 40 ps) after two hours and
     was stopped. `make emi-sweep-collect` keeps the finished runs' figures in the record. Open:
     the 1 GHz point (a shorter settling before the RF, or a run of its own overnight).
+
+## Review of the landed design (F1–F5) and of plan rev 4 (M2–M4): issue 12
+
+Figures below name their runs; "scratch" runs are copies of a bench's own deck in a helper's run
+folder, not kept.
+
+49. **The bias gates' filter resistors had their body on VSS** (F1). The first cut fed MPT's gate
+    (hr_bgamp) and MT/MAT/MPB1/MPB2's (hr_ea) through 16 rppd segments of 0.5 µm × 96 µm
+    (~0.79 MΩ) into a cap_cmim to VDD. The kit's rppd carries its own area and edge capacitance
+    to its body terminal, ~0.15 pF for the 16 segments; on VSS it divided VDD's RF against the
+    filter cap, and NPF and IBNF kept 9.8 and 10.2 mV of 1 MHz at slow (drawn; scratch copies
+    of the emi deck on commit 4f537cc) against 18.6 and 21.9 mV on the diodes' own nodes NP and
+    IBN. Fix: both resistors drawn over the VDD well (the kit's LVS takes rppd's third terminal
+    from the well under it), body on VDD in the schematic: 1.2 and 1.9 mV (392d3c3). The filter
+    caps have their VDD plate towards the wiring below.
+50. **The 38 µm filter caps put the corner over 100 kHz at bcs** (110–114 kHz in a scratch .ac of
+    the RC at fast and at bcs −40 C). Fix: CNPF and CIBF 42 µm × 42 µm (~2.7 pF): 75 kHz tt,
+    63 kHz slow, 91 kHz fast, 94 kHz worst (9b2aad3). The bypass switches leak 1.7 and 2.0 µV
+    across the resistors at ff, 125 C, 3.6 V.
+51. **core_hr_bgamp found no DC solution with the filter** (every corner, schematic): its nodeset
+    now sits at the sweep's first point (1.12 V): gain 77.7–83.0 dB, offset −0.105..+0.017 mV.
+52. **The benches' rshunt bled the filters.** `.option rshunt=1e10` in emi_run.py and op_run.py
+    (and bg_startup.sp, startup_static.sp) draws 0.24 nA from each of the 16 nodes of each
+    resistor: NPF and IBNF sat 5.3–5.6 mV below NP and IBN (0.1 mV at 1e12), about a fifth of the
+    tail current at slow, and stepped by 5 mV when the bypass opened. Fix: 1e12 (1 pS a node, as
+    benches/dut.inc) in emi_run.py and op_run.py; the two start-up decks keep 1e10 for their DC
+    continuation, where a fifth of the amplifier's tail does not move the figure they judge.
+53. **The EMI model left out the tail gate** (F1). horiref/emi.py now adds g_m,T·v_sg,T, divided at
+    the tail node as C_T's current is, to Y·v_CM, and gives eq. 2.3 signed from the phasors of
+    V_D, V_CM and v_sg,T (the loop moves the DC input by −V_OS, free of n since g_p/g_m = 1/I_T).
+    g_m,T is the kit's tt device at its current: 11.9/10.3/8.4 µS for MT at 2.0 µA and
+    10.8/9.2/7.5 µS for MPT at 1.0 µA at −40/27/125 C (a scratch operating point). Tested against
+    the tanh law worked in the time domain at five phases (tests/test_emi.py), with two planted
+    model faults (the term doubled, its sign flipped) failing that test. The EMI record prints
+    the signed model beside the transient for both pairs, and VDD − IBN, VDD − IBNF, VDD − NP,
+    VDD − NPF, VDD − P7 and VBG's RF; its RF-on averages take whole RF periods. On the review's
+    case (slow, 1 MHz, 15 mV at the gates, 18.5 mV on VDD − IBN) the term gives −0.82 mV at 0°
+    and +0.70 mV at 180°, where the review measured −0.56 mV (extracted) and the old printed
+    bound was 0.06 mV.
+54. **The start-up's own bias was late when hot** (F3; H2's startup deck with probes, schematic):
+    the 4 × 0.5 µm/100 µm chain (gate at VSS) filled ~1 pF of its own gate charge from ~0.1 µA,
+    so NN rose only after 14 µs at ss, 125 C. Fix: L = 25 µm, 4× the current and a quarter of
+    the charge: the kick starts at 9.8 µs there. The start-up's static current rises from 0.64 to
+    1.45 µA at tt (over the first cut's 1 µA; the macro's supply_current row is not near its
+    limit).
+55. **F1's RCs and F2's CP7 broke the start-up** (M2; commit dc3b123, schematic): startup read
+    10.1 % at tt, 15.6 % at slow and 99.999 % at ss, 125 C. With CP7 at 3.9 pF a 1 µA kick moved P7
+    at 0.1 V/µs, half of it lost through M1 while the tail was off, and BYPB followed VDD through
+    its cap so the bypass stayed open until the bias came. Fix (H2, a6dd010, aa429ce): a kick
+    proportional to the comparator's current (up to 6.9–10 µA) scaled for CP7, the comparator at
+    n·VT·ln 64, MKR ending the kick with Y falling through ~30 fF so the fading kick holds for
+    ~0.5 µs (a hard cut let VBG fall from 1.1 to 0.85 V and creep back over ~15 µs: 7.6 % at ss,
+    125 C), and BYPB held low from power-up, released 11–21 µs after the kick (released after
+    3–6 µs, the RC entered the amplifier's self-bias loop while it settled: 3.66 % at ss, −40 C in
+    10 samples; never released, 0.48 %).
+56. **startup_static counts equilibria** (F5). The zero-state operating point (a DC copy of the
+    sweep, NaN in 9 of 10 samples at ff, −40 C) is replaced by a loop-broken DC sweep: VBG forced
+    0 → 1.3 V in 5 mV steps by a stiff source (1 Ω), the sign changes of its current counted with
+    a 10 nA dead band; any count but one gives 100 %. The forcing source opens the loop (the
+    amplifier's output net of the core's draw), so no port of hr_bandgap was cut. One equilibrium
+    at 1.085–1.105 V in every case; with kick_left_open three (the zero state at 0.055–0.085 V, the
+    amplifier's own threshold, and the working point), so the planted fault fails the row. The
+    1 ms ramp stays as the second part.
+57. **The V-to-I loop's phase margin** (the review's loose end: 48.2° at slow): hr_pass's CG from
+    15 pF to 115 µm × 115 µm (~19.8 pF, 13,225 µm²): stab_vi 55.8/59.6/63.2° at slow for codes
+    0/16/31, 63.2° at tt and 70.7° at fast (code 0; schematic, H2's runs).
+58. **The model's block σ's from 100 seeds** (F4). With ten seeds each block σ was known to
+    0.69–1.83×. benches/model_run.py now takes seeds 1001–1100; the seeds' bandgap and loop decks
+    take one `.dc temp` sweep from 125 C down (one operating point from scratch, not two) and
+    fall back to two sweeps by themselves where it fails (2 of 100 seeds at tt, 3 at slow; the
+    two ways agree to 2.5 nV on VTAP). On the cells of 889c6b4 at tt, extracted: σ(VTAP) 2.18 %
+    (M1's hand figure for one Q1 instance 2.2 %), slope 68.7 ppm/K, EA offset 1.77 mV, copy
+    0.18 %, mirror common/each 0.14/0.15 %, segment 0.35 %; the population's 99.73rd percentile
+    2.90 % tt, 2.78 % slow, 2.97 % fast. Cost: ~9 CPU-min a corner (2.4 before).
+59. **The model's spread against whole-circuit samples** (F4, M3). agree_pp cannot fail (the model
+    recombines its own transistor run). The row model_spread sets the population's untrimmed σ of
+    IOUT0 (code 16, 27 C, 3.3 V) and its slope σ (−40..125 C) against the record of `make mc300`,
+    samples that share no run with the model, as r = σ_model/σ_samples. With m = 100 seeds (each
+    block σ an rms about zero, m degrees of freedom; a sum of such terms has at least m) and n
+    samples, sd(ln r) = √(1/2m + 1/2(n−1)); the row holds |ln r| ≤ 3 sd: 0.78–1.28 at m = 100,
+    n = 300 (0.74–1.35 at n = 100); a correct model fails in ~0.3 % of draws, a model at half or
+    twice the truth lies 8.5 sd out. The record names the circuit it ran on (sha256 of the leaf
+    netlists without comments, the parents, the fixture, the register's RTL): a record of another
+    circuit, of none, or of fewer than 100 samples gives no figure and the row fails. Planted
+    faults halving and doubling σ(VTAP) fail (tests/test_model_spread.py: z −8.3, +4.9). On
+    889c6b4's cells (100 samples): ratios 0.827 (σ) and 0.822 (slope), z −1.89/−1.96: the model
+    carries about two thirds of the whole circuit's variance; the first place to look is what
+    the block benches leave out (the bandgap bench's stand-in for hr_ea's IBN diode, the loop
+    bench's ideal VTAP).
+60. **What 30 samples can and cannot show** (issue 12, part 4). Seeds 1–30 read σ 1.65 % where
+    1–300 read 2.60 % (889c6b4, tt): with 29 s²/σ² ~ χ²(29), P(s ≤ 0.635σ) = 0.0018, about 1 in
+    560. They can show that those 30 fixed parts meet each row, repeatably, so that a change that
+    moves all parts fails them; with all 30 passing, the failing fraction is below 9.5 % at 95 %
+    confidence. They cannot show a yield (99.73 % at 95 % needs 1108 passing parts), cannot pin σ
+    (0.74–1.26× at 95 %), and a row met by all 30 is met at about 2σ (the largest of 30 normal
+    draws). The trimmed rows' margins and the model's population rest on the 100-seed σ's and
+    their check against mc300's samples.
+61. **The trim's verify bound.** The verify was ±1 %, the trimmed_1pct row itself, leaving nothing
+    for the tester's own error. Now ±0.8 %: 0.2 % for the tester, and above half the string's
+    largest step (1.40 % nominal; 1.388–1.414 % over 100 samples), so a verify never rejects a part
+    that a step could not mend. A part between 0.8 and 1 % is corrected once
+    (tests/test_trim.py). Over 100 samples (889c6b4, tt) the trimmed error read 0.0027–0.6945 %,
+    so no sample moved. outputs_1p5pct is not the verify's row (it reads IOUT0 only).
+62. **`make run` failed on a fresh clone** (build/layout/hr_bgamp.gds missing): `run` now depends
+    on `layout`; tests/test_clean_tree.py clones the committed tree into a temporary folder with
+    an empty HOME and runs `make run` (33 s on 889c6b4's tree), run by `make clean-tree` in `make
+    test`. The trim's ngspice adapter (NgspiceDut, SimError, NO_OP_FALLBACK) moved from
+    horiref/trim.py to benches/ngspice_dut.py; horiref/ keeps the procedure and its measure/set
+    interface (`python3 benches/ngspice_dut.py DECK PROBE` replaces `python3 -m horiref.trim`).
+63. **The 1 MHz shift was the drawn amplifier's M7 gate** (F2). The drawing of 889c6b4 put 20 fF
+    from OUT, 9 fF from KICK and 7.5 fF from VSS on P7, held to VDD by only 0.34 pF against MP7D's
+    ~54 kΩ at −40 C (corner ~9 MHz): P7 carried 12 mV of 1 MHz and VBG 33 mV, which the core and
+    the amplifier rectified (extracted 0.209 % at slow against 0.060 % on the schematic). Fix:
+    P7 drawn on M7's gate bar, leaving by one vertical right of the pair, its track between NP
+    and a VDD shield on the OUT side; CP7 raised to 51 µm × 51 µm (~3.9 pF) over the VDD well
+    (extracted: OUT 15.3, VSS 12.3, KICK 8.2 fF on P7). It costs the bandgap loop 3.4° and
+    3.7 points of bg_step overshoot against 0.34 pF (slow; stab_bg 73.1–75.3°, bg_step 2.3–3.4 %
+    extracted). At slow, 1 MHz: VDD − P7 11.9 → 2.9 mV, VBG 32.9 → 8.0 mV of RF (H1's scratch
+    copies of the emi deck on 889c6b4 and 3c21d4e). 1.9 pF gave the same settled shift with 14 mV
+    on VBG; 3.9 pF was kept.
+64. **The drawn core started late and rang** (M2, F3; commit 3db05f0, drawn): the startup row at
+    slow read 0.27–8.11 % in 10 samples (6 over 1 %), startup_slow_hot up to 1.68 %, and the emi
+    bench's RF-off window (then 30–40 µs) drifted 0.46 % at slow. A probe of the nominal slow
+    start-up: during the kick M7 mirrored it 17:1 while P7 (3.9 pF) sat 0.11 V below its working
+    level, so VBG shot to 1.79 V at 11 µs; the tail was still off (NP at 2.44 V), so the first
+    stage could not hold N1, which fell to 0.35 V and took ~15 µs to return: VBG +12 % at 20 µs.
+    Fix (H4, c324d18): in hr_bgamp, MNS (0.5/20 µm, gate KON = hr_startup's Y) sinks ~1 µA from NP
+    through the ramp and the kick, so the tail and pair run before VBG rises; MP7X (4× MP7D)
+    through SP7 (2/1 µm, gate KONB) beside MP7D while kicking, so M7 mirrors the kick at 17/5
+    (VBG's first peak 1.39 V); both are off in operation (KON at 0 V, KONB at VDD). hr_startup
+    exports Y and its inverse. Sizes from scratch copies of the drawn start-up decks: a 1/5 µm
+    sink made the comparator re-trip (5.5 %), 0.5/40 µm gave 5.4 % and 0.5/10 µm 2.7 % at 125 C;
+    a 2×, 6× and 8× diode gave 0.89 %, 1.04 % (seed 24) and 1.49 % at 125 C: the chosen pair is a
+    point, not a plateau. After (drawn, H4's runs): startup at slow 0.0025–0.20 %, tt 0.13–0.25 %,
+    fast 0.04–0.11 % (10 samples each), startup_fast_cold 0.001–0.026 %, startup_slow_hot
+    0.19–0.93 % (30 samples; 10 over the 0.5 % aim). Left: after the kick the bandgap still
+    approaches slowly (at ss, −40 C, 3.3 V: −4.2 % at 14 µs, +0.26 % at 28–30 µs, settled by
+    ~38 µs), mostly because SNP opens while the amplifier's self-bias loop (R8) settles (SNP held
+    closed: the 30–40 µs drift 0.167 → 0.051 %), the rest N1's large effective capacitance (M6's
+    gate and CC) charged by tens of nA. So the emi bench's RF-off window moved from 30–40 µs to
+    40–50 µs (RF on at 50 µs, RF-on average 60–70 µs; ~17 % more steps a run): at 1 MHz the drift
+    fell to 0.001/0.023/0.001 % and the shift to 0.006/0.004/0.011 % at tt/slow/fast (scratch
+    copy of the bench on h4 with main, 08:30 UTC). A settled start by 30 µs at slow, and the
+    hot row's 0.5 % aim, stay open: the lever is hr_bgamp's second stage (M7 no longer following
+    the tail, a smaller N1), not tried in this issue.
+65. **The trim transients stopped unsettled at slow** (commit 11207fa, `signoff sim ... trim_mc
+    --corner slow --samples 2`: "IOUT0 not settled", 9.2198 µA over 40–50 µs against 9.2146 µA
+    over 50–60 µs, 0.057 % against the bench's 0.02 %). A probe of the same deck to 120 µs: IOUT0
+    overshoots to 9.241 µA at 35 µs, while BYPB finishes releasing the bypass, and settles to
+    9.2157 µA by ~55 µs. Fix: the trim bench's transients run to 70 µs and average 60–70 µs
+    against 50–60 µs (0.008 % apart on that probe); op_run.py's and headroom_run.py's seeding
+    transients likewise run to 70 µs (op_run averages 68–70 µs). The same two samples then met
+    trimmed_1pct (0.19–0.23 %) and outputs_1p5pct (0.28–0.65 %), and rout at slow 0.004 %. Cost:
+    one sixth more steps in every trim transient (trim_mc, total, the model's own trim). The
+    cause is note 64's slow mode; the lever is the same.
+66. **Two start-up repairs were built side by side** (H4 in hr_bgamp, H5 in hr_startup, each alone
+    from commit 3db05f0) and one was kept. H5 sank the start-up's bias current from NP through a
+    new port while Y was high (and slowed the bypass release to 1/12 of MSP): startup at slow
+    0.16–0.55 %, startup_slow_hot 0.044–0.87 %, and the emi RF-off drift 0.016/0.037/0.021 %
+    at slow, tt and fast; but with KICK open the NP sink alone
+    started the core, so the planted fault kick_left_open no longer failed startup_static, and a
+    larger sink lost the hot corner (2×: 1.31 %, 6×: 2.9 % at ss, 125 C, sample 2). H4's repair
+    (note 64) kept the fault failing (three equilibria) and read 0.20 % at slow: kept. H5's
+    branch stays unmerged; its figures are its own runs (drawn, commit 4a0de3d).
+67. **The EA's rectified offset against the signed model** (`make emi-model` on b03c8b5, drawn,
+    doc/records/emi-model.txt; the bench's later windows of note 64). At 1, 3 and 10 MHz at tt,
+    slow and fast every transient offset has the model's sign and lies under its magnitude
+    (−0.069..+0.017 mV against −0.117..+0.054 mV), but only 3 of 9 points lie within the
+    factor-of-2 band that tools/emi_model_table.py sets (slow 1 and 3 MHz, tt 3 MHz): the model
+    runs 2–3× high at 1 MHz at tt and fast and 3–7.5× high at 10 MHz, where its C_T term
+    (Y·v_CM) is nearly all of it. With the tail gate filtered (F1) the gate term fell from
+    ~0.8 mV to 0.04–0.06 mV at 1 MHz, and the output shift is 0.0004–0.013 % at every point. The
+    six points outside the band stay listed as misses in the record; open: the C_T term's
+    figures (EA_C_TAIL_EXTRA and EA_C_TAIL_WIRING in horiref/emi.py, taken from the drawing before
+    issue 12) against the redrawn hr_ea.
+68. **The CI run of d5a75fd: total without a value at slow, and the model's stretch missed.** (1)
+    total's KLU transient at slow (code 23, 2.7 V, −40 C) stopped with "timestep too small" in Q1
+    at 3 µs; the bench reran it on Sparse 1.3 (note 43) and printed a figure (0.568 %), but the
+    failed simulation stood in its output and signoff gave the run no value. Fix: total runs every
+    transient on Sparse 1.3 (about four times its KLU time, note 41); trim_mc keeps KLU and the
+    rerun. (2) model_total_error, the 99.73rd percentile of the model's population, read
+    3.14–3.38 % against its 3 % stretch (3.38 % at fast; 2.74–2.94 % with ten seeds): the 100-seed
+    σ's are larger (note 58), and the model still carries only about two thirds of the
+    whole circuit's variance (note 59), so the true figure is higher still. It is a stretch row:
+    written in signoff/pending as a comment, with this figure.
