@@ -157,7 +157,7 @@ XCNB NB VSS cap_cmim w=15u l=15u
 * at the startup row's window (29..30 us), up to 8.1 % in 10 samples.
 * MNS: tail pre-bias, sinks ~1 uA from NP while KON is high (through the ramp and the kick),
 * so that the tail and the pair run before VBG rises and the first stage holds N1 through the
-* kick's end. W/L 0.5/20 with its gate at VDD. Scratch copies of the drawn startup deck (ss,
+* kick's end. W/L 0.5/20 (its gate, KON, at VDD while kicking: ~1 uA). Scratch copies of the drawn startup deck (ss,
 * -40 C and 125 C, 2.7 V; nominal and samples 2, 5, 10): 1u/5u (8x) drove the tail so hard that
 * the comparator re-tripped (kick on and off, 5.5 % at -40 C); 0.5u/40u gave 1.0 % at -40 C and
 * 5.4 % at 125 C (sample 10); 0.5u/10u 2.7 % at 125 C (sample 10); 0.5u/20u 0.20 / 0.93 %.

@@ -7,7 +7,8 @@
 * dominant pole. 5.4 pF gave 36 deg of margin at tt; 15 pF (100u x 100u) gave 57.6 deg at tt but
 * 49.6 deg at slow, code 0 (stab_vi, schematic, commit dc3b123: the review's 48.2 deg); 115u x
 * 115u (~19.8 pF) gives 55.8 / 59.6 / 63.2 deg at slow (codes 0 / 16 / 31), 63.2 deg at tt and
-* 70.7 deg at fast (code 0), unity gain 399 / 330 / 243 kHz (stab_vi, schematic, this commit).
+* 70.7 deg at fast (code 0), unity gain 399 / 330 / 243 kHz (stab_vi, schematic, H2's runs,
+* design note 57). CI's stab_vi with hr_ea drawn reads 54.7 deg at slow, code 0 (design note 70).
 * The cascode gate VCP is held to VDD by CCP and set by a low-voltage-cascode bias branch
 * (MB1 replica of the pass -> MNB1/MNB2 mirror -> MA/MD stack), 0.6 uA each of two branches.
 *

@@ -40,10 +40,11 @@
 *   MBYP at 1/2 of MSP they opened 3..6 us after the kick, the RC entered the R8 loop while it was
 *   still settling, and 10 samples at ss, -40 C read up to 3.66 %; never opened, 0.48 %; at 1/8
 *   of MSP, 0.80 %; at 1/16, 0.43 %, but then the release fell at 35..52 us, inside the emi
-*   bench's RF-off window (30..40 us) and the trim benches' 40..60 us windows: not taken.
+*   bench's RF-off window (30..40 us) and the trim benches' 40..60 us windows of that time: not
+*   taken. (Those windows have since moved to 40..50 us and 60..70 us, design notes 64-65.)
 *   BYPB then sits at VDD, its rail, held there by MBYP and at RF by CBY (to VDD), so the off
 *   switches' Vsg (~-0.85 V) carries no RF.
-* Speed (startup deck, nominal, schematic, this commit): the kick starts at 9.8 us at ss, 125 C
+* Speed (startup deck, nominal, schematic; H2's runs, before hr_bgamp's start-up aids of H4): the kick starts at 9.8 us at ss, 125 C
 *   (15.5 us on the drawn core before, review F3), 9.4 us at ss, -40 C, 8.0 us at tt. VBG still
 *   overshoots on the way up (1.62 V at 12 us at ss, 125 C; 1.73 V at 11 us at ss, -40 C; 1.92 V
 *   at 9.5 us at tt): P7 (3.9 pF) is pulled below its working level before the comparator trips,
@@ -52,7 +53,7 @@
 *   ~0.1 uA: NN stayed at or below 0.17 V until 14 us at ss, 125 C; L = 25 um gives 4x the
 *   current and 1/4 of the charge (a 16x shorter fill) and NN reaches 0.36 V at 6 us.
 * Static current with the core on (device currents read at 90 us in the startup deck, nominal,
-*   schematic, this commit): tt: chain 0.47, MSP 0.47, MST 0.26, MIP 0.26 (through MI and MIL),
+*   schematic, H2's runs): tt: chain 0.47, MSP 0.47, MST 0.26, MIP 0.26 (through MI and MIL),
 *   MBYP 0 (BYPB at VDD): 1.45 uA, against the 1 uA budget of the first cut (0.64 uA): the chain's
 *   current is the price of its speed. ss, 125 C: chain 0.21 uA, ~0.65 uA in all.
 * EMI: NPS held to VDD by CNPS, BYPB by CBY; Y held to VDD by CY (MSER and MBYN stay off by >= 0.47 V at the

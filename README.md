@@ -93,7 +93,8 @@ samples is 0.54 % (D4).
 - F1, F2 — EMI at 1, 3 and 10 MHz, `make emi-model` on b03c8b5 (doc/records/emi-model.txt): output
   shift 0.0004–0.013 % at tt, slow and fast (0.209 % at slow, 1 MHz before); VDD − IBNF 1.4–2.2 mV
   against VDD − IBN 13–26 mV, VDD − NPF 1.0–1.5 mV against VDD − NP 8–16 mV, VDD − P7 2.7–3.1 mV,
-  VBG 8.7–15.5 mV of RF (tt); the EA pair's offset has the signed model's sign and lies under its
+  VBG 8.7–15.5 mV of RF (tt); at the seven crossings, 1 MHz, `make crossings-emi` on c04e866
+  (doc/records/crossings-emi.txt): 0.001–0.030 % (design note 71); the EA pair's offset has the signed model's sign and lies under its
   magnitude at all 9 points, within its factor-2 band at 3 (design note 67). The bandgap loop's
   crossover is about 100–150 kHz, so 1 MHz lies outside it (design note 36 corrected). The emi
   bench averages the RF-off state over 40–50 µs and the RF-on state over 60–70 µs (design note 64).
@@ -106,7 +107,7 @@ samples is 0.54 % (D4).
 - F5 — startup_static counts the bandgap's equilibria by a loop-broken sweep: one at every corner,
   three with kick_left_open; startup_static_ff_cold 7.45–13.02 % (10 samples), its pending row gone.
 - Loose ends: stab_vi ≥ 54.7° at every code and corner (hr_pass's CG ~19.8 pF; the 55° aim missed
-  by 0.3° at slow, code 0), the trim's verify at ±0.8 %, `make run` on a fresh clone (tested in
+  by 0.3° at slow, code 0: design note 70), the trim's verify at ±0.8 %, `make run` on a fresh clone (tested in
   `make test`), the emi sweep's 1 GHz point: 0.0057 % (doc/records/emi-sweep-tt.txt, 805254b).
 
 Before the repairs: EMI bench (benches/emi_run.py and emi_post.py, with horiref/emi.py), same run, worst output shift,

@@ -547,3 +547,28 @@ folder, not kept.
     σ's are larger (note 58), and the model still carries only about two thirds of the
     whole circuit's variance (note 59), so the true figure is higher still. It is a stretch row:
     written in signoff/pending as a comment, with this figure.
+69. **The working history of issue 12 was folded into one commit.** The commits that notes 49–68,
+    the README, doc/review.md, signoff/pending, cell comments and the records doc/records/mc300.txt
+    and doc/records/emi-model.txt name for issue 12's runs (dc3b123, 392d3c3, 4f537cc, 9b2aad3,
+    8d9ab17, a6dd010, aa429ce, 3c21d4e, 3db05f0, c324d18, 4a0de3d, 11207fa, b03c8b5, d5a75fd,
+    22a99ea) were made in a working tree whose history reached this repository as one commit,
+    c04e866 (the same files); those hashes are not in it. Each figure keeps the name of the run
+    that made it. mc300's record names the circuit it ran on by its sha256 (the leaf netlist
+    without comments and the parents), and the CI row model_spread refuses a record of another
+    circuit, so a CI pass on this tree shows that record to be of these cells. The CI run of this
+    issue's last commit (README) reproduces the signed-off figures on this tree.
+70. **vi_phase_margin at slow, code 0: 54.7°, the 55° aim missed by 0.3°** (CI run of d5a75fd,
+    hr_ea drawn; 55.8° on the schematic, note 57). The loop's second pole is the EA's mirror
+    (MP3..MP6 with their cascodes) and the first is CG against the EA's output resistance, so a
+    larger CG (about 120 µm × 120 µm, ~21.6 pF, +9 %) would buy the 0.3° at some speed of the
+    loop's settling. Not taken in this issue: any change to a cell changes the circuit's sha256
+    and so voids mc300's record (note 69), whose rerun costs about 70 min on 8 cores; issue 13
+    changes hr_bgcore and reruns mc300, so CG (or the EA's mirror pole) moves with it. The
+    specification's row (vi_phase_margin ≥ 45°) is met with 9.7° to spare.
+71. **The 1 MHz EMI at the seven crossings, drawn** (`make crossings-emi` on c04e866,
+    doc/records/crossings-emi.txt): output shift 0.001–0.030 % (worst at ss_hot_2v7, ss and 125 C,
+    run at 3.3 V as the emi row is: −0.030 %, where the RF-off halves still drift 0.060 %:
+    the slow mode of note 64); VDD − IBNF 1.9–2.5 mV against VDD − IBN 12.6–14.4 mV, VDD − NPF
+    1.3–1.7 mV against VDD − NP 7.8–9.2 mV, VBG 7.8–10.0 mV of RF. Every crossing is under the
+    issue's 0.1 % goal; with the three corners (note 67) the drawn core's 1 MHz shift is at most
+    0.030 % over the ten cases.

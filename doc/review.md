@@ -37,7 +37,7 @@ issue 12) name their runs; "the CI run" there is the one the README names.
 | R10 — smaller points | rshunt: kept in the op benches (1e-10 S a node, as gmin); the trim-gate RC's 4.7 MHz: kept, the on-switches carry no current and ~1 fF of Cgs into a 30 kΩ tap passes nothing at 1 MHz; VTAP and IBN wire loads: the drawn leaves' nets are extracted, the parents' short nets carry none; lshift.sp now loads each output with the tree's filter (100 kΩ into 0.34 pF); hr_pass's 15 pF: kept (the V-to-I loop's dominant pole and the pass's RF hold) | answered as said |
 | Crossings of the specification's ranges | `make crossings` (sweeps/crossings.toml, doc/records/crossings.txt, schematic): whole, startup (10 samples), stab_bg, stab_vi, emi (1 and 100 MHz, 3.3 V), headroom at ss −40 C 3.6 V, ff 125 C 2.7 V, ss with bcs passives, ff with wcs, sf −40 C 2.7 V, fs 125 C 2.7 V, ss 125 C 2.7 V | every block works at every crossing; stab_bg had no operating point at ss, −40 C, 3.6 V in `make crossings`: its bench now has 1 pS rshunt (design note 39) and `make crossings-stab-bg` (doc/records/crossings-stab_bg.txt) gives 70.7–76.4° at all seven; startup 0.98 % at ss, 125 C, 2.7 V (design note 37) |
 | F1 — the EA's offset at 1 MHz set by its tail gate, which the EMI model left out (failing case: slow, 1 MHz, 18.5 mV on VDD − IBN, transient −0.56 mV against the printed 0.06 mV; severity: the model could not predict the mechanism that set the offset) | hr_ea's MT/MAT/MPB1/MPB2 and hr_bgamp's MPT gates behind 16 × rppd 0.5/96 µm (body on the VDD well) and a 42 µm cap_cmim to VDD (corner ≤ 94 kHz at every corner, design notes 49–50), each bypassed by a PMOS on BYPB; both leaves redrawn (`signoff run signoff/horiref_core.toml`: DRC 0, LVS match); horiref/emi.py's tail-gate term and signed eq. 2.3 (design note 53), tested against the tanh law with two planted model faults failing (tests/test_emi.py, tests/faults/emi_tail_gate_*.patch); the `emi` record prints VDD − IBN/IBNF/NP/NPF/P7 and VBG's RF; `make emi-model` (doc/records/emi-model.txt) | shown: at 1 MHz VDD − IBNF 1.9–2.2 mV against VDD − IBN 13 mV, VDD − NPF 1.2–1.5 mV against VDD − NP 7–8 mV (`make emi-model`, b03c8b5); every transient EA offset has the model's sign and lies under its magnitude, but only 3 of 9 points lie within the factor-2 band (the C_T term runs 2–7.5× high; design note 67): open for the C_T term |
-| F2 — the 1 MHz shift was the drawn amplifier's M7 gate (slow, 1 MHz: extracted 0.209 % against 0.060 % on the schematic; VBG carried 33 mV of RF) | P7 drawn on M7's gate bar, one vertical out, its track between NP and a VDD shield on the OUT side; CP7 0.34 → 3.9 pF (51 µm cap_cmim over the VDD well): P7's couplings OUT 15.3, VSS 12.3, KICK 8.2 fF against 3.9 pF; `stab_bg`, `bg_step` rerun; `emi` at 1 MHz at the three corners and `make crossings` on the drawn core (sweeps/crossings.toml now extracts the drawn leaves); design note 36 corrected (crossover 96–148 kHz, 1 MHz outside it), README and datasheet | met: 1 MHz shift 0.006/0.004/0.011 % at tt/slow/fast (`make emi-model`; was 0.209 % at slow), with the emi bench's RF-off window moved to 40–50 µs (design note 64); the crossings at 1 MHz on the drawn core: not run in this issue (`make crossings-emi`, added, was left for want of time; the EMI at slow, tt and fast is the record above) |
+| F2 — the 1 MHz shift was the drawn amplifier's M7 gate (slow, 1 MHz: extracted 0.209 % against 0.060 % on the schematic; VBG carried 33 mV of RF) | P7 drawn on M7's gate bar, one vertical out, its track between NP and a VDD shield on the OUT side; CP7 0.34 → 3.9 pF (51 µm cap_cmim over the VDD well): P7's couplings OUT 15.3, VSS 12.3, KICK 8.2 fF against 3.9 pF; `stab_bg`, `bg_step` rerun; `emi` at 1 MHz at the three corners and `make crossings` on the drawn core (sweeps/crossings.toml now extracts the drawn leaves); design note 36 corrected (crossover 96–148 kHz, 1 MHz outside it), README and datasheet | met: 1 MHz shift 0.006/0.004/0.011 % at tt/slow/fast (`make emi-model`; was 0.209 % at slow), with the emi bench's RF-off window moved to 40–50 µs (design note 64); the seven crossings at 1 MHz on the drawn core: 0.001–0.030 % (`make crossings-emi` on c04e866, doc/records/crossings-emi.txt, design note 71) |
 | F3 — start-up on the edge at ss, 125 C, 2.7 V (0.644 % nominal, 0.98 % in 10 samples; the start-up's bias late when hot) | hr_startup: bias chain 4 × 0.5/25 µm, kick proportional to the comparator's current and scaled for CP7, MKR ending it softly, BYPB timing (design notes 54–55); own rows `startup_slow_hot` (ss, 125 C, 2.7 V, 30 samples) and `startup_fast_cold` (ff, −40 C, 3.6 V, 10 samples), limit 1 % | met for the limits, the 0.5 % aim open at hot: startup_slow_hot 0.19–0.93 % (30 samples), startup_fast_cold 0.001–0.026 %, the locked startup row ≤ 0.25 % at every corner (H4's runs on c324d18; the CI run: README); the drawn core's start-up needed hr_bgamp's tail pre-bias and kick ratio (design note 64); a settled start by 30 µs at slow is open (note 64) |
 | F4 — model_agreement could not fail; the population rested on 10 seeds | block σ's from 100 seeds (design note 58); own row `model_spread`: the model's untrimmed σ and slope σ against `make mc300`'s samples, whose record names the circuit it ran on, bound 3 sd of ln r from both counts (design note 59); planted faults halving and doubling σ(VTAP) fail, a stale record gives no figure (tests/test_model_spread.py); `make model-fault` rerun | met: model_spread in the CI run (README) against `make mc300` on b03c8b5 (300 samples, untrimmed σ 2.27 %); the model carries about two thirds of the variance (ratio ~0.82 on 889c6b4's cells, design note 59): open as a finding, inside the bound |
 | F5 — startup_static's zero-state operating point could not see a dead start-up, and died with NaN at ff, −40 C | the operating point replaced by a loop-broken DC sweep of VBG counting the equilibria (one with hr_startup; three with KICK open), the 1 ms ramp kept (design note 56); `kick_left_open` still fails startup_static | met: one equilibrium at every corner; startup_static_ff_cold gives a figure in every sample, 7.45–13.02 % (drawn, 11207fa), its pending row removed; kick_left_open fails startup_static (three equilibria) in the CI run |
