@@ -32,25 +32,26 @@ datasheet is doc/datasheet.md.
 
 ## Results
 
-**State of this tree (issue 12: the review's repairs).** The CI run of commit d5a75fd (`bash
-.ci/run`, empty HOME, clean clone, 2026-12-24, 27.2 min wall on 8 cores, the benches' runs summing
-195 min) ended `SIGNOFF FAIL` on one row: total_error gave no value at slow, where a KLU transient
-stopped ("timestep too small" in Q1 at 3 µs) and the bench's rerun on Sparse 1.3 left that failure
-in its output; every other row of `signoff/horiref.toml` was met, the planted faults failed their
-rows, and the stretch row model_total_error was missed (3.14–3.38 %, 3.38 % at fast; see
-signoff/pending). Commit 22a99ea runs total on Sparse 1.3 (design note 68). **Its CI run** (`bash .ci/run`, empty
-HOME, clean clone, started 10:29 UTC) **passed: exit 0, 26.5 min wall, `SIGNOFF PASS` for
-signoff/horiref.toml and signoff/horiref_core.toml**; its total_error read
-0.765/0.568/0.447 % at tt/slow/fast and model_spread's |z| 2.12 (limit 3); the stretch row
-model_total_error stays missed (3.14–3.38 %). Only commits of docs follow 22a99ea.
+**State of this tree (issue 12: the review's repairs).** Issue 12's working history reached this
+repository as one commit, c04e866 (design note 69: the commits that earlier notes name are not
+in it). **The CI run of commit 1be2a2e** (`bash .ci/run`, empty HOME, clean clone, 2026-12-24
+12:54–13:23 UTC, 29 min wall on 8 cores) **passed: exit 0, `SIGNOFF PASS` for
+signoff/horiref.toml and signoff/horiref_core.toml**. Its figures: total_error 0.765 % (worst,
+tt), trimmed_1pct 0.697 %, outputs_1p5pct 1.083 %, emi_shift 0.0107 % (worst), startup 0.253 %,
+vi_phase_margin 54.7° (slow, code 0; design note 70), bg_phase_margin 73.1°, model_spread |z|
+2.12 (limit 3), startup_slow_hot 0.926 %, startup_fast_cold 0.026 %, supply current 44.8 µA; the
+stretch row model_total_error stays missed (3.14–3.38 %, 3.38 % at fast; signoff/pending). Only
+the README's results follow 1be2a2e.
 The table below is the CI run of 9f49068, before the repairs; the figures of the repairs follow it.
 
-Each bench's run time in the CI run of d5a75fd (runs are single-threaded; the sum of each run's
-wall time, from its run folder's file times): trim_mc 53.0 min (90 runs), emi 47.6 (9; the
-longest single run 14.2 min, 100 MHz), model 34.4 (3; 100 seeds a corner, 11.7 min each), linereg
-19.6, startup 12.8 (70 runs with the two new rows), startup_static 8.9, total 7.3, trimdac 3.3, kick
-2.0, rout 1.4, whole 1.2, bg_step 1.2, stab_vi 1.0, idd 0.7, logic_flow 0.7, stab_bg 0.1: 195 min.
-total on Sparse 1.3 costs about four times its KLU figure (design note 41).
+Each bench's run time in the CI run of 1be2a2e (runs are single-threaded; the sum of each run's
+wall time, from its run folder's file times): trim_mc 53.1 min (90 runs), emi 45.7 (9; the
+100 MHz runs the longest), model 38.9 (3; 100 seeds a corner), linereg 18.5, startup 12.7 (70
+runs with the two own rows), startup_static 8.5, total 6.6 (on Sparse 1.3), trimdac 4.1, kick 1.8,
+rout 1.6, whole 1.3, bg_step 1.2, stab_vi 1.2, idd 0.8, logic_flow 0.6, stab_bg 0.1: 196.6 min,
+and the planted faults' runs 2.9 min: 199.5 CPU-min against the 200 CPU-min ceiling
+(architecture.md, CI budget). Issues 13–15 add rows, so their time must come from savings in
+these benches first.
 
 | row | limit | figure (worst) | where | state |
 |---|---|---|---|---|

@@ -572,3 +572,9 @@ folder, not kept.
     1.3–1.7 mV against VDD − NP 7.8–9.2 mV, VBG 7.8–10.0 mV of RF. Every crossing is under the
     issue's 0.1 % goal; with the three corners (note 67) the drawn core's 1 MHz shift is at most
     0.030 % over the ten cases.
+72. **CI's benches at the ceiling** (CI run of 1be2a2e, README): 196.6 CPU-min of bench runs and
+    2.9 of planted faults, 199.5 against architecture.md's 200. total on Sparse 1.3 took 6.6 min,
+    not the four times KLU's 7.3 min that note 68 expected from note 41 (no reason found; the
+    figure is the run's). Issues 13–15 add HBT units to every whole-circuit run and new rows,
+    so they must first take time out of the long benches (emi's 100 MHz runs step at 1/25 of
+    the RF period through the 50 µs before the RF starts; trim_mc; model).

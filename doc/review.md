@@ -43,4 +43,4 @@ issue 12) name their runs; "the CI run" there is the one the README names.
 | F5 — startup_static's zero-state operating point could not see a dead start-up, and died with NaN at ff, −40 C | the operating point replaced by a loop-broken DC sweep of VBG counting the equilibria (one with hr_startup; three with KICK open), the 1 ms ramp kept (design note 56); `kick_left_open` still fails startup_static | met: one equilibrium at every corner; startup_static_ff_cold gives a figure in every sample, 7.45–13.02 % (drawn, 11207fa), its pending row removed; kick_left_open fails startup_static (three equilibria) in the CI run |
 | M2 — F1's RCs and F2's CP7 in the start-up path | bypass switches closed by hr_startup from power-up until after the kick; the kick scaled with CP7; the bypass leaves the RF on NPF/IBNF unchanged (1.236/1.917 mV with and without the switches, slow, 1 MHz, H1's scratch run) | met with two additions: hr_bgamp's start-up aids MNS and MP7X/SP7 (design note 64), and the later RF-off window of the emi bench; the trim, op and headroom transients run to 70 µs (design note 65). Open: the circuit settles to 0.01 % only by ~40–55 µs at slow |
 | M3 — a comparison against CI's 30 trim_mc seeds could not catch a model at half the spread | compared with ≥ 100 samples (mc300), bound from both counts; no 27 C percentile comparison (there was none); design notes 59–60 | met: tests/faults/model_vtap_sigma_half.patch and _double.patch fail (z −8.3, +4.9), the unchanged model passes, a stale record gives no figure (tests/test_model_spread.py) |
-| M4 — rev 4's rows overrun CI's 30 min | the README prints the clean-clone CI's wall time and each bench's CPU; this issue's additions: model bench 100 seeds (~+19 CPU-min), two start-up rows, the clean-tree test | shown: the CI run of d5a75fd took 27.2 min wall, its benches' runs 195 min in all (README: each bench's time); total on Sparse 1.3 (design note 68) adds about 20 min of runs; the 30 min aim holds on 8 cores, the rev 4 rows of issues 13–15 are not yet in |
+| M4 — rev 4's rows overrun CI's 30 min | the README prints the clean-clone CI's wall time and each bench's CPU; this issue's additions: model bench 100 seeds (~+19 CPU-min), two start-up rows, the clean-tree test | shown: the CI run of 1be2a2e took 29 min wall on 8 cores, its benches' runs 196.6 CPU-min and the planted faults' 2.9 (README: each bench's time), 199.5 against the 200 CPU-min ceiling (design note 72); the rev 4 rows of issues 13–15 are not yet in and need savings first: open for them |
