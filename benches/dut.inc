@@ -2,7 +2,8 @@
 * The macro horiref with its parents; its code pins driven as a standard cell of the trim register
 * would drive them (VDDD level, ~2 kohm output); each IOUT loaded by the standard
 * next-stage load of the plan: a diode-connected sg13_hv_pmos W/L = 4u/2u to VLOAD, through a
-* 0 V ammeter Vamk (i(Vamk) is the delivered sink current).
+* 0 V ammeter Vamk (i(Vamk) is the delivered sink current); IPTAT loaded the same way through
+* Vamp (issue 13: every whole-circuit bench runs with IPTAT in use).
 * The deck drives the nodes vdd (the VDD pin), vddd and vload, and sets the parameters
 * code (0..31). The code sources sit at their DC level from t = 0 (R3): a transient's operating
 * point is at the code that the deck names (the register holds its code through a supply ramp).
@@ -30,7 +31,7 @@ Rc3 c3 trim3 2k
 Rc2 c2 trim2 2k
 Rc1 c1 trim1 2k
 Rc0 c0 trim0 2k
-Xdut vdd 0 vddd trim4 trim3 trim2 trim1 trim0 iout3 iout2 iout1 iout0 horiref
+Xdut vdd 0 vddd trim4 trim3 trim2 trim1 trim0 iout3 iout2 iout1 iout0 iptat horiref
 Vam0 ld0 iout0 0
 Vam1 ld1 iout1 0
 Vam2 ld2 iout2 0
@@ -39,3 +40,5 @@ XL0 ld0 ld0 vload vload sg13_hv_pmos w=4u l=2u
 XL1 ld1 ld1 vload vload sg13_hv_pmos w=4u l=2u
 XL2 ld2 ld2 vload vload sg13_hv_pmos w=4u l=2u
 XL3 ld3 ld3 vload vload sg13_hv_pmos w=4u l=2u
+Vamp ldp iptat 0
+XLP ldp ldp vload vload sg13_hv_pmos w=4u l=2u

@@ -8,6 +8,8 @@ amplifier's inputs, VA, VB and the Q2 bank's node VE2), and prints, with horiref
                      IOUT0's average over each half
   shift_abs_pct      worst of IOUT0..3 of |mean(RF on) / mean(RF off) - 1| in %  (the row's figure)
   shift_iout0_pct    IOUT0's signed shift
+  iptat_shift_abs_pct  IPTAT's |mean(RF on) / mean(RF off) - 1| in % (row iptat_emi), with iptat_off_ua
+                     and iptat_off_drift_pct (the RF-off halves)
   vtap_shift_pct     VTAP's signed shift (the bandgap's share, D3)
   ea_rf_mv           peak RF of v(INP) - v(INN) at the EA pair, RF on (D2)
   bg_rf_mv           peak RF of v(VA) - v(VB) at the bandgap amplifier, RF on (D3)
@@ -44,7 +46,7 @@ OFF = (40e-6, 50e-6)
 ON = (60e-6, 70e-6)
 NEED = ["i(vam0)", "i(vam1)", "i(vam2)", "i(vam3)", "v(vdd)", "v(xdut.vtap)", "ea_d", "bg_d",
         "v(xdut.xbg.va)", "v(xdut.xbg.vb)", "v(xdut.xbg.xcore.ve2)", "v(xdut.ibn)", "v(xdut.xvi.xea.ibnf)",
-        "v(xdut.xbg.xamp.np)", "v(xdut.xbg.xamp.npf)", "v(xdut.xbg.xamp.p7)", "v(xdut.xbg.vbg)"]
+        "v(xdut.xbg.xamp.np)", "v(xdut.xbg.xamp.npf)", "v(xdut.xbg.xamp.p7)", "v(xdut.xbg.vbg)", "i(vamp)"]
 
 
 def load(path) -> dict:
@@ -94,6 +96,9 @@ def main() -> int:
         drifts.append(drift.shift_pct)
         if k == 0:
             off_a, off_b = drift.off, drift.on
+    # IPTAT, loaded as an output (issue 13): its own shift and RF-off drift, row iptat_emi
+    iptat = emi.average_shift(*rec["i(vamp)"], OFF, on)
+    iptat_drift = emi.average_shift(*rec["i(vamp)"], (OFF[0], half), (half, OFF[1]))
     vtap = emi.average_shift(*rec["v(xdut.vtap)"], OFF, on)
     t, vdd = rec["v(vdd)"]
 
@@ -151,6 +156,9 @@ def main() -> int:
     print(f"ea_vos_ratio = {ea_vos / ea_model:.4f}")
     print(f"bg_vos_tran_mv = {1e3 * bg_vos:.5f}")
     print(f"bg_vos_model_mv = {1e3 * bg_model:.5f}")
+    print(f"iptat_off_ua = {1e6 * iptat.off:.5f}")
+    print(f"iptat_off_drift_pct = {iptat_drift.shift_pct:.5f}")
+    print(f"iptat_shift_abs_pct = {abs(iptat.shift_pct):.5f}")
     print(f"shift_abs_pct = {max(abs(s) for s in shifts):.5f}")
     return 0
 

@@ -1,7 +1,8 @@
 """Command benches linereg and rout: operating points of the whole circuit, seeded from a settled start.
 
     python3 benches/op_run.py linereg   row line_regulation: IOUT0..3 at 3.6 V against 2.7 V
-    python3 benches/op_run.py rout      row output_compliance: IOUT0 held from 0.8 V to the supply
+    python3 benches/op_run.py rout      row output_compliance: IOUT0 held from 0.8 V to the supply;
+                                        rows iptat_compliance and iptat_isolation: IPTAT held so
 
 The whole circuit's operating point does not converge from ngspice's own start at every corner and
 sample (doc/design-notes.md, notes 13 and 26). So each operating point here is seeded: a start run
@@ -14,9 +15,13 @@ averages over the start run's last 2 us (within SAME_OUT and SAME_DIFF below), a
 VTAP 0.45..0.75 V, the pass gate 0.2 V off both rails. Otherwise no figure. (A fixed bound on
 |INP - INN| would reject the EA's physical offset; the comparison with the settled transient
 catches an unsettled or fallback state, whatever the offset.)
-  linereg: shift_abs_pct = worst of IOUT0..3 of |I(3.6 V) / I(2.7 V) - 1|, in %
+  linereg: shift_abs_pct = worst of IOUT0..3 of |I(3.6 V) / I(2.7 V) - 1|, in %;
+           iptat_shift_abs_pct the same of IPTAT (row iptat_line)
   rout:    change_abs_pct = 100 (max - min) / mean of IOUT0 over a .dc of its voltage 0.8 V -> vdd
-           (the load node forced by a bench source; the other outputs keep their standard loads)
+           (the load node forced by a bench source; the other outputs keep their standard loads,
+           IPTAT's node held at vdd by its own source); then a .dc of IPTAT's node 0.8 V -> vdd
+           with IOUT0's at vdd: iptat_change_abs_pct, the same measure of IPTAT (row
+           iptat_compliance), and iout0_iso_abs_pct, of IOUT0 (row iptat_isolation)
 """
 
 import os
@@ -40,8 +45,8 @@ BG_D = "v(xdut.xbg.va) - v(xdut.xbg.vb)"
 RAILS = ("if v(xdut.vtap) < 0.45 | v(xdut.vtap) > 0.75 | v(xdut.xvi.gate) < 0.2 | v(xdut.xvi.gate) > v(vdd) - 0.2\n"
          "  set bad = 1\nend")
 STATE = (f"let s_ea = {EA_D}\nlet s_bg = {BG_D}\n"
-         "let s_i0 = i(vam0)\nlet s_i1 = i(vam1)\nlet s_i2 = i(vam2)\nlet s_i3 = i(vam3)\n")
-SHOW = "".join(f'echo "{n} = $&{n}"\n' for n in ("s_ea", "s_bg", "s_i0", "s_i1", "s_i2", "s_i3"))
+         "let s_i0 = i(vam0)\nlet s_i1 = i(vam1)\nlet s_i2 = i(vam2)\nlet s_i3 = i(vam3)\nlet s_ip = i(vamp)\n")
+SHOW = "".join(f'echo "{n} = $&{n}"\n' for n in ("s_ea", "s_bg", "s_i0", "s_i1", "s_i2", "s_i3", "s_ip"))
 
 
 def env(name: str) -> str:
@@ -68,8 +73,8 @@ def seeds(folder: Path, vdd: float) -> tuple[str, dict]:
     name = f"start_{vdd:g}".replace(".", "v")
     # the seeding transient's steps of at most 100 ns (design note 44): its last 20 us are flat
     control = (f"\n.control\n{NO_OP_FALLBACK}\ntran 100n 70u\nwrnodev {name}.ic\n{STATE}"
-               + "".join(f"meas tran m_{n} avg s_{n} from=68u to=70u\n" for n in ("ea", "bg", "i0", "i1", "i2", "i3"))
-               + "".join(f'echo "s_{n} = $&m_{n}"\n' for n in ("ea", "bg", "i0", "i1", "i2", "i3")) + ".endc")
+               + "".join(f"meas tran m_{n} avg s_{n} from=68u to=70u\n" for n in ("ea", "bg", "i0", "i1", "i2", "i3", "ip"))
+               + "".join(f'echo "s_{n} = $&m_{n}"\n' for n in ("ea", "bg", "i0", "i1", "i2", "i3", "ip")) + ".endc")
     log = run(folder, name, circuit(f"PWL(0 0 10u {vdd})") + control)
     lines = [f".nodeset {m.group(1)}={m.group(2)}" for m in
              (re.match(r"\.ic\s+(v\([^)]*\))\s*=\s*(\S+)", x) for x in (folder / f"{name}.ic").read_text().splitlines())
@@ -90,10 +95,11 @@ def values(log: str) -> dict:
 
 def state(v: dict, what: str) -> dict:
     """The state printed by a run (s_ea, s_bg, s_i0..3); a missing value stops the bench."""
-    missing = [k for k in ("s_ea", "s_bg", "s_i0", "s_i1", "s_i2", "s_i3") if k not in v]
+    keys = ("s_ea", "s_bg", "s_i0", "s_i1", "s_i2", "s_i3", "s_ip")
+    missing = [k for k in keys if k not in v]
     if missing:
         raise SystemExit(f"op_run: {what} printed no {', '.join(missing)}")
-    return {k: v[k] for k in ("s_ea", "s_bg", "s_i0", "s_i1", "s_i2", "s_i3")}
+    return {k: v[k] for k in keys}
 
 
 def same_state(op: dict, settled: dict, what: str) -> None:
@@ -117,13 +123,15 @@ def op_at(folder: Path, vdd: float) -> list:
         raise SystemExit(f"op_run: the operating point at {vdd} V is off its rails; see {folder}/{name}.log")
     op = state(values(log), f"the operating point at {vdd} V")
     same_state(op, settled, f"{vdd} V")
-    return [op[f"s_i{k}"] for k in range(4)]
+    return [op[f"s_i{k}"] for k in range(4)] + [op["s_ip"]]
 
 
 def linereg(folder: Path) -> None:
     high, low = op_at(folder, 3.6), op_at(folder, 2.7)
     print(f"iout0_2v7_ua = {1e6 * low[0]:.5f}")
-    print(f"shift_abs_pct = {max(abs(100 * (h / l - 1)) for h, l in zip(high, low)):.6f}")
+    print(f"iptat_2v7_ua = {1e6 * low[4]:.5f}")
+    print(f"iptat_shift_abs_pct = {abs(100 * (high[4] / low[4] - 1)):.6f}")
+    print(f"shift_abs_pct = {max(abs(100 * (h / l - 1)) for h, l in zip(high[:4], low[:4])):.6f}")
 
 
 def rout(folder: Path) -> None:
@@ -132,9 +140,15 @@ def rout(folder: Path) -> None:
                f"dc Vforce 0.8 {vdd} 0.02\n"
                "let imax = maximum(i(vam0))\nlet imin = minimum(i(vam0))\nlet iavg = mean(i(vam0))\n"
                "let change_pct = 100*(imax-imin)/iavg\nprint iavg\nprint change_pct\n"
-               f"alter Vforce = 0.8\nop\n{RAILS}\nif $bad = 1\n  echo RAILS FAILED\nend\n.endc")
+               f"alter Vforce = 0.8\nop\n{RAILS}\nalter Vforce = {vdd}\n"
+               f"dc Vforcep 0.8 {vdd} 0.02\n"
+               "let pmax = maximum(i(vamp))\nlet pmin = minimum(i(vamp))\nlet pavg = mean(i(vamp))\n"
+               "let p_change_pct = 100*(pmax-pmin)/pavg\n"
+               "let qmax = maximum(i(vam0))\nlet qmin = minimum(i(vam0))\nlet qavg = mean(i(vam0))\n"
+               "let iso_pct = 100*(qmax-qmin)/qavg\nprint pavg\nprint p_change_pct\nprint iso_pct\n"
+               f"alter Vforcep = 0.8\nop\n{RAILS}\nif $bad = 1\n  echo RAILS FAILED\nend\n.endc")
     nodesets, settled = seeds(folder, vdd)
-    log = run(folder, "rout", circuit(str(vdd), nodesets + f"\nVforce ld0 0 {vdd}") + "\n" + control)
+    log = run(folder, "rout", circuit(str(vdd), nodesets + f"\nVforce ld0 0 {vdd}\nVforcep ldp 0 {vdd}") + "\n" + control)
     if "RAILS FAILED" in log:
         raise SystemExit(f"op_run: an operating point of the sweep is off its rails; see {folder}/rout.log")
     v = values(log)
@@ -142,9 +156,15 @@ def rout(folder: Path) -> None:
     # vdd - Vsg) is compared with the settled start: its outputs differ only by IOUT0's own
     # compliance, so the comparison takes the other three and the loops' differences
     op = state(v, "the operating point at the supply")
-    same_state({**op, "s_i0": settled["s_i0"]}, settled, f"{vdd} V")
+    same_state({**op, "s_i0": settled["s_i0"], "s_ip": settled["s_ip"]}, settled, f"{vdd} V")
+    for k in ("iavg", "change_pct", "pavg", "p_change_pct", "iso_pct"):
+        if k not in v:
+            raise SystemExit(f"op_run: the rout deck printed no {k}; see {folder}/rout.log")
     print(f"iout0_ua = {1e6 * v['iavg']:.5f}")
     print(f"change_abs_pct = {v['change_pct']:.6f}")
+    print(f"iptat_ua = {1e6 * v['pavg']:.5f}")
+    print(f"iptat_change_abs_pct = {v['p_change_pct']:.6f}")
+    print(f"iout0_iso_abs_pct = {v['iso_pct']:.6f}")
 
 
 def main(argv: list[str]) -> int:

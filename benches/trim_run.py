@@ -58,6 +58,7 @@ BG_VA = "v(xdut.xbg.va)"
 BG_VB = "v(xdut.xbg.vb)"
 VTAP = "v(xdut.vtap)"
 OUTPUTS = ["i(vam0)", "i(vam1)", "i(vam2)", "i(vam3)"]
+IPTAT = "i(vamp)"    # IPTAT's load current (issue 13), read in every settled measurement
 # |INP - INN| and |VA - VB|: 0.1 mV in a nominal run; in a mismatch sample each loop settles at its
 # pair's own offset (sigma ~1.2 mV EA, ~0.6 mV bandgap amplifier), so 10 mV (~8 sigma) there.
 EQ_LIMIT = 10e-3 if os.environ.get("SIGNOFF_SEED") else 1e-4
@@ -143,7 +144,7 @@ class Part(NgspiceDut):
         # (code, supply, temperature) -> (outputs, supply current): one part, one mismatch sample,
         # so a repeated measurement at the same code and conditions gives the same currents; the
         # trim's own measurements of codes already settled are read from here, not run again.
-        self.settled: dict[tuple[int, float, float], tuple[list[float], float]] = {}
+        self.settled: dict[tuple[int, float, float], tuple[list[float], float, float]] = {}
         self.on_sparse = False
         # total runs every transient on Sparse 1.3: in the CI run of commit d5a75fd its KLU transient
         # at slow (code 23, 2.7 V, -40 C) stopped with "timestep too small" in Q1 at 3 us, and the
@@ -207,13 +208,17 @@ class Part(NgspiceDut):
         """Supply current into VDD at this code (the loads run from VLOAD), A."""
         return self.settle(code)[1]
 
-    def settle(self, code: int) -> tuple[list[float], float]:
+    def iptat(self, code: int) -> float:
+        """IPTAT's sink current at this code and conditions (untrimmed: the code does not set it), A."""
+        return self.settle(code)[2]
+
+    def settle(self, code: int) -> tuple[list[float], float, float]:
         key = (code, self.vsup, self.temp)
         if key not in self.settled:
             self.settled[key] = self._settle(code)
         return self.settled[key]
 
-    def _settle(self, code: int) -> tuple[list[float], float]:
+    def _settle(self, code: int) -> tuple[list[float], float, float]:
         self.simulate(code)
         result = []
         for k, probe in enumerate(OUTPUTS):
@@ -223,7 +228,10 @@ class Part(NgspiceDut):
                 raise SimError(f"code {code} at {self.vsup} V, {self.temp} C: IOUT{k} not settled "
                                f"({early:.6e} A at 50..60 us, {late:.6e} A at 60..70 us)")
             result.append(late)
-        return result, -self.meas("idd", "i(vdd)", FINAL)
+        iptat = self.meas("iptat", IPTAT, FINAL)
+        if not iptat > 0 or abs(self.meas("iptat_e", IPTAT, EARLIER) / iptat - 1) > SETTLED:
+            raise SimError(f"code {code} at {self.vsup} V, {self.temp} C: IPTAT not settled or not sinking ({iptat:.6e} A)")
+        return result, -self.meas("idd", "i(vdd)", FINAL), iptat
 
     def measure(self, code: int) -> float:
         return self.outputs(code)[0]
@@ -248,6 +256,10 @@ def run_trim_mc(part: Part) -> None:
     print(f"idd_trimmed_ua = {1e6 * part.idd(result.code):.4f}")
     # D4: the distribution's mismatch, IOUTk / IOUT0 - 1 for k = 1..3
     print(f"ratio_worst_pct = {max(abs(100 * (i / outs[0] - 1)) for i in outs[1:]):.5f}")
+    # IPTAT (issue 13, row iptat_value): not trimmed; its error from 10 uA at the trim's conditions
+    iptat = part.iptat(result.code)
+    print(f"iptat_ua = {1e6 * iptat:.5f}")
+    print(f"iptat_err_abs_pct = {abs(100 * (iptat / IPTAT_TARGET - 1)):.5f}")
     if not result.ok:
         print(f"trim_run: {result.message}", file=sys.stderr)
 
@@ -259,10 +271,12 @@ def run_total(part: Part) -> None:
     print(f"trimmed_err_pct = {err_pct(result.current):.5f}")
     worst = 0.0
     at_33 = {}
+    ptat = {}   # (temp, supply) -> IPTAT
     for temp in TEMPS:
         for vsup in SUPPLIES:
             part.at(vsup, temp)
             outs = part.outputs(result.code)
+            ptat[(temp, vsup)] = part.iptat(result.code)
             e = max(abs(err_pct(i)) for i in outs)
             worst = max(worst, e)
             if vsup == 3.3:
@@ -272,6 +286,44 @@ def run_total(part: Part) -> None:
     slope = (at_33[125.0] - at_33[-40.0]) / (at_33[27.0] * 165.0) * 1e6
     print(f"iout0_slope_ppm_per_k = {slope:.3f}")
     print(f"total_err_abs_pct = {worst:.5f}")
+    iptat_figures(ptat)
+
+
+IPTAT_TARGET = 10e-6   # A at 27 C (architecture, Modes: 10 uA +-20 %)
+
+
+def iptat_figures(ptat: dict) -> None:
+    """IPTAT over temperature and supply from total's settled runs (rows iptat_slope,
+    iptat_linearity, iptat_line): at 3.3 V, the slope d ln IPTAT / dT at 27 C from a quadratic
+    through the five temperatures (least squares), and the largest deviation from the best
+    straight line over -40..125 C in % of IPTAT(27 C); the worst |IPTAT(3.6 V) / IPTAT(2.7 V) - 1|
+    over the five temperatures."""
+    temps = sorted({t for t, _ in ptat})
+    y = [ptat[(t, 3.3)] for t in temps]
+    i27 = ptat[(27.0, 3.3)]
+    for t, i in zip(temps, y):
+        print(f"iptat_{'m' if t < 0 else ''}{abs(int(t))}c_ua = {1e6 * i:.5f}")
+    a2, a1, _ = polyfit(temps, y, 2)
+    print(f"iptat_slope_ppm_per_k = {1e6 * (2 * a2 * 27.0 + a1) / i27:.2f}")
+    b1, b0 = polyfit(temps, y, 1)
+    print(f"iptat_linearity_pct = {max(abs(i - (b1 * t + b0)) for t, i in zip(temps, y)) / i27 * 100:.5f}")
+    print(f"iptat_line_abs_pct = {max(abs(100 * (ptat[(t, 3.6)] / ptat[(t, 2.7)] - 1)) for t in temps):.5f}")
+
+
+def polyfit(x: list[float], y: list[float], deg: int) -> list[float]:
+    """Least-squares polynomial coefficients, highest power first (normal equations; deg <= 2)."""
+    n = deg + 1
+    a = [[sum(xi ** (2 * deg - r - c) for xi in x) for c in range(n)] for r in range(n)]
+    b = [sum(yi * xi ** (deg - r) for xi, yi in zip(x, y)) for r in range(n)]
+    for i in range(n):                      # Gauss-Jordan with partial pivoting
+        p = max(range(i, n), key=lambda r: abs(a[r][i]))
+        a[i], a[p], b[i], b[p] = a[p], a[i], b[p], b[i]
+        for r in range(n):
+            if r != i:
+                f = a[r][i] / a[i][i]
+                a[r] = [arc - f * aic for arc, aic in zip(a[r], a[i])]
+                b[r] -= f * b[i]
+    return [b[i] / a[i][i] for i in range(n)]
 
 
 SLOPE_TEMPS = (-40.0, 125.0)
