@@ -1,16 +1,22 @@
 hr_bandgap alone: operating point, IBN, supply current, VTAP and VTAP/R_ref over -40..125 C
 * Fixtures (bench only): VDD supply; VEA feeds the stand-in of hr_ea's IBN diode from its own
-* source so that idd is the bandgap's pin current; ERR copies VTAP onto R_ref without loading it.
+* source so that idd is the bandgap's pin current; ERR copies VTAP onto R_ref without loading it;
+* IPTAT into its standard load from VLOAD (idd excludes IPTAT; iptat_ua and v(xdut.pc) printed).
 .include $ROOT/cells/hr_bandgap.spice
 .param vdd={vdd}
 VDD vdd 0 {vdd}
-XDUT vdd 0 vtap ibn bypb hr_bandgap
+XDUT vdd 0 vtap ibn bypb iptat hr_bandgap
 * stand-in for hr_ea's bias input: diode-connected sg13_hv_pmos from VDD, through an ammeter
 VEA vea 0 {vdd}
 XEA ibnd ibnd vea vea sg13_hv_pmos w=4u l=4u
 VIBN ibnd ibn 0
 * VTAP load: the EA's input filter capacitor (~1 pF)
 CT vtap 0 1p
+* IPTAT's standard next-stage load: diode-connected sg13_hv_pmos 4u/2u from its own supply VLOAD = vdd,
+* through the ammeter VIPT (i(vipt) = IPTAT)
+VLOAD vld 0 {vdd}
+XLD ipl ipl vld vld sg13_hv_pmos w=4u l=2u
+VIPT ipl iptat 0
 * R_ref: rppd w=1u l=230u (~60 kohm) carrying VTAP/R_ref, the string current's stand-in
 ERR rt 0 vtap 0 1
 VRR rt rr 0
@@ -41,6 +47,10 @@ if ok
   echo "i7_ua = $&i7"
   echo "itail_ua = $&itail"
   echo "kick_na = $&kick_na"
+  let iptat_ua = i(vipt)*1e6
+  let pc_v = v(xdut.pc)
+  echo "iptat_ua = $&iptat_ua"
+  echo "pc_v = $&pc_v"
 else
   echo "operating point off equilibrium: |VA-VB| = $&vab V, no figure printed"
 end

@@ -18,9 +18,13 @@ hr_bandgap start-up alone: quasi-static VDD sweep, zero-state operating point, 1
 .param vdd={vdd}
 .param vtapnom=0.600
 VDD vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-XDUT vdd 0 vtap ibn bypb hr_bandgap
+XDUT vdd 0 vtap ibn bypb iptat hr_bandgap
 XEA ibn ibn vdd vdd sg13_hv_pmos w=4u l=4u
 CT vtap 0 1p
+* IPTAT's standard next-stage load: diode-connected sg13_hv_pmos 4u/2u from vdd (the same ramp),
+* through the ammeter VIPT (i(vipt) = IPTAT)
+XLD ipl ipl vdd vdd sg13_hv_pmos w=4u l=2u
+VIPT ipl iptat 0
 .nodeset v(vtap)=0 v(ibn)=0 v(xdut.vbg)=0 v(xdut.va)=0 v(xdut.vb)=0 v(xdut.kick)=0
 + v(xdut.xamp.n1)=0 v(xdut.xamp.tail)=0 v(xdut.xamp.nb)=0 v(xdut.xamp.np)=0 v(xdut.xamp.p7)=0
 + v(xdut.xcore.ve2)=0 v(xdut.xsu.r1)=0 v(xdut.xsu.r2)=0 v(xdut.xsu.r3)=0 v(xdut.xsu.nn)=0

@@ -14,12 +14,16 @@ bg_step: the bandgap's loops after a small step (R8: the bias loop through RB an
 *   overshoot_pct is the worst of the two steps.
 .include $ROOT/cells/hr_bandgap.spice
 VDD vdd 0 PWL(0 0 10u {vdd} 120u {vdd} 120.1u {vdd+0.1})
-XBG vdd 0 vtap ibn bypb hr_bandgap
+XBG vdd 0 vtap ibn bypb iptat hr_bandgap
 IST 0 xbg.vbg PULSE(0 0.5u 60u 10n 10n 30u 1)
 XEAB ibn ibn vdd vdd sg13_hv_pmos w=4u l=4u
 XRF1 vtap vf1 0 rppd w=0.5u l=48u
 XRF2 vf1 vf 0 rppd w=0.5u l=48u
 XCF vf 0 cap_cmim w=26u l=26u
+* IPTAT's standard next-stage load: diode-connected sg13_hv_pmos 4u/2u from vdd (its step too),
+* through the ammeter VIPT (i(vipt) = IPTAT)
+XLD ipl ipl vdd vdd sg13_hv_pmos w=4u l=2u
+VIPT ipl iptat 0
 .tran 20n 160u
 .control
 option noinit

@@ -17,11 +17,16 @@ model_bg: hr_bandgap alone for the model: VTAP, VBG and VA - VB at each temperat
 * raised limits made the V-to-I deck 7x slower at tt, through its gmin steps)
 .option itl1=1000 itl2=1000
 VDD vdd 0 {vdd}
-XDUT vdd 0 vtap ibn bypb hr_bandgap
+XDUT vdd 0 vtap ibn bypb iptat hr_bandgap
 VEA vea 0 {vdd}
 XEA ibnd ibnd vea vea sg13_hv_pmos w=4u l=4u
 VIBN ibnd ibn 0
 CT vtap 0 1p
+* IPTAT's standard next-stage load: diode-connected sg13_hv_pmos 4u/2u from its own supply VLOAD = vdd,
+* through the ammeter VIPT (i(vipt) = IPTAT)
+VLOAD vld 0 {vdd}
+XLD ipl ipl vld vld sg13_hv_pmos w=4u l=2u
+VIPT ipl iptat 0
 .control
 * transient-op fallback off (D11): a failed operating point is an error
 optran 1 1 1 0 1u 0

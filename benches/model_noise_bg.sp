@@ -9,11 +9,16 @@ model_noise_bg: hr_bandgap alone, .noise of VTAP (for the model's 0.1-10 Hz outp
 * a decade, integrated by ngspice (onoise_total, V rms).
 .include $ROOT/cells/hr_bandgap.spice
 VDD vdd 0 dc {vdd} ac 1
-XDUT vdd 0 vtap ibn bypb hr_bandgap
+XDUT vdd 0 vtap ibn bypb iptat hr_bandgap
 VEA vea 0 {vdd}
 XEA ibnd ibnd vea vea sg13_hv_pmos w=4u l=4u
 VIBN ibnd ibn 0
 CT vtap 0 1p
+* IPTAT's standard next-stage load: diode-connected sg13_hv_pmos 4u/2u from its own supply VLOAD = vdd,
+* through the ammeter VIPT (i(vipt) = IPTAT)
+VLOAD vld 0 {vdd}
+XLD ipl ipl vld vld sg13_hv_pmos w=4u l=2u
+VIPT ipl iptat 0
 .control
 optran 1 1 1 0 1u 0
 op

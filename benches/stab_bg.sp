@@ -13,10 +13,16 @@ XSU vdd 0 x va kick bypb kon konb hr_startup
 XAMP vdd 0 va vb a ibn kick bypb kon konb hr_bgamp
 VI x a dc 0 ac 1
 II 0 x dc 0 ac 0
-XCORE x va vb vtap 0 hr_bgcore
+XCORE x va vb vtap 0 pc hr_bgcore
+XPT vdd 0 pc iptat hr_ptat
 VEA vea 0 {vdd}
 XEA ibn ibn vea vea sg13_hv_pmos w=4u l=4u
 CT vtap 0 1p
+* IPTAT's standard next-stage load: diode-connected sg13_hv_pmos 4u/2u from its own supply VLOAD = vdd,
+* through the ammeter VIPT (i(vipt) = IPTAT)
+VLOAD vld 0 {vdd}
+XLD ipl ipl vld vld sg13_hv_pmos w=4u l=2u
+VIPT ipl iptat 0
 * 1 pS from every node to ground: at ss, -40 C, 3.6 V the bandgap's nodes carry only femtoamperes
 * at the zero start of the operating point, and gmin stepping met a singular matrix (node
 * xamp.rb6). 100 pS (the whole-circuit benches' rshunt) moved |VA - VB| to 0.116 mV at ss, 125 C,

@@ -4,8 +4,9 @@
 * KON, KONB: hr_startup's Y and its inverse, high (low) from power-up until the kick ends: hr_bgamp's
 * tail pre-bias and P7 diode (start-up aids).
 * Loop: INP = VA, INN = VB (VB rises faster than VA with VBG); OUT = VBG.
-.subckt hr_bandgap VDD VSS VTAP IBN BYPB
+.subckt hr_bandgap VDD VSS VTAP IBN BYPB IPTAT
 XSU VDD VSS VBG VA KICK BYPB KON KONB hr_startup
 XAMP VDD VSS VA VB VBG IBN KICK BYPB KON KONB hr_bgamp
-XCORE VBG VA VB VTAP VSS hr_bgcore
+XCORE VBG VA VB VTAP VSS PC hr_bgcore
+XPT VDD VSS PC IPTAT hr_ptat
 .ends hr_bandgap
