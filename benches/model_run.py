@@ -4,7 +4,8 @@ signoff runs it once per corner, in the project's root, with SIGNOFF_HEADER (mod
 temperature, supply), SIGNOFF_NETLIST (every leaf cell, the drawn ones extracted), SIGNOFF_DIR,
 SIGNOFF_VDD and SIGNOFF_TEMP set. At that corner's process it
 
-1. runs the block decks benches/model_bg.sp (VTAP), model_str.sp (R of every tap), model_vi.sp
+1. runs the block decks benches/model_bg.sp (VTAP; and IPTAT into its standard load with PC, R1's
+   r_dc, a Q1 unit's beta and VA for horiref/model.py eq. 5), model_str.sp (R of every tap), model_vi.sp
    (loop error referred to VTAP, copy ratio) and model_dist.sp (mirror ratios, leakage) at
    -40/0/27/85/125 C x 2.7/3.3/3.6 V (operating points, or .dc temp sweeps from 27 C where an
    operating point from scratch did not converge; the transient-op fallback is off);
@@ -12,10 +13,15 @@ SIGNOFF_VDD and SIGNOFF_TEMP set. At that corner's process it
    mismatch sections and its `.option seed` set to each seed), at -40/27/125 C and 3.3 V (the bandgap
    and the loop on one .dc temp sweep from 125 C down, or the two sweeps where it fails), and takes each
    sigma (offset at 27 C and drift per K) as the rms over the seeds of the deviation from the
-   nominal run (rms about zero: mismatch has zero mean);
+   nominal run (rms about zero: mismatch has zero mean); for IPTAT the seeds give the sigmas of
+   VA - VB and of R1 (the unit areas' sigma is the kit's law, in the model) and the transistors' own
+   sigma of IPTAT, printed beside the model's;
 3. writes the parameters as model_params.json, reads them back with horiref.model.load, trims the
    model part with trim.trim() and takes its worst error over the grid; draws a population of
-   1e5 parts (numpy seed 1) for yield_pct and the 99.73rd-percentile total error;
+   1e5 parts (numpy seed 1) for yield_pct and the 99.73rd-percentile total error; IPTAT's figures
+   (eq. 5: the nominal value and slope at 27 C, its line, its untrimmed sigma, the 99.73rd
+   percentiles of its value and slope errors and its yield against the Modes table's limits) and
+   iptat_agree_pct, eq. 5 against the transistors' IPTAT at 3.3 V;
 4. runs .noise of the bandgap, the V-to-I loop (at the trimmed code) and the distribution at the
    corner's temperature and supply (benches/model_noise_*.sp, no dut.inc: KLU breaks .noise),
    integrates 0.1-10 Hz and prints noise_pp_ppm, with each block's noise at 0.1 Hz against
@@ -69,6 +75,12 @@ EQ_NOM = 1e-4                       # |INP - INN|, |VA - VB| at a nominal operat
 EQ_MC = 10e-3                       # the same with mismatch (~8 sigma of either pair's offset)
 RSHUNT = ".option rshunt=1e12"      # as benches/dut.inc: 1 pS from every node, as in the whole circuit
 NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+# IPTAT (rev 4): the devices model_bg.sp reads inside hr_bandgap (XDUT) > hr_bgcore (XCORE): R1 (one
+# rppd, its r_dc) and one of Q1's unit instances (its beta). Set to the cell's instance names.
+RES_DEV = "n.xdut.xcore.xr1.nr1"
+HBT_DEV = "q.xdut.xcore.xq1a.qnpn13g2"
+IPTAT_RANGE = (2e-6, 30e-6)         # A: IPTAT on a working operating point (10 uA nominal)
+VPC_RANGE = (0.3, 1.6)              # V: PC above a saturated copy and below the kit's vce_max (1.6 V)
 
 
 class BenchError(RuntimeError):
@@ -189,17 +201,37 @@ def run_swept(folder, tag, run_one):
         return run_one(False)
 
 
+BG_COLUMNS = ("vtap", "vbg", "vab", "ibn", "iptat", "vpc", "r1", "beta", "va")
+
+
 def run_bg(folder, header, tag, temps, supplies, eq=EQ_NOM, single=False):
     out = run(folder, f"model_bg_{tag}", deck_text("model_bg", header, {
         "$SUPPLIES": fmt(supplies), "$TEMPS": fmt(temps), "$TMIN": fmt([min(temps)]),
-        "$TMAX": fmt([max(temps)]), **sweeps(temps, single)}))
-    recs = records(out, "bg", 4)
+        "$TMAX": fmt([max(temps)]), "$RESDEV": RES_DEV, "$HBTDEV": HBT_DEV, **sweeps(temps, single)}))
+    return parse_bg(out, tag, temps, supplies, eq)
+
+
+def parse_bg(out: str, tag, temps, supplies, eq=EQ_NOM) -> dict:
+    """The bandgap deck's records as (nT, nV) tables, BG_COLUMNS; a missing value, point or figure
+    out of its window raises BenchError (tests/test_model_ptat.py reads tests/cases/model_bg_out.txt)."""
+    recs = records(out, "bg", len(BG_COLUMNS))
     key = lambda a: (float(a[0]), float(a[1]))  # noqa: E731
-    vtap, vbg, vab, ibn = (grid(recs, key, temps, supplies, c) for c in range(4))
+    t = {name: grid(recs, key, temps, supplies, c) for c, name in enumerate(BG_COLUMNS)}
+    vtap, vab = t["vtap"], t["vab"]
     if np.abs(vab).max() > eq or not (0.45 < vtap.min() and vtap.max() < 0.75):
         raise BenchError(f"bandgap ({tag}) off equilibrium: max |VA-VB| = {np.abs(vab).max():.3g} V, "
                          f"VTAP {vtap.min():.4f}..{vtap.max():.4f} V")
-    return dict(vtap=vtap, vbg=vbg, vab=vab, ibn=ibn)
+    ip, pc = t["iptat"], t["vpc"]
+    if ip.min() < IPTAT_RANGE[0] or ip.max() > IPTAT_RANGE[1]:
+        raise BenchError(f"bandgap ({tag}): IPTAT {ip.min():.4g}..{ip.max():.4g} A, outside "
+                         f"{IPTAT_RANGE[0]:g}..{IPTAT_RANGE[1]:g} A")
+    if pc.min() < VPC_RANGE[0] or pc.max() > VPC_RANGE[1]:
+        raise BenchError(f"bandgap ({tag}): PC at {pc.min():.3f}..{pc.max():.3f} V, outside "
+                         f"{VPC_RANGE[0]}..{VPC_RANGE[1]} V (the copies' vce_max is 1.6 V)")
+    if t["r1"].min() <= 0 or t["beta"].min() <= 1:
+        raise BenchError(f"bandgap ({tag}): R1 {t['r1'].min():.4g} ohm, beta {t['beta'].min():.4g}: "
+                         f"not a resistor and a transistor (check RES_DEV and HBT_DEV)")
+    return t
 
 
 def run_str(folder, header, tag, temps):
@@ -373,6 +405,50 @@ def transistor_total(folder: Path) -> tuple[float, str]:
     return float(m[0]), done.stdout
 
 
+# ----------------------------------------------------------------------------- IPTAT's figures
+
+def iptat_lines(p: M.Params, f: M.PtatFigures, agree_pct: float, a_seeds=None, b_seeds=None) -> list[str]:
+    """IPTAT's printed figures (horiref/model.py eq. 5): the model's unless named _seeds or p_."""
+    q = p.ptat
+    out = []
+    pr = lambda name, value, fm=".5f": out.append(f"{name} = {value:{fm}}")  # noqa: E731
+    pr("iptat_27c_ua", 1e6 * f.iptat_27c_a, ".4f")
+    pr("iptat_slope_ppm_per_k", f.slope_ppm_per_k, ".1f")
+    pr("iptat_line_pct", f.line_pct)
+    pr("iptat_sigma_pct", f.sigma_pct, ".4f")
+    pr("iptat_3sigma_pct", 3 * f.sigma_pct, ".4f")
+    pr("iptat_area_sigma_pct", 100 * M.iptat_area_sigma_rel(), ".4f")
+    pr("iptat_total_err_abs_pct", f.value_p_pct, ".4f")
+    pr("iptat_slope_err_abs_pct", f.slope_p_pct, ".4f")
+    pr("iptat_yield_pct", f.yield_pct, ".4f")
+    pr("iptat_agree_pct", agree_pct, ".4f")
+    if a_seeds is not None:
+        pr("iptat_sigma_seeds_pct", 100 * M.rms(a_seeds), ".4f")
+        pr("iptat_slope_sigma_seeds_ppm_per_k", 1e6 * M.rms(b_seeds), ".2f")
+    pr("iptat_slope_sigma_ppm_per_k", float(np.std(f.slope_part_ppm)), ".2f")
+    iv = p.i_trim[1]
+    for it, t in enumerate(p.temps_c):
+        tt = f"{'m' if t < 0 else ''}{abs(int(t))}c"
+        pr(f"p_iptat_{tt}_3v3_ua", 1e6 * q.iptat_a[it, iv], ".5f")
+        pr(f"p_vpc_{tt}_v", q.vpc_v[it], ".4f")
+        pr(f"p_va_{tt}_v", q.vbe_v[it], ".4f")
+        pr(f"p_r1_{tt}_kohm", q.r1_ohm[it] / 1e3, ".5f")
+        pr(f"p_beta_{tt}", q.beta[it], ".2f")
+    s = q.sigma
+    pr("p_sigma_vos_bg_drift_nv_per_k", 1e9 * s.vos_bg_drift_v_per_k, ".2f")
+    pr("p_sigma_r1_pct", 100 * s.r1_rel, ".5f")
+    pr("p_sigma_r1_drift_ppm_per_k", 1e6 * s.r1_drift_rel_per_k, ".4f")
+    return out
+
+
+def iptat_main(argv: list[str]) -> int:
+    """`python3 benches/model_run.py iptat PARAMS`: IPTAT's figures alone from a parameter file."""
+    p = M.load(argv[0])
+    for line in iptat_lines(p, M.iptat_population(p, n=100_000, seed=1), M.iptat_agreement_pct(p)):
+        print(line)
+    return 0
+
+
 # ----------------------------------------------------------------------------- main
 
 def main() -> int:
@@ -391,6 +467,7 @@ def main() -> int:
     it_s = [TEMPS.index(t) for t in SEED_TEMPS]
     iv33 = SUPPLIES.index(3.3)
     d_bg, d_ea, d_cp, d_m, d_seg, d_bot, vab27, vin27 = [], [], [], [], [], [], [], []
+    d_ipt, d_r1, d_vab = [], [], []         # IPTAT (relative), R1 (relative), VA - VB (V)
     for seed in SEEDS:
         tag = f"s{seed}"
         mc_header = folder / f"header_mismatch_{seed}.spice"
@@ -399,6 +476,9 @@ def main() -> int:
                       lambda one: run_bg(folder, str(mc_header), tag, SEED_TEMPS, [3.3], EQ_MC, one))
         d_bg.append(b["vtap"][:, 0] / bg["vtap"][it_s, iv33] - 1)
         vab27.append(b["vab"][SEED_TEMPS.index(27.0), 0])
+        d_ipt.append(b["iptat"][:, 0] / bg["iptat"][it_s, iv33] - 1)
+        d_r1.append(b["r1"][:, 0] / bg["r1"][it_s, iv33] - 1)
+        d_vab.append(b["vab"][:, 0] - bg["vab"][it_s, iv33])
         v = run_swept(folder, f"model_vi_{tag}",
                       lambda one: run_vi(folder, str(mc_header), tag, SEED_TEMPS, [3.3], 16, EQ_MC, one))
         d_ea.append(v["vos"][:, 0] - vi["vos"][it_s, iv33])
@@ -424,14 +504,24 @@ def main() -> int:
                      mirror_each_rel=me_a, mirror_each_drift_rel_per_k=me_b,
                      segment_rel=M.rms(d_seg), bottom_rel=M.rms(d_bot))
 
+    a_os, b_os = M.offset_and_drift(SEED_TEMPS, np.array(d_vab))
+    a_r1, b_r1 = M.offset_and_drift(SEED_TEMPS, np.array(d_r1))
+    a_ipt, b_ipt = M.offset_and_drift(SEED_TEMPS, np.array(d_ipt))      # the transistors' own, printed
+    ptat = M.PtatParams(r1_ohm=bg["r1"][:, iv33], beta=bg["beta"][:, iv33], vbe_v=bg["va"][:, iv33],
+                        vpc_v=bg["vpc"][:, iv33], vos_bg_v=bg["vab"][:, iv33], iptat_a=bg["iptat"],
+                        sigma=M.PtatSigmas(vos_bg_v=M.rms(a_os), vos_bg_drift_v_per_k=M.rms(b_os),
+                                           r1_rel=M.rms(a_r1), r1_drift_rel_per_k=M.rms(b_r1)))
+
     # 3. the model: parameters written, read back, trimmed, population
     params_path = folder / "model_params.json"
     M.save(M.Params(temps_c=np.array(TEMPS), supplies_v=np.array(SUPPLIES), vtap_v=bg["vtap"],
                     vos_ea_v=vi["vos"], r_tap_ohm=st["r"], copy=vi["copy"], mirror=mirror, leak_a=leak,
-                    sigma=sigma), params_path)
+                    sigma=sigma, ptat=ptat), params_path)
     p = M.load(params_path)
     tot = M.total_error(p)
     pop = M.population(p, n=100_000, seed=1)
+    ipt = M.iptat_population(p, n=100_000, seed=1)
+    ipt_agree = M.iptat_agreement_pct(p)
     # the array trim against trim.trim() on the first 200 parts of the same population
     check = M.part_currents_at_trim(p, 200, 1)
     code_v, ok_v = M.trim_table(check)
@@ -497,6 +587,7 @@ def main() -> int:
             out.append(f"tr_{m.group(1)} = {m.group(2)}")
     for name, value in spread:
         pr(name, value, "d" if isinstance(value, int) else ".5f")
+    out.extend(iptat_lines(p, ipt, ipt_agree, a_ipt, b_ipt))
     pr("pop_parts", pop.n, "d")
     pr("pop_trim_fail_pct", 100 * (1 - pop.ok.mean()), ".4f")
     pr("pop_median_err_pct", float(np.median(pop.worst_pct[pop.ok])))
@@ -561,6 +652,8 @@ if __name__ == "__main__":
     try:
         if len(sys.argv) > 1 and sys.argv[1] == "spread":
             sys.exit(spread_main(sys.argv[2:]))
+        if len(sys.argv) > 1 and sys.argv[1] == "iptat":
+            sys.exit(iptat_main(sys.argv[2:]))
         sys.exit(main())
     except (BenchError, SimError, M.ModelError, trim.TrimError) as e:
         print(f"model_run: failed: {e}", file=sys.stderr)

@@ -54,6 +54,27 @@ and the comparison holds while |ln r| <= 3 sd(ln r) (`sigma_ratio_z`, `sigma_rat
 0.78..1.28 for m = 100, n = 300; 0.74..1.35 for m = n = 100. A model with half or double the
 true spread (|ln r| = 0.69) lies 8.5 sd outside at 100 and 300.
 
+IPTAT (rev 4). hr_bgcore's array holds Q1 as K = 6 unit npn13G2, Q2 as N2 = 48 and IPTAT's copies
+as NC = 30 (base on VA, emitter on VSS, collectors on PC, held near V_BE by hr_ptat's HV NMOS
+cascode). Both branches carry I_R1 (equal R2a, R2b; VA = VB + V_os,bg); the copies sit at Q1's V_BE:
+    NF(T)    = nf (1 + tnf (T - 27 C))                               kit's forward ideality
+    rho      = ln(N2 (1 + e_2) / (K (1 + e_1)))     (ln 8)           Q2 bank against Q1 bank
+    A        = (1 + e_c) / (1 + e_1)                                  the copies' area against Q1's
+    h        = ln[(1 + 1/beta) / (1 + (1 + 5 A)/beta)]               the copies' base current on VA
+    dVBE     = NF VT (rho + h) / (1 - NF VT k_e / ver)                reverse Early (ver) of the pair
+    I_R1     = (dVBE - V_os,bg) / R1(T)
+    IPTAT    = 5 A I_R1 / (1 + (1 + 5 A)/beta) * (1 + (V_PC - V_BE)/vef) * line(T, V)      (5)
+    e_1, e_2, e_c  the mean area error of Q1's K, Q2's N2 and the copies' NC units (the kit's 10 %
+             per instance: sigma 10 %/sqrt(units)); k_e = dq_je/dV_BE, the kit's normalised
+             base-emitter depletion charge's slope (pe, me, fc); beta = Ic/Ib of a Q1 unit
+    R1(T), beta(T), V_BE = VA, V_PC, V_os,bg = VA - VB at 3.3 V and the line term
+    line(T, V) = IPTAT(T, V) / IPTAT(T, 3.3 V) from the bandgap deck (hr_bandgap with IPTAT loaded,
+    benches/model_bg.sp); the mismatch of V_os,bg and R1 from its seeds. Left out: R2a/R2b mismatch
+    and V_os,bg / R2 (I_R1 taken for both branches), Q2's beta at its lower density in h (3e-4 in
+    the log), the cascode's leakage. IPTAT is not trimmed: its figures are the value at 27 C, 3.3 V
+    against 10 uA +-20 %, and its slope d ln IPTAT / dT at 27 C against 3333 ppm/K +-15 % (the
+    Modes table); `iptat_population` gives their yield and 99.73rd percentiles.
+
 Noise. 0.1-10 Hz output noise from .noise of three blocks (ngspice's own integral):
     i_n^2 = (v_n,bg / R_tap * copy * mirror_0)^2 + (i_n,vi * mirror_0)^2 + i_n,dist^2         (3)
 v_n,bg the bandgap's VTAP noise, i_n,vi the loop's IMIR noise with a noiseless VTAP, i_n,dist
@@ -118,6 +139,7 @@ class Params:
     mirror: np.ndarray        # (4, nT, nV) > 0
     leak_a: np.ndarray        # (4, nT, nV) >= 0 (to the solver's floor)
     sigma: Sigmas
+    ptat: "PtatParams | None" = None     # IPTAT's parameters (rev 4 cells); None in a file before them
 
     @property
     def i_trim(self) -> tuple[int, int]:
@@ -155,6 +177,7 @@ def _array(name: str, x, shape: tuple[int, ...]) -> np.ndarray:
 
 
 KEYS = ("temps_c", "supplies_v", "vtap_v", "vos_ea_v", "r_tap_ohm", "copy", "mirror", "leak_a", "sigma")
+OPTIONAL_KEYS = ("ptat",)       # a parameter file of the cells before rev 4 has no IPTAT
 
 
 def from_dict(d: dict) -> Params:
@@ -162,7 +185,7 @@ def from_dict(d: dict) -> Params:
     if not isinstance(d, dict):
         raise ModelError("the parameter file must hold one object")
     missing = [k for k in KEYS if k not in d]
-    extra = [k for k in d if k not in KEYS]
+    extra = [k for k in d if k not in KEYS + OPTIONAL_KEYS]
     if missing or extra:
         raise ModelError(f"parameter keys: missing {missing}, unknown {extra}")
     if not isinstance(d["temps_c"], list) or not isinstance(d["supplies_v"], list):
@@ -197,7 +220,8 @@ def from_dict(d: dict) -> Params:
         sig[k] = _number(f"sigma.{k}", s[k])
         if sig[k] < 0:
             raise ModelError(f"sigma.{k} must not be negative")
-    params = Params(**p, sigma=Sigmas(**sig))
+    ptat = _ptat_from_dict(d["ptat"], nt, nv) if "ptat" in d else None
+    params = Params(**p, sigma=Sigmas(**sig), ptat=ptat)
     params.i_trim   # raises unless 27 C and 3.3 V are on the grid
     return params
 
@@ -205,6 +229,9 @@ def from_dict(d: dict) -> Params:
 def to_dict(p: Params) -> dict:
     d = {k: getattr(p, k).tolist() for k in KEYS if k != "sigma"}
     d["sigma"] = {f.name: getattr(p.sigma, f.name) for f in fields(Sigmas)}
+    if p.ptat is not None:
+        d["ptat"] = {k: getattr(p.ptat, k).tolist() for k in PTAT_KEYS if k != "sigma"}
+        d["ptat"]["sigma"] = {f.name: getattr(p.ptat.sigma, f.name) for f in fields(PtatSigmas)}
     return d
 
 
@@ -482,6 +509,213 @@ def split_common(dev: np.ndarray) -> tuple[float, float]:
     each2 = float(((dev - mean[:, None]) ** 2).sum() / (s * (m - 1)))
     common2 = max(0.0, float(np.mean(mean ** 2)) - each2 / m)
     return math.sqrt(common2), math.sqrt(each2)
+
+
+# ----------------------------------------------------------------------------- IPTAT (eq. 5)
+
+# The array (cells/hr_bgcore.spice, rev 4): unit npn13G2 instances, each with its own mismatch.
+K_Q1 = 6                        # Q1: k unit instances (architecture rev 4, k >= 6 for IPTAT's +-20 %)
+N_Q2 = 48                       # Q2: 8k
+N_COPY = 30                     # IPTAT's copies: 5k, collectors on PC
+# The kit's npn13G2 (VBIC, $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_hbt_mod.lib,
+# model npn13G2_NX_vbic; tests/test_model_ptat.py reads them back from the card where it is present)
+NF = 1.018                      # nf, forward ideality at tnom
+TNF = 1.5e-4                    # tnf, /K: NF(T) = nf (1 + tnf (T - tnom))
+T_NOM = 27.0                    # tnom, C
+VER = 5.3                       # ver, V: reverse Early voltage (q1 = 1 + q_je/ver + q_jc/vef)
+VEF = 189.0                     # vef, V: forward Early voltage
+PE, ME, FC = 0.92, 0.12, 0.80   # pe, me, fc: the base-emitter depletion charge q_je(V)
+# sg13g2_hbt_mod_mismatch.lib: every instance's area = agauss(1, 0.1, 1), whatever its Nx
+AREA_SIGMA = 0.10
+K_BOLTZMANN = 1.380649e-23
+Q_E = 1.602176634e-19
+ZERO_C = 273.15
+# The Modes table (architecture rev 4): iptat_value and iptat_slope
+IPTAT_TARGET = 10e-6            # A at 27 C, 3.3 V
+IPTAT_TOL = 0.20                # +-20 %
+SLOPE_TARGET_PPM = 3333.0       # ppm/K at 27 C
+SLOPE_TOL = 0.15                # +-15 %
+
+
+@dataclass(frozen=True)
+class PtatSigmas:
+    """Measured mismatch sigmas of IPTAT's inputs besides the unit areas (the kit's law, AREA_SIGMA)."""
+    vos_bg_v: float                  # VA - VB at 27 C, V (the bandgap amplifier's offset)
+    vos_bg_drift_v_per_k: float
+    r1_rel: float                    # R1 at 27 C, relative
+    r1_drift_rel_per_k: float
+
+
+@dataclass(frozen=True)
+class PtatParams:
+    r1_ohm: np.ndarray        # (nT,) R1(T) in the core (the rppd's r_dc), 3.3 V
+    beta: np.ndarray          # (nT,) Ic/Ib of a Q1 unit at its working point, 3.3 V
+    vbe_v: np.ndarray         # (nT,) VA (Q1's V_BE), 3.3 V
+    vpc_v: np.ndarray         # (nT,) PC (the copies' collectors), 3.3 V
+    vos_bg_v: np.ndarray      # (nT,) VA - VB, 3.3 V
+    iptat_a: np.ndarray       # (nT, nV) the transistors' IPTAT into the standard load: the line term
+    sigma: PtatSigmas
+
+
+PTAT_KEYS = ("r1_ohm", "beta", "vbe_v", "vpc_v", "vos_bg_v", "iptat_a", "sigma")
+
+
+def _ptat_from_dict(d, nt: int, nv: int) -> PtatParams:
+    if not isinstance(d, dict):
+        raise ModelError("ptat must be an object")
+    missing = [k for k in PTAT_KEYS if k not in d]
+    extra = [k for k in d if k not in PTAT_KEYS]
+    if missing or extra:
+        raise ModelError(f"ptat keys: missing {missing}, unknown {extra}")
+    q = {k: _array(f"ptat.{k}", d[k], (nt,)) for k in ("r1_ohm", "beta", "vbe_v", "vpc_v", "vos_bg_v")}
+    q["iptat_a"] = _array("ptat.iptat_a", d["iptat_a"], (nt, nv))
+    for k in ("r1_ohm", "iptat_a", "vpc_v"):
+        if np.any(q[k] <= 0):
+            raise ModelError(f"ptat.{k} must be positive everywhere")
+    if np.any(q["beta"] <= 1):
+        raise ModelError("ptat.beta must exceed 1 everywhere")
+    if np.any(q["vbe_v"] <= 0.2) or np.any(q["vbe_v"] >= 1.0):
+        raise ModelError("ptat.vbe_v must lie between 0.2 and 1.0 V (a forward-biased V_BE)")
+    s = d["sigma"]
+    names = [f.name for f in fields(PtatSigmas)]
+    if not isinstance(s, dict) or sorted(s) != sorted(names):
+        raise ModelError(f"ptat.sigma must hold exactly {names}")
+    sig = {k: _number(f"ptat.sigma.{k}", s[k]) for k in names}
+    if any(v < 0 for v in sig.values()):
+        raise ModelError("ptat.sigma: a sigma must not be negative")
+    return PtatParams(**q, sigma=PtatSigmas(**sig))
+
+
+def _ptat(p: Params) -> PtatParams:
+    if p.ptat is None:
+        raise ModelError("no IPTAT parameters (ptat) in this parameter file: cells before rev 4")
+    return p.ptat
+
+
+def thermal_voltage(temp_c) -> np.ndarray:
+    return K_BOLTZMANN * (np.asarray(temp_c, dtype=float) + ZERO_C) / Q_E
+
+
+def nf_of_t(temp_c) -> np.ndarray:
+    """The kit's forward ideality at T: nf (1 + tnf (T - tnom))."""
+    return NF * (1.0 + TNF * (np.asarray(temp_c, dtype=float) - T_NOM))
+
+
+def dqje_dv(vbe) -> np.ndarray:
+    """Slope of the kit's normalised base-emitter depletion charge at V_BE: (1 - V/pe)^-me below
+    fc pe, its linear extension above (VBIC with aje < 0, as the card sets)."""
+    v = np.asarray(vbe, dtype=float)
+    below = (1.0 - np.minimum(v, FC * PE) / PE) ** (-ME)
+    above = (1.0 - FC) ** (-1.0 - ME) * (1.0 - FC * (1.0 + ME) + ME * v / PE)
+    return np.where(v <= FC * PE, below, above)
+
+
+def iptat_equation(temp_c, r1_ohm, beta, vbe_v, vpc_v, vos_bg_v, e_1=0.0, e_2=0.0, e_c=0.0):
+    """Eq. 5 at 3.3 V (line term 1): IPTAT in A. Every argument broadcasts (numpy)."""
+    t = np.asarray(temp_c, dtype=float)
+    vt_n = nf_of_t(t) * thermal_voltage(t)
+    rho = np.log(N_Q2 * (1.0 + np.asarray(e_2)) / (K_Q1 * (1.0 + np.asarray(e_1))))
+    area = (1.0 + np.asarray(e_c)) / (1.0 + np.asarray(e_1))
+    gain = N_COPY / K_Q1                                        # 5
+    beta = np.asarray(beta, dtype=float)
+    load = 1.0 + (1.0 + gain * area) / beta                     # Q1's branch: Ic (1 + (1 + 5A)/beta)
+    h = np.log((1.0 + 1.0 / beta) / load)                       # Q1's Ic against Q2's
+    dvbe = vt_n * (rho + h) / (1.0 - vt_n * dqje_dv(vbe_v) / VER)
+    i_r1 = (dvbe - np.asarray(vos_bg_v)) / np.asarray(r1_ohm)
+    early = 1.0 + (np.asarray(vpc_v) - np.asarray(vbe_v)) / VEF
+    return gain * area * i_r1 / load * early
+
+
+def iptat_nominal(p: Params) -> np.ndarray:
+    """(nT, nV): eq. 5 for the nominal part, with the bench's line term."""
+    q = _ptat(p)
+    i33 = iptat_equation(p.temps_c, q.r1_ohm, q.beta, q.vbe_v, q.vpc_v, q.vos_bg_v)
+    return i33[:, None] * iptat_line(p)
+
+
+def iptat_line(p: Params) -> np.ndarray:
+    """(nT, nV): line(T, V) = IPTAT(T, V) / IPTAT(T, 3.3 V) of the transistors."""
+    q = _ptat(p)
+    _, iv = p.i_trim
+    return q.iptat_a / q.iptat_a[:, iv:iv + 1]
+
+
+def iptat_agreement_pct(p: Params) -> float:
+    """The largest |eq. 5 / transistors - 1| over temperature at 3.3 V, %."""
+    q = _ptat(p)
+    _, iv = p.i_trim
+    return float(100.0 * np.max(np.abs(iptat_nominal(p)[:, iv] / q.iptat_a[:, iv] - 1.0)))
+
+
+def log_slope_ppm(temps_c, i, at_c: float = T_TRIM) -> np.ndarray:
+    """d ln I / dT at at_c, ppm/K, for each row of i (..., nT): 1/T_K exactly, plus the slope at at_c
+    of a least-squares quadratic (a line for two temperatures) through ln(I / T_K), the smooth rest
+    (NF(T), R1(T), beta(T))."""
+    t = np.asarray(temps_c, dtype=float)
+    y = np.log(np.asarray(i, dtype=float) / (t + ZERO_C))
+    deg = min(2, len(t) - 1)
+    x = t - at_c
+    basis = np.stack([x ** j for j in range(deg + 1)], axis=1)            # (nT, deg+1)
+    coef, *_ = np.linalg.lstsq(basis, np.moveaxis(y, -1, 0).reshape(len(t), -1), rcond=None)
+    slope = coef[1].reshape(y.shape[:-1])
+    return 1e6 * (slope + 1.0 / (at_c + ZERO_C))
+
+
+def iptat_area_sigma_rel() -> float:
+    """IPTAT's relative sigma from the unit areas alone, to first order (beta and ver terms aside):
+    d ln IPTAT = e_c - (1 + 1/ln 8) e_1 + e_2 / ln 8 (M1's figure, 6.35 % for k = 6)."""
+    rho = math.log(N_Q2 / K_Q1)
+    return AREA_SIGMA * math.sqrt((1 + 1 / rho) ** 2 / K_Q1 + (1 / rho) ** 2 / N_Q2 + 1 / N_COPY)
+
+
+@dataclass
+class PtatFigures:
+    iptat_27c_a: float              # the nominal part at 27 C, 3.3 V
+    slope_ppm_per_k: float          # its d ln IPTAT / dT at 27 C, 3.3 V
+    line_pct: float                 # the largest |IPTAT(3.6 V) / IPTAT(2.7 V) - 1| over temperature
+    n: int
+    seed: int
+    value_err_pct: np.ndarray       # (n,) each part's 100 (IPTAT(27 C) / 10 uA - 1)
+    slope_part_ppm: np.ndarray      # (n,) each part's slope at 27 C
+    sigma_pct: float                # sigma of the value error (untrimmed)
+    value_p_pct: float              # 99.73rd percentile of |value error|
+    slope_p_pct: float              # 99.73rd percentile of |slope / 3333 ppm/K - 1|
+    yield_pct: float                # both within the Modes table's limits
+
+
+def _ptat_draws(rng: np.random.Generator, s: PtatSigmas, n: int) -> dict:
+    g = rng.standard_normal
+    return dict(e_1=AREA_SIGMA / math.sqrt(K_Q1) * g(n), e_2=AREA_SIGMA / math.sqrt(N_Q2) * g(n),
+                e_c=AREA_SIGMA / math.sqrt(N_COPY) * g(n),
+                a_os=s.vos_bg_v * g(n), b_os=s.vos_bg_drift_v_per_k * g(n),
+                a_r1=s.r1_rel * g(n), b_r1=s.r1_drift_rel_per_k * g(n))
+
+
+def iptat_population(p: Params, n: int = 100_000, seed: int = 1) -> PtatFigures:
+    """IPTAT's figures: the nominal part, and a population drawn from the unit areas (the kit's law)
+    and the measured sigmas of V_os,bg and R1, each part at 3.3 V over the grid's temperatures (its
+    own numpy stream, so the IOUT population is unchanged)."""
+    if n < 2:
+        raise ModelError("the IPTAT population needs at least two parts")
+    q = _ptat(p)
+    it, iv = p.i_trim
+    nom = iptat_nominal(p)
+    line = iptat_line(p)
+    line_pct = float(100.0 * np.max(np.abs(line[:, -1] / line[:, 0] - 1.0)))
+    dr = _ptat_draws(np.random.default_rng([seed, 5]), q.sigma, n)
+    dt = (p.temps_c - T_TRIM)[None, :]                                    # (1, nT)
+    col = lambda x: np.asarray(x)[:, None]                                # noqa: E731
+    i = iptat_equation(p.temps_c[None, :], q.r1_ohm[None, :] * (1.0 + col(dr["a_r1"]) + col(dr["b_r1"]) * dt),
+                       q.beta[None, :], q.vbe_v[None, :], q.vpc_v[None, :],
+                       q.vos_bg_v[None, :] + col(dr["a_os"]) + col(dr["b_os"]) * dt,
+                       col(dr["e_1"]), col(dr["e_2"]), col(dr["e_c"]))    # (n, nT) at 3.3 V
+    value = 100.0 * (i[:, it] / IPTAT_TARGET - 1.0)
+    slope = log_slope_ppm(p.temps_c, i)
+    slope_dev = np.abs(slope / SLOPE_TARGET_PPM - 1.0)
+    good = (np.abs(value) <= 100 * IPTAT_TOL) & (slope_dev <= SLOPE_TOL)
+    return PtatFigures(float(nom[it, iv]), float(log_slope_ppm(p.temps_c, nom[:, iv])), line_pct, n, seed,
+                       value, slope, float(np.std(value)), float(np.percentile(np.abs(value), PERCENTILE)),
+                       float(100.0 * np.percentile(slope_dev, PERCENTILE)), 100.0 * float(good.mean()))
 
 
 # ----------------------------------------------------------------------------- noise

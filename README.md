@@ -238,8 +238,9 @@ signoff/horiref.toml logic_tb logic_flow` (Icarus; the kit's stock OpenROAD flow
   (emi_sweep_collect.py, emi_model_table.py).
 - `tests/` — product-code tests; `tests/faults/` planted faults (patches applied to a copy):
   kick_open.patch and dist_mirror_width.patch (circuits; the second moves the model's figures),
-  model_vtap_sigma_half/double.patch and emi_tail_gate_double/sign.patch (the model and the EMI
-  model, each failing its test),
+  model_vtap_sigma_half/double.patch, model_iptat_ln6.patch, model_iptat_copy_area_dropped.patch
+  and emi_tail_gate_double/sign.patch (the model, IPTAT's eq. 5 and the EMI model, each failing
+  its test),
   trim_serpentine.patch (the layout), trim_reg_sync_reset.patch (the logic), crippled_op.patch (a
   bench, D11).
 

@@ -578,3 +578,20 @@ folder, not kept.
     figure is the run's). Issues 13–15 add HBT units to every whole-circuit run and new rows,
     so they must first take time out of the long benches (emi's 100 MHz runs step at 1/25 of
     the RF period through the 50 µs before the RF starts; trim_mc; model).
+73. **IPTAT's model: 5 VT ln 8 / R1 alone misses by up to 2.2 %** (h13c, horiref/model.py eq. 5).
+    An ideal-loop core of the kit's devices (tests/cases/ptat_core_check.sp: 6 / 48 / 30 unit
+    npn13G2, hr_bgcore's rppd sizes, PC at 0.85 V, typ libraries; run by hand, not the project's
+    cells) carries 7.83 / 10.06 / 13.21 µA at −40 / 27 / 125 C, slope 3270 ppm/K at 27 C. The
+    plain law reads −0.4 to −2.2 % low (3168 ppm/K); with the kit's tnf alone +0.3 to +1.1 %. Cause:
+    three terms the plain law leaves out, each from the card: NF(T) = nf (1 + tnf ΔT) (+0.6 % at
+    27 C), the copies' base current taken from Q1's branch, 6/β on Q1's collector and 5/β in the
+    log (−1.2 % at β 637, 27 C; β falls from 1105 to 419 over −40..125 C at Q1's 0.33 µA a unit,
+    so it takes ~60 ppm/K off the slope), and the pair's reverse Early effect (ver = 5.3 V: ΔVBE
+    needs ΔVBE·k_e/ver more, +0.58 %). Fix: eq. 5 carries all three and the copies' forward Early
+    term (vef): within 0.08 % of the transistors at every temperature, slope 3265 against 3270
+    ppm/K. The unit areas alone give σ 6.35 % (M1's figure): 3σ 19.3 %, but eq. 5 is not linear
+    in them (1/(1 + e_1), the log), so the 99.73rd percentile of |IPTAT(27 C)/10 µA − 1| is 20.9 %
+    and 99.64 % of 10⁵ parts meet ±20 % (the hand fixture tests/cases/model_bg_out.txt, nominal
+    10.054 µA; no measured σ of VA − VB yet: with 1 mV assumed, 21.7 % and 99.52 %, slope σ
+    68 ppm/K). So k = 6 holds the window at 3σ only to first order; the measured σ of VA − VB and
+    of R1 from the 100 seeds, once the cells land, decide it.
