@@ -18,7 +18,7 @@
 * substrate pin bn at VSS. selft=0: self-heating at 2 uA is nil and selft=1 stalls the
 * operating point at zero current.
 
-.subckt hr_bgcore VBG VA VB VTAP VSS
+.subckt hr_bgcore VBG VA VB VTAP VSS PC
 .param l1=53u l2=392u ldt=880u ldb=1066u
 * Drawn (layout/hr_bgcore.py): every resistor is straight rppd segments in series (LVS merges
 * them; the split is listed here so that the schematic simulates the contact heads as drawn).
@@ -51,17 +51,97 @@ XR2B7 r2b_6 r2b_7 VSS rppd w=0.5u l={l2/8}
 XR2B8 r2b_7 VB VSS rppd w=0.5u l={l2/8}
 * R1: dVBE = VT ln 8 = 54 mV at 2 uA -> ~27 kohm. Drawn as one segment beside R2b, same width.
 XR1 VB VE2 VSS rppd w=0.5u l={l1}
-* Q1: unit emitter (Nx=1) at 2 uA, centre of the 3x3 centroid.
-XQ1 VA VA VSS VSS npn13G2 Nx=1 selft=0
-* Q2: eight unit emitters around Q1, separate instances (own mismatch each).
-XQ2A VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2B VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2C VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2D VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2E VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2F VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2G VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
-XQ2H VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
+* The HBT array (architecture rev 4, review M1), drawn as one common-centroid array with a
+* ring of dummies (layout/hr_bgcore.py, MAP; the dummies' terminals all on VSS, dropped by LVS).
+* [Layout branch h13b: only the lines LVS of the drawing needs; the sizing comments and the
+* retuned l1, l2 come with the schematic's own branch.]
+* Q1: k = 6 unit npn13G2 (Nx=1), separate instances, each with its own area error (M1).
+XQ1_1 VA VA VSS VSS npn13G2 Nx=1 selft=0
+XQ1_2 VA VA VSS VSS npn13G2 Nx=1 selft=0
+XQ1_3 VA VA VSS VSS npn13G2 Nx=1 selft=0
+XQ1_4 VA VA VSS VSS npn13G2 Nx=1 selft=0
+XQ1_5 VA VA VSS VSS npn13G2 Nx=1 selft=0
+XQ1_6 VA VA VSS VSS npn13G2 Nx=1 selft=0
+* Q2: 8k = 48 unit npn13G2, separate instances, diode-connected at VE2.
+XQ2_1 VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_2 VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_3 VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_4 VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_5 VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_6 VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_7 VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_8 VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_9 VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_10 VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_11 VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_12 VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_13 VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_14 VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_15 VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_16 VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_17 VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_18 VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_19 VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_20 VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_21 VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_22 VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_23 VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_24 VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_25 VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_26 VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_27 VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_28 VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_29 VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_30 VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_31 VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_32 VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_33 VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_34 VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_35 VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_36 VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_37 VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_38 VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_39 VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_40 VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_41 VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_42 VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_43 VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_44 VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_45 VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_46 VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_47 VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_48 VE2 VE2 VSS VSS npn13G2 Nx=1 selft=0
+* QP: 5k = 30 unit copies of Q1 for IPTAT, base on VA, collectors on PC (hr_ptat's cascode).
+XQP_1 PC VA VSS VSS npn13G2 Nx=1 selft=0
+XQP_2 PC VA VSS VSS npn13G2 Nx=1 selft=0
+XQP_3 PC VA VSS VSS npn13G2 Nx=1 selft=0
+XQP_4 PC VA VSS VSS npn13G2 Nx=1 selft=0
+XQP_5 PC VA VSS VSS npn13G2 Nx=1 selft=0
+XQP_6 PC VA VSS VSS npn13G2 Nx=1 selft=0
+XQP_7 PC VA VSS VSS npn13G2 Nx=1 selft=0
+XQP_8 PC VA VSS VSS npn13G2 Nx=1 selft=0
+XQP_9 PC VA VSS VSS npn13G2 Nx=1 selft=0
+XQP_10 PC VA VSS VSS npn13G2 Nx=1 selft=0
+XQP_11 PC VA VSS VSS npn13G2 Nx=1 selft=0
+XQP_12 PC VA VSS VSS npn13G2 Nx=1 selft=0
+XQP_13 PC VA VSS VSS npn13G2 Nx=1 selft=0
+XQP_14 PC VA VSS VSS npn13G2 Nx=1 selft=0
+XQP_15 PC VA VSS VSS npn13G2 Nx=1 selft=0
+XQP_16 PC VA VSS VSS npn13G2 Nx=1 selft=0
+XQP_17 PC VA VSS VSS npn13G2 Nx=1 selft=0
+XQP_18 PC VA VSS VSS npn13G2 Nx=1 selft=0
+XQP_19 PC VA VSS VSS npn13G2 Nx=1 selft=0
+XQP_20 PC VA VSS VSS npn13G2 Nx=1 selft=0
+XQP_21 PC VA VSS VSS npn13G2 Nx=1 selft=0
+XQP_22 PC VA VSS VSS npn13G2 Nx=1 selft=0
+XQP_23 PC VA VSS VSS npn13G2 Nx=1 selft=0
+XQP_24 PC VA VSS VSS npn13G2 Nx=1 selft=0
+XQP_25 PC VA VSS VSS npn13G2 Nx=1 selft=0
+XQP_26 PC VA VSS VSS npn13G2 Nx=1 selft=0
+XQP_27 PC VA VSS VSS npn13G2 Nx=1 selft=0
+XQP_28 PC VA VSS VSS npn13G2 Nx=1 selft=0
+XQP_29 PC VA VSS VSS npn13G2 Nx=1 selft=0
+XQP_30 PC VA VSS VSS npn13G2 Nx=1 selft=0
 * Divider VBG -> VTAP -> VSS: 1 Mohm of rppd in one width, split 0.452 : 0.548 so that
 * VTAP = 0.6 V from VBG = 1.095 V (1.1 uA; Thevenin 248 kohm <= 300 kohm). Same width and
 * material, so the ratio holds over process and temperature; drawn as unit segments.

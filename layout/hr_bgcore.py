@@ -1,10 +1,15 @@
 # hr_bgcore, drawn: Kuijk bandgap core (cells/hr_bgcore.spice) with the kit's SG13_dev PCells.
 #
 # Floorplan (x right, y up):
-#   top row    : divider RDT/RDB (33 columns) | R2a/R2b/R1 (19 columns)  | 3x3 npn13G2 centroid
-#                 one ptap ring around both resistor blocks            | ptap strips left/right
+#   top row    : divider RDT/RDB (33 columns) | R2a/R2b/R1 (19 columns)  | HBT array, 14 x 9 units
+#                 one ptap ring around both resistor blocks            | (MAP), its own ptap ring
 #   channel    : five Metal3 buses VSS VA VB VBG VTAP, pins at the left end
 #   bottom row : CVA | CVB, two cmim side by side (top plate TopMetal1 = VA/VB, bottom Metal5 = VSS)
+#   right edge : pin PC (Metal3), toward hr_ptat
+# The array: Q1 (6 units), Q2 (48) and IPTAT's copies (30) as separate unit npn13G2 in one
+# common-centroid block with a ring of dummies; between its rows, Metal3 tracks (TRK) carry PC,
+# VE2 and VA, with VSS tracks between them; Metal4 risers join each net's tracks: VA and VE2 at
+# the left (VA straight down to its bus, VE2 up to R1's head), PC at the right, away from VA.
 # Every resistor is a straight rppd segment (b=0, no bends: a bent rppd differs in LVS), all of
 # w = 0.5 um at one column pitch, vertical, so that all segments see the same etch and gradient.
 # Segments of one resistor are joined in series at their heads: one resistor of an interleaved
@@ -35,7 +40,7 @@ LD_SEG = round((LDT + LDB) / (N_DT + N_DB), 2)   # 62.77u, one unit for both: he
 L_DUM_R2 = L2_SEG    # dummies at the row ends have the length of their neighbours
 L_DUM_DIV = LD_SEG
 CAP_W = 36.5         # CVA, CVB: cap_cmim 36.5u x 36.5u (2 pF each)
-NPN_NX = "1"         # Q1, Q2A..Q2H: unit emitters
+NPN_NX = "1"         # every unit of the array: one emitter (Nx=1)
 
 # ---- drawing pitches ----
 P = 0.8              # resistor column pitch: poly gap 0.3, pSD/SalBlock/EXTBlock of neighbours merge
@@ -147,6 +152,79 @@ class ResRow:
         return self.xc(i)
 
 
+# ---------------------------------------------------------------- the HBT array
+# Placement map, top row first: A = Q1 (XQ1_1..6, VA VA), B = Q2 (XQ2_1..48, VE2 VE2),
+# P = IPTAT's copies (XQP_1..30, collector PC, base VA), D = dummy (all four terminals on VSS).
+# The 7 x 12 core is the same turned by 180 degrees about its centre (each unit's image is of its
+# own group), so every group's centroid is the array's centre and a linear gradient cancels in
+# Q2/Q1 and QP/Q1. Within that, the pairs were chosen so that the groups' second moments match
+# too (a bowl-shaped gradient then cancels nearly as well): rms distance from the centre in x and
+# y, um, at the 6.7 x 7.11 pitch, against 23.13 / 14.22 for the whole core: Q1 22.80 / 14.22,
+# QP 22.80 / 14.34, Q2 23.37 / 14.15; the mean of x*y is -15.9 um^2 for Q1 (a saddle term; 1.6
+# and 1.0 for QP and Q2). Q1's units lie in rows 2 and 6 of the map, none beside another; every
+# row holds both copies and Q2 units. (A map mirrored in both axes cancels x*y exactly but puts
+# Q1 at 13.8 / 11.6 um: a gradient in x^2 would move Q1 against Q2 14x more than here.)
+MAP = [
+    "DDDDDDDDDDDDDD",
+    "DBBPBPBPPPBBBD",
+    "DPBABABBBBPAPD",
+    "DBPBPBPBBPBBBD",
+    "DPBPBPBBPBPBPD",
+    "DBBBPBBPBPBPBD",
+    "DPAPBBBBABABPD",
+    "DBBBPPPBPBPBBD",
+    "DDDDDDDDDDDDDD",
+]
+# Metal3 tracks of one channel between two unit rows, relative to the lower row's centre (um):
+# PC just above that row (its copies' collectors), a VSS shield, VE2, a second VSS shield, VA
+# (VE2 and VA serve the upper row's bases: a base's track lies TRK - NPN_PY below its centre).
+# PC and VA are 2.8 um apart with three tracks between them, and VA runs beside VSS only.
+TRK = {"PC": 1.9, "VSS": 2.6, "VE2": 3.3, "VSS2": 4.0, "VA": 4.7}
+XS = 0.5             # x of every unit's stubs from its centre (on its collector/base bars)
+
+
+def check_map():
+    """The map's counts (those of the schematic), its dummy ring, and its symmetry under a turn
+    by 180 degrees (so every group's centroid is the array's centre)."""
+    n = {k: sum(r.count(k) for r in MAP) for k in "ABPD"}
+    assert (n["A"], n["B"], n["P"]) == (6, 48, 30), n
+    assert set(MAP[0] + MAP[-1] + "".join(r[0] + r[-1] for r in MAP)) == {"D"}
+    assert all(MAP[i] == MAP[-1 - i][::-1] for i in range(len(MAP)))
+
+
+def unit_cells(ly):
+    """One small cell a kind of unit (A, B, P, D): the npn13G2 and its own wiring up to the
+    Metal3 tracks (TRK). The PCell: collector bar on Metal1 at y = +1.01..+1.25, base bar at
+    -1.26..-1.02, emitter on Metal2 at the centre (met by the row's Metal2 line)."""
+    npn = pcell(ly, "npn13G2", Nx=NPN_NX)
+    cells = {}
+    for kind in "ABPD":
+        c = ly.create_cell("hr_bgcore_unit" + kind)
+        place(c, npn, 0.0, 0.0)
+        if kind == "D":
+            # dummy: collector, base and emitter shorted on Metal1 (LVS drops it)
+            rect(c, "Metal1", -0.15, -1.26, 0.15, 1.25)
+        if kind in "AB":
+            # diode: collector and base tied on a Metal1 loop at the left
+            rect(c, "Metal1", -1.5, -1.26, -0.9, -1.02)
+            rect(c, "Metal1", -1.5, 1.01, -0.9, 1.25)
+            rect(c, "Metal1", -1.5, -1.26, -1.2, 1.25)
+        if kind in "ABP":
+            # base down to its track: VE2 for Q2, VA for Q1 and the copies
+            yb = (TRK["VE2"] if kind == "B" else TRK["VA"]) - NPN_PY
+            wire(c, "Metal1", [(XS, -1.14), (XS, -2.0)], 0.3)
+            m1m2(c, XS, -2.0)
+            wire(c, "Metal2", [(XS, -2.0), (XS, yb)], 0.3)
+            m2m3(c, XS, yb)
+        if kind == "P":
+            # collector up to the PC track
+            wire(c, "Metal1", [(XS, 1.13), (XS, TRK["PC"])], 0.3)
+            m1m2(c, XS, TRK["PC"])
+            m2m3(c, XS, TRK["PC"])
+        cells[kind] = c
+    return cells
+
+
 # ---------------------------------------------------------------- the cell
 def draw(ly):
     top = ly.create_cell("hr_bgcore")
@@ -244,56 +322,79 @@ def draw(ly):
     wire(top, "Metal2", [(xs, ring_bot + 0.5), (xs, bus["VSS"])], 0.6)
     m2m3(top, xs, bus["VSS"])
 
-    # -- 3x3 npn13G2 centroid: Q1 in the centre, Q2A..Q2H around it
-    x_sl = rx2 + 1.0                                # left ptap strip / emitter spine
-    cx0 = x_sl + RAIL + 0.5 + 3.35
-    cy0 = y0 + 3.33
-    npn = pcell(ly, "npn13G2", Nx=NPN_NX)
-    cols_x = [cx0 + k * NPN_PX for k in range(3)]
-    rows_y = [cy0 + k * NPN_PY for k in range(3)]
-    for cy in rows_y:
-        for cx in cols_x:
-            place(top, npn, cx, cy)
-            # collector (top Metal1 bar) and base (bottom bar) tied on a Metal1 loop at the left
-            xw = cx - 1.35
-            rect(top, "Metal1", xw - 0.15, cy - 1.26, cx - 0.9, cy - 1.02)
-            rect(top, "Metal1", xw - 0.15, cy + 1.01, cx - 0.9, cy + 1.25)
-            rect(top, "Metal1", xw - 0.15, cy - 1.26, xw + 0.15, cy + 2.0)
-            # up to Metal3 above the collector bar (VE2, or VA for Q1)
-            pad(top, "Metal1", xw, cy + 2.0, 0.3, 0.3)
-            via(top, "Via1", xw, cy + 2.0)
-            m2m3(top, xw, cy + 2.0)
-        # emitters: one Metal2 line across the row, from the left to the right ptap strip
-        wire(top, "Metal2", [(x_sl + 0.5, cy), (cols_x[2] + 3.35 + 1.0, cy)], 0.6)
-    x_sr = cols_x[2] + 3.35 + 0.5
-    y_s1, y_s2 = y0, rows_y[2] + 3.78
-    for x in (x_sl, x_sr):
-        ptap(ly, top, x, y_s1, x + RAIL, y_s2)
-        for cy in rows_y:
+    # -- the HBT array (MAP): 14 x 9 unit npn13G2 at the PCells' abutting pitch, dummies around,
+    # a ptap ring outside them; level with the resistor ring, right of it
+    check_map()
+    units = unit_cells(ly)
+    rows = list(reversed(MAP))                      # rows[0] is the bottom row
+    ax_l, ay_b = rx2 + 3.0, ring_bot                # ring's outer corner, bottom left
+    x_ve2, x_va = rx2 + 1.0, rx2 + 2.0              # Metal4 risers of VE2 and VA, left of the ring
+    acx = [ax_l + RAIL + 0.5 + 3.35 + k * NPN_PX for k in range(len(rows[0]))]
+    acy = [ay_b + RAIL + 0.5 + 3.33 + k * NPN_PY for k in range(len(rows))]
+    ax_r = acx[-1] + 3.35 + 0.5 + RAIL
+    ay_t = acy[-1] + 3.78 + 0.5 + RAIL
+    x_pc = ax_r + 1.0                               # Metal4 riser of PC, right of the ring
+    for k, row in enumerate(rows):
+        for c, ch in enumerate(row):
+            place(top, units[ch], acx[c], acy[k])
+    # ptap ring (VSS), its two sides carrying a Metal2 strip that every row's emitter line meets
+    ptap(ly, top, ax_l, ay_b, ax_r, ay_b + RAIL)
+    ptap(ly, top, ax_l, ay_t - RAIL, ax_r, ay_t)
+    ptap(ly, top, ax_l, ay_b + RAIL + 0.6, ax_l + RAIL, ay_t - RAIL - 0.6)
+    ptap(ly, top, ax_r - RAIL, ay_b + RAIL + 0.6, ax_r, ay_t - RAIL - 0.6)
+    for x in (ax_l, ax_r - RAIL):
+        rect(top, "Metal1", x + 0.08, ay_b + 0.5, x + RAIL - 0.08, ay_t - 0.5)
+        rect(top, "Metal2", x + 0.1, ay_b + 0.5, x + RAIL - 0.1, ay_t - 0.5)
+        for cy in acy:
             vias(top, "Via1", x + 0.1, cy - 0.3, x + RAIL - 0.1, cy + 0.3)
-    # emitter spine (VSS) down to the bus
-    wire(top, "Metal2", [(x_sl + 0.5, rows_y[2]), (x_sl + 0.5, bus["VSS"])], 0.6)
-    m2m3(top, x_sl + 0.5, bus["VSS"])
-    tap("VSS", x_sl + 0.5)
-    # VE2: Metal3 along the top and bottom rows, down the left and right columns
-    ye = [cy + 2.0 for cy in rows_y]
-    for y in (ye[0], ye[2]):
-        wire(top, "Metal3", [(cols_x[0] - 1.35, y), (cols_x[2] - 1.35, y)], 0.4)
-    for k in (0, 2):
-        wire(top, "Metal3", [(cols_x[k] - 1.35, ye[0]), (cols_x[k] - 1.35, ye[2])], 0.4)
-    # VE2 from R1's top head: Metal2 over the dummy and the ring, Metal3 into the top row
+    for cy in acy:                                  # emitters (and the dummies whole) on VSS
+        wire(top, "Metal2", [(ax_l + 0.5, cy), (ax_r - 0.5, cy)], 0.6)
+    # the array's VSS down to the bus
+    wire(top, "Metal2", [(ax_l + 0.5, ay_b + 0.5), (ax_l + 0.5, bus["VSS"])], 0.6)
+    m2m3(top, ax_l + 0.5, bus["VSS"])
+    tap("VSS", ax_l + 0.5)
+    # Metal3 tracks, one set a channel between rows (see TRK): each unit's stubs end on them
+    y_va, y_ve2, y_pc = [], [], []
+    for k in range(1, len(rows) - 1):
+        row, cy = rows[k], acy[k]
+        xs = [acx[c] + XS for c in range(len(row))]
+        va = [xs[c] for c, ch in enumerate(row) if ch in "AP"]
+        ve = [xs[c] for c, ch in enumerate(row) if ch == "B"]
+        pc = [xs[c] for c, ch in enumerate(row) if ch == "P"]
+        y = cy + TRK["VA"] - NPN_PY                 # bases of Q1 and the copies, below the row
+        wire(top, "Metal3", [(x_va, y), (max(va), y)], 0.4)
+        m3m4(top, x_va, y)
+        y_va.append(y)
+        y = cy + TRK["VE2"] - NPN_PY                # Q2's diodes, below the row
+        wire(top, "Metal3", [(x_ve2, y), (max(ve), y)], 0.4)
+        m3m4(top, x_ve2, y)
+        y_ve2.append(y)
+        y = cy + TRK["PC"]                          # the copies' collectors, above the row
+        wire(top, "Metal3", [(min(pc), y), (x_pc, y)], 0.4)
+        m3m4(top, x_pc, y)
+        y_pc.append(y)
+        # VSS shields: between PC and the next row's VE2 (VSS), between VE2 and VA (VSS2)
+        for y in (cy + TRK["VSS"], cy + TRK["VSS2"] - NPN_PY):
+            wire(top, "Metal3", [(ax_l + 0.5, y), (ax_r - 0.5, y)], 0.4)
+            m2m3(top, ax_l + 0.5, y)
+            m2m3(top, ax_r - 0.5, y)
+    # VA: Metal4 riser straight down to the VA bus (the short way to R2a, CVA and the amplifier)
+    wire(top, "Metal4", [(x_va, max(y_va)), (x_va, bus["VA"])], 0.6)
+    m3m4(top, x_va, bus["VA"])
+    tap("VA", x_va)
+    # VE2 from R1's top head: Metal2 over the dummy and the resistor ring, up to the Metal4 riser
     yt = r2.yh(17, "top")
     via(top, "Via1", r2.xc(17), yt)
-    xj = rx2 + 0.5
-    wire(top, "Metal2", [(r2.xc(17), yt), (xj, yt), (xj, ye[2])], 0.3)
-    m2m3(top, xj, ye[2])
-    wire(top, "Metal3", [(xj, ye[2]), (cols_x[0] - 1.35, ye[2])], 0.4)
-    # VA from Q1: Metal4 straight down to the VA bus
-    xq = cols_x[1] - 1.35
-    m3m4(top, xq, ye[1])
-    wire(top, "Metal4", [(xq, ye[1]), (xq, bus["VA"])], 0.4)
-    m3m4(top, xq, bus["VA"])
-    tap("VA", xq)
+    wire(top, "Metal2", [(r2.xc(17), yt), (x_ve2, yt)], 0.3)
+    m2m3(top, x_ve2, yt)
+    m3m4(top, x_ve2, yt)
+    wire(top, "Metal4", [(x_ve2, min(y_ve2)), (x_ve2, yt)], 0.6)
+    # PC: Metal4 riser at the right, away from VA; its pin on the middle row's PC track at the
+    # cell's right edge, toward hr_ptat
+    wire(top, "Metal4", [(x_pc, min(y_pc)), (x_pc, max(y_pc))], 0.6)
+    y = y_pc[len(y_pc) // 2]
+    wire(top, "Metal3", [(x_pc, y), (x_pc + 2.0, y)], 0.4)
+    pin(top, "Metal3", "PC", x_pc + 0.5, y - 0.4, x_pc + 2.0, y + 0.4)
 
     # the buses, each from its pin at the left end to its rightmost tap
     for net, y in bus.items():

@@ -578,3 +578,14 @@ folder, not kept.
     figure is the run's). Issues 13–15 add HBT units to every whole-circuit run and new rows,
     so they must first take time out of the long benches (emi's 100 MHz runs step at 1/25 of
     the RF period through the 50 µs before the RF starts; trim_mc; model).
+73. **hr_bgcore's HBT array, drawn: the first LVS found 17 unit bases open** (layout branch h13b,
+    `signoff extract signoff/horiref_core.toml hr_bgcore`). Cause: the drawing's loop over unit
+    rows laid each row's VA and VE2 tracks in the channel above the row, but a unit's base stub
+    runs down to the channel below it; every base of the bottom unit row and those of units whose
+    row's tracks ended short of them floated. Fix: a row's base tracks lie at its centre + TRK −
+    the row pitch (layout/hr_bgcore.py, TRK). Then LVS matched (134 devices, 6 ports; the 42
+    dummies, all terminals on VSS, dropped). On the same run VA coupled 68 fF to VE2 through
+    their adjacent tracks; a second VSS track between VE2 and VA cut that to 10 fF (VA's wiring
+    126 → 144 fF in all, the rest now to VSS; signoff run --only drc,lvs,pex, build/h13b/so4).
+    VA's wiring (144 fF) is now 8× VB's (17 fF), against CVA = CVB = 2 pF: a 6 % imbalance of
+    the amplifier's two input loads, on top of the copies' own junction capacitance on VA.
