@@ -52,7 +52,7 @@ XR2B8 r2b_7 VB VSS rppd w=0.5u l={l2/8}
 * R1: dVBE = VT ln 8 = 54 mV at 2 uA -> ~27 kohm. Drawn as one segment beside R2b, same width.
 XR1 VB VE2 VSS rppd w=0.5u l={l1}
 * The HBT array (architecture rev 4, review M1), drawn as one common-centroid array with a
-* ring of dummies (layout/hr_bgcore.py, MAP; the dummies' terminals all on VSS, dropped by LVS).
+* ring of dummies (layout/hr_bgcore.py, MAP; the dummies have no emitter window: no devices).
 * [Layout branch h13b: only the lines LVS of the drawing needs; the sizing comments and the
 * retuned l1, l2 come with the schematic's own branch.]
 * Q1: k = 6 unit npn13G2 (Nx=1), separate instances, each with its own area error (M1).

@@ -154,7 +154,10 @@ class ResRow:
 
 # ---------------------------------------------------------------- the HBT array
 # Placement map, top row first: A = Q1 (XQ1_1..6, VA VA), B = Q2 (XQ2_1..48, VE2 VE2),
-# P = IPTAT's copies (XQP_1..30, collector PC, base VA), D = dummy (all four terminals on VSS).
+# P = IPTAT's copies (XQP_1..30, collector PC, base VA), D = dummy: the unit's shapes without its
+# emitter window, collector and base bars shorted to the emitter's Metal on VSS, so that no device
+# is extracted there (as whole npn13G2 with every terminal on VSS, LVS dropped them but the 42 in
+# the extracted netlist made a dc sweep of the core alone 12x slower: design note 73).
 # The 7 x 12 core is the same turned by 180 degrees about its centre (each unit's image is of its
 # own group), so every group's centroid is the array's centre and a linear gradient cancels in
 # Q2/Q1 and QP/Q1. Within that, the pairs were chosen so that the groups' second moments match
@@ -200,9 +203,16 @@ def unit_cells(ly):
     cells = {}
     for kind in "ABPD":
         c = ly.create_cell("hr_bgcore_unit" + kind)
-        place(c, npn, 0.0, 0.0)
         if kind == "D":
-            # dummy: collector, base and emitter shorted on Metal1 (LVS drops it)
+            c.copy_tree(npn)                        # the unit's shapes, flat
+            c.shapes(ly.layer(33, 0)).clear()       # without its emitter window (EmWind)
+            # (out of a device, the contact bars want 0.05 um of Metal1 round them: CntB.h1)
+            rect(c, "Metal1", -1.0, -1.28, 1.0, -1.0)
+            rect(c, "Metal1", -1.0, 0.99, 1.0, 1.27)
+        else:
+            place(c, npn, 0.0, 0.0)
+        if kind == "D":
+            # dummy: its bars shorted on Metal1 to the emitter's pad (the row's VSS line)
             rect(c, "Metal1", -0.15, -1.26, 0.15, 1.25)
         if kind in "AB":
             # diode: collector and base tied on a Metal1 loop at the left

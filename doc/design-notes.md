@@ -589,3 +589,11 @@ folder, not kept.
     126 → 144 fF in all, the rest now to VSS; signoff run --only drc,lvs,pex, build/h13b/so4).
     VA's wiring (144 fF) is now 8× VB's (17 fF), against CVA = CVB = 2 pF: a 6 % imbalance of
     the amplifier's two input loads, on top of the copies' own junction capacitance on VA.
+    The dummies, first drawn as whole npn13G2 with all four terminals on VSS, passed LVS (netgen
+    drops shorted devices) but stayed in the extracted netlist: 126 HBTs. A dc sweep of the core
+    alone (extracted, tt, 27 C, VA = VB found by sweeping VBG, PC held at 0.75 V; a plain deck in
+    build/h13b/sim, not a signoff bench) took 101 s with them and 8.2 s without, the figures the
+    same. Fix: the dummy is the unit's shapes without its emitter window (EmWind), its bars
+    shorted on Metal1 (with 0.05 um round the contact bars, CntB.h1, which the kit's deck waives
+    inside a device only): 84 HBTs extracted, the sweep 8.9 s, DRC clean, LVS 134 devices
+    (build/h13b/so6).
