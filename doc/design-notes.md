@@ -608,3 +608,22 @@ folder, not kept.
     10.054 µA; no measured σ of VA − VB yet: with 1 mV assumed, 21.7 % and 99.52 %, slope σ
     68 ppm/K). So k = 6 holds the window at 3σ only to first order; the measured σ of VA − VB and
     of R1 from the 100 seeds, once the cells land, decide it.
+75. **hr_bgcore's HBT array, drawn: the first LVS found 17 unit bases open** (layout branch h13b,
+    `signoff extract signoff/horiref_core.toml hr_bgcore`). Cause: the drawing's loop over unit
+    rows laid each row's VA and VE2 tracks in the channel above the row, but a unit's base stub
+    runs down to the channel below it; every base of the bottom unit row and those of units whose
+    row's tracks ended short of them floated. Fix: a row's base tracks lie at its centre + TRK −
+    the row pitch (layout/hr_bgcore.py, TRK). Then LVS matched (134 devices, 6 ports; the 42
+    dummies, all terminals on VSS, dropped). On the same run VA coupled 68 fF to VE2 through
+    their adjacent tracks; a second VSS track between VE2 and VA cut that to 10 fF (VA's wiring
+    126 → 144 fF in all, the rest now to VSS; signoff run --only drc,lvs,pex, build/h13b/so4).
+    VA's wiring (144 fF) is now 8× VB's (17 fF), against CVA = CVB = 2 pF: a 6 % imbalance of
+    the amplifier's two input loads, on top of the copies' own junction capacitance on VA.
+    The dummies, first drawn as whole npn13G2 with all four terminals on VSS, passed LVS (netgen
+    drops shorted devices) but stayed in the extracted netlist: 126 HBTs. A dc sweep of the core
+    alone (extracted, tt, 27 C, VA = VB found by sweeping VBG, PC held at 0.75 V; a plain deck in
+    build/h13b/sim, not a signoff bench) took 101 s with them and 8.2 s without, the figures the
+    same. Fix: the dummy is the unit's shapes without its emitter window (EmWind), its bars
+    shorted on Metal1 (with 0.05 um round the contact bars, CntB.h1, which the kit's deck waives
+    inside a device only): 84 HBTs extracted, the sweep 8.9 s, DRC clean, LVS 134 devices
+    (build/h13b/so6).
