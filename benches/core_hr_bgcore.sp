@@ -28,14 +28,14 @@ VFX fx 0 {vdd-1}
 XMA fx va fx fx sg13_hv_pmos w=32u l=8u ng=4
 XMB fx vb fx fx sg13_hv_pmos w=32u l=8u ng=4
 .control
-save v(vbg) v(va) v(vb) v(vtap) i(vpc) @q.xcore.xq1_1.qnpn13g2[ie] @q.xcore.xq1_2.qnpn13g2[ie]
-+ @q.xcore.xq1_3.qnpn13g2[ie] @q.xcore.xq1_4.qnpn13g2[ie] @q.xcore.xq1_5.qnpn13g2[ie]
-+ @q.xcore.xq1_6.qnpn13g2[ie]
+save v(vbg) v(va) v(vb) v(vtap) i(vpc)
 dc VS 0.9 1.4 0.5m
 let vd = v(va) - v(vb)
 let ratio = v(vtap) / v(vbg)
-let iq1 = abs(@q.xcore.xq1_1.qnpn13g2[ie] + @q.xcore.xq1_2.qnpn13g2[ie] + @q.xcore.xq1_3.qnpn13g2[ie]
-+ + @q.xcore.xq1_4.qnpn13g2[ie] + @q.xcore.xq1_5.qnpn13g2[ie] + @q.xcore.xq1_6.qnpn13g2[ie]) * 1e6
+* Q1's current from its copies: the 30 copies carry 5 x Q1's collector current (same VBE, VCE
+* within tens of mV), and the R2a current is that times (1 + 6/beta), ~1 % more. The extracted
+* netlist names its devices by number, so no device of the core is probed.
+let iq1 = -i(vpc) * 1e6 / 5
 let ipt = -i(vpc) * 1e6
 meas dc vbg_eq find v(vbg) when vd=0 cross=last
 meas dc vtap_ratio find ratio when vd=0 cross=last
