@@ -29,7 +29,8 @@ VIPT ipl iptat 0
 + v(xdut.xamp.n1)=0 v(xdut.xamp.tail)=0 v(xdut.xamp.nb)=0 v(xdut.xamp.np)=0 v(xdut.xamp.p7)=0
 + v(xdut.xcore.ve2)=0 v(xdut.xsu.r1)=0 v(xdut.xsu.r2)=0 v(xdut.xsu.r3)=0 v(xdut.xsu.nn)=0
 + v(xdut.xsu.nps)=0 v(xdut.xsu.ts)=0 v(xdut.xsu.x)=0 v(xdut.xsu.d2)=0 v(xdut.xsu.y)=0
-+ v(xdut.xsu.j)=0
++ v(xdut.xsu.j)=0 v(xdut.pc)=0 v(xdut.xpt.vcas)=0 v(xdut.xpt.nb2)=0 v(xdut.xpt.nd)=0 v(xdut.xpt.ncl)=0
++ v(xdut.xpt.rb1)=0 v(xdut.xpt.rb2)=0 v(xdut.xpt.rb3)=0 v(xdut.xpt.rb4)=0 v(iptat)=0 v(ipl)=0
 .option rshunt=1e10
 .control
 * transient-op fallback off (D11)

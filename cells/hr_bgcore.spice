@@ -70,6 +70,10 @@ XR1 VB VE2 VSS rppd w=0.5u l={l1}
 * = 10.3 mV (0.94 %) at k = 6 with R2/R1 = 8.26 (~2.2 %/sqrt(k)); k = 4 would halve the slope
 * spread; k >= 6 holds IPTAT's +-20 % at 3 sigma untrimmed: IPTAT = 5 I (A_copies/A_Q1), sigma =
 * 10 % sqrt(1.48^2 + 0.48^2/8 + 1/5)/sqrt(k) = 15.6 %/sqrt(k) = 6.4 % (3 sigma 19 %) at k = 6.
+* Measured (model_bg seeds 1001-1100, tt, 3.3 V, schematic, build/run/mc; design note 76):
+* sigma(VTAP) 1.13 %, slope sigma 30.9 ppm/K (one Q1 unit, cells of 9d7d176, same seeds: 2.47 %,
+* 82.0 ppm/K); the rest over the array's 0.94 % is hr_bgamp's offset (VA - VB 0.72 mV rms x 9.4).
+* IPTAT(27 C) sigma 6.35 %, seeds -16.7..+20.1 % (one of 100 just over the +20 % window).
 * Q1: k = 6 units in parallel at VA, each at I/6 ~ 0.33 uA (VBE ~ VT ln 6 = 46 mV below a lone
 * unit at I: R2/R1 grows by ln 6/ln 8 to keep VBG and the tilt, see l2 above).
 XQ1_1 VA VA VSS VSS npn13G2 Nx=1 selft=0

@@ -12,7 +12,11 @@
 * and VA still down (supply ramp, start-up) the cascode, a source follower with no load, would
 * pull PC towards VCAS - Vt: 1.11-1.21 V in a DC sweep of VA without the clamp (30 copies, VDD
 * 3.6 V, tt 27 C / ss -40 C / ff 125 C: build/run/tune/clamp); the clamp MCL1/MCL2 holds it there
-* at 1.10-1.11 V. The transient figure is the ptat bench's pc_max_v.
+* at 1.10-1.11 V. Over 10 us supply ramps (benches/ptat.sp, tt, schematic: VDD and the load's
+* supply together, and the load's first) PC peaks at 1.102 V, the clamp's level.
+* IPTAT (benches/ptat.sp, tt, schematic, build/run/x_tt): 10.04 uA at 27 C, 3.3 V; slope
+* 3254 ppm/K at 27 C; linearity 0.24 % (-40..125 C); line 0.077 % (2.7 -> 3.6 V); compliance
+* 0.007 % (pin 0.8 V -> 3.3 V).
 * Bias: derived inside this cell from VDD (no port added): RBP from VDD into the diode stack
 * MB1 over MB2, ~1.0 uA at tt 3.3 V, <= ~1.5 uA at 3.6 V, bcs (budget <= 2 uA). It moves with VDD
 * (0.5-1.5 uA over 2.7..3.6 V and corners), which moves PC by ~nVT ln 3 ~ 40 mV at most: through

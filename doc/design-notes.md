@@ -627,3 +627,38 @@ folder, not kept.
     shorted on Metal1 (with 0.05 um round the contact bars, CntB.h1, which the kit's deck waives
     inside a device only): 84 HBTs extracted, the sweep 8.9 s, DRC clean, LVS 134 devices
     (build/h13b/so6).
+76. **The unit array's gain, from 100 seeds** (M1; helper h13a, schematic, tt, 3.3 V; the model's
+    bandgap seeds 1001–1100 as benches/model_run.py draws them, model_bg.sp at −40/27/125 C with
+    IPTAT recorded, run by a scratch copy of its run_bg in build/run/mc). Before (cells of
+    9d7d176, one Q1 unit): σ(VTAP) 2.47 %, slope σ 82.0 ppm/K (note 58's 2.18 % and 68.7 ppm/K
+    were the extracted core of 889c6b4). After (k = 6, l2 = 443.2u): σ(VTAP) 1.13 %, slope σ
+    30.9 ppm/K: 2.2× and 2.7× less. The √6 = 2.45 of M1 is not all there because the array is
+    no longer nearly all of it: the seeds' VA − VB at 27 C is 0.72 mV rms (hr_bgamp's pair; the
+    first measured figure that note 74 asked for), ×(1 + R2/R1) ≈ 9.4 onto VBG = 0.62 %, and the
+    array's hand figure VT·10 %·√(9.26²/6 + 8.26²/48)/VBG = 0.94 %: RSS 1.13 %, as measured. The
+    amplifier's offset is now ~30 % of σ(VTAP)²; the next step on σ is its pair, not more units.
+    IPTAT(27 C): σ 6.35 % (M1's 15.6 %/√6 = 6.37 %), slope σ 43.1 ppm/K; the seeds range
+    −16.7..+20.1 %: seed 1099 lies 0.09 % over the +20 % window (one in 100, ~3.2σ), as note 74's
+    model foresaw (99.64 % inside).
+77. **The bandgap's operating point failed with hr_ptat's first draft** (bandgap deck with the
+    IPTAT load, tt, schematic, l2 = 437u; build/run/tune/a): Newton, gmin and source stepping
+    all stopped with VBG at 66 nV, the zero state (the .dc temp sweep of the same deck then
+    converged). The draft had MB2 at 1u/2u, the PC clamp and the rhigh bias resistor. Each of:
+    the clamp removed, the bias resistor in rppd, the clamp at 1u/2u, or MB2 at 4u/2u (the final
+    size, chosen for PC, note in hr_ptat) converged; the cause was not isolated. With the final
+    cell the op converges at tt in bandgap, ptat, stab_bg, bg_step and in all 100 seeds (each on
+    its single sweep from 125 C). The slow and fast corners were not run.
+    bg_startup at tt, 10 samples (`signoff sim sweeps/crossings.toml bg_startup --schematic`): the
+    supply sweep (a) stopped at VDD 1.27 V in samples 5, 7, 10 and their zero-state op (b) failed
+    (build/run/bgs_tt). Cause: the zero-state nodeset did not name hr_ptat's nodes, which sit
+    where the bias stack turns on (~1.3 V). Fix: the nodeset names them (every node of the block
+    at 0 V, as the deck says): (a) 10 of 10, (c) the ramp 10 of 10 (−1.39..+1.71 %), (b) 9 of 10,
+    sample 8's zero-state op failing (build/run/bgs_tt2). The cells of 9d7d176 on the same bench
+    and seeds: (a) stopped at 1.33–1.34 V in samples 4 and 5 (build/run/bgs_base); the tt
+    samples of this bench were not recorded before (make blocks runs it at fast, −40 C).
+78. **ptat.sp read IPTAT 37 % high over temperature after its transients** (tt, schematic,
+    build/run/ptat_tt): the .dc temp sweep that followed the two ramps gave 13.7 µA at 27 C
+    against 10.04 µA from the operating point just before it and from the same sweep without
+    the ramps (slope 1333 ppm/K, linearity 41 %). Cause not traced (state that ngspice keeps
+    from the transient into the next .dc). Fix: `reset` before the 27 C part; the deck's
+    figures then agree with the bandgap deck's and the tuning runs (10.042 µA, 3254 ppm/K).
