@@ -8,8 +8,8 @@ model_bg: hr_bandgap alone for the model: VTAP, VBG and VA - VB at each temperat
 * sg13_hv_pmos W/L 4u/2u to VLOAD = vdd through a 0 V ammeter (VIPT), as each IOUT in dut.inc.
 * Records "@bg T VDD", then v(vtap), v(xdut.vbg), VA - VB (the amplifier's input offset at the
 * loop's equilibrium), the IBN current, and for IPTAT's model (horiref/model.py eq. 5): IPTAT (the
-* ammeter), v(xdut.pc) (the copies' collectors), R1's r_dc and a Q1 unit's beta (device paths
-* RESDEV and HBTDEV, set in benches/model_run.py from the cell's instance names) and v(xdut.va).
+* ammeter), v(xdut.pc) (the copies' collectors), R1's resistance and a Q1 unit's beta from two
+* probes beside the core (below) and v(xdut.va).
 * Two .dc temp sweeps in 1 K steps, 28 C down to the
 * lowest temperature and 26 C up to the highest, each point seeded by the last: operating points
 * from scratch at each temperature did not all converge (tt 85 C 3.6 V, fast 27 C 3.6 V). The
@@ -30,14 +30,28 @@ VEA vea 0 {vdd}
 XEA ibnd ibnd vea vea sg13_hv_pmos w=4u l=4u
 VIBN ibnd ibn 0
 CT vtap 0 1p
+* Probes of R1 and of a Q1 unit's beta, beside the core: the drawn core's extracted netlist names
+* its devices by number, so no device inside it is read. XPR is R1 as hr_bgcore draws it (rppd
+* 0.5u x l1 = 53u, body on VSS) across 1 V: R1 = 1 V / i(VPRM). XQB is a unit npn13G2 (Nx=1, selft=0)
+* with base and collector at copies of VA (EVA, ECV: no load on VA), as Q1's units run (VCE = VBE):
+* beta = i(VQBC) / i(VQBB). In a mismatch seed each probe draws its own mismatch, a sample of the
+* same distribution as R1's and Q1's, not their own values.
+VPR pr 0 1
+XPR pr prb 0 rppd w=0.5u l=53u
+VPRM prb 0 0
+EVA qb 0 xdut.va 0 1
+VQBB qb qbb 0
+ECV qc 0 xdut.va 0 1
+VQBC qc qcc 0
+XQB qcc qbb 0 0 npn13G2 Nx=1 selft=0
 .control
 * transient-op fallback off (D11): a failed operating point is an error
 optran 1 1 1 0 1u 0
 foreach vs $SUPPLIES
   alterparam vdd = $vs
   reset
-* device quantities are vectors of a sweep only when saved, and reset drops the list
-  save all @$RESDEV[r_dc] @$HBTDEV[beta]
+* reset drops the save list
+  save all
   optran 1 1 1 0 1u 0
   dc temp $DNFROM $TMIN -1
   foreach t $TEMPS
@@ -49,8 +63,8 @@ foreach vs $SUPPLIES
       let d4 = i(vibn)[n]
       let d5 = i(vipt)[n]
       let d6 = v(xdut.pc)[n]
-      let d7 = @$RESDEV[r_dc][n]
-      let d8 = @$HBTDEV[beta][n]
+      let d7 = 1 / i(vprm)[n]
+      let d8 = i(vqbc)[n] / i(vqbb)[n]
       let d9 = v(xdut.va)[n]
       echo "@bg $t $vs"
       print d1 d2 d3 d4 d5 d6 d7 d8 d9
@@ -67,8 +81,8 @@ foreach vs $SUPPLIES
         let d4 = i(vibn)[n]
         let d5 = i(vipt)[n]
         let d6 = v(xdut.pc)[n]
-        let d7 = @$RESDEV[r_dc][n]
-        let d8 = @$HBTDEV[beta][n]
+        let d7 = 1 / i(vprm)[n]
+        let d8 = i(vqbc)[n] / i(vqbb)[n]
         let d9 = v(xdut.va)[n]
         echo "@bg $t $vs"
         print d1 d2 d3 d4 d5 d6 d7 d8 d9

@@ -75,10 +75,9 @@ EQ_NOM = 1e-4                       # |INP - INN|, |VA - VB| at a nominal operat
 EQ_MC = 10e-3                       # the same with mismatch (~8 sigma of either pair's offset)
 RSHUNT = ".option rshunt=1e12"      # as benches/dut.inc: 1 pS from every node, as in the whole circuit
 NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-# IPTAT (rev 4): the devices model_bg.sp reads inside hr_bandgap (XDUT) > hr_bgcore (XCORE): R1 (one
-# rppd, its r_dc) and one of Q1's unit instances (its beta). Set to the cell's instance names.
-RES_DEV = "n.xdut.xcore.xr1.nr1"
-HBT_DEV = "q.xdut.xcore.xq1_1.qnpn13g2"
+# IPTAT (rev 4): model_bg.sp reads R1 and a Q1 unit's beta from two probes beside the core (a copy of
+# R1, a unit npn13G2 at VA), not from devices inside it: the drawn core's extracted netlist names
+# its devices by number.
 IPTAT_RANGE = (2e-6, 30e-6)         # A: IPTAT on a working operating point (10 uA nominal)
 VPC_RANGE = (0.3, 1.6)              # V: PC above a saturated copy and below the kit's vce_max (1.6 V)
 
@@ -207,7 +206,7 @@ BG_COLUMNS = ("vtap", "vbg", "vab", "ibn", "iptat", "vpc", "r1", "beta", "va")
 def run_bg(folder, header, tag, temps, supplies, eq=EQ_NOM, single=False):
     out = run(folder, f"model_bg_{tag}", deck_text("model_bg", header, {
         "$SUPPLIES": fmt(supplies), "$TEMPS": fmt(temps), "$TMIN": fmt([min(temps)]),
-        "$TMAX": fmt([max(temps)]), "$RESDEV": RES_DEV, "$HBTDEV": HBT_DEV, **sweeps(temps, single)}))
+        "$TMAX": fmt([max(temps)]), **sweeps(temps, single)}))
     return parse_bg(out, tag, temps, supplies, eq)
 
 
@@ -230,7 +229,7 @@ def parse_bg(out: str, tag, temps, supplies, eq=EQ_NOM) -> dict:
                          f"{VPC_RANGE[0]}..{VPC_RANGE[1]} V (the copies' vce_max is 1.6 V)")
     if t["r1"].min() <= 0 or t["beta"].min() <= 1:
         raise BenchError(f"bandgap ({tag}): R1 {t['r1'].min():.4g} ohm, beta {t['beta'].min():.4g}: "
-                         f"not a resistor and a transistor (check RES_DEV and HBT_DEV)")
+                         f"not a resistor and a transistor (the probes XPR, XQB of benches/model_bg.sp)")
     return t
 
 

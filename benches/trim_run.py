@@ -72,6 +72,11 @@ FINAL = ("60u", "70u")      # averaging window of a measurement
 EARLIER = ("50u", "60u")    # the window before it, for the settling check
 LAST = ("69u", "70u")       # equilibrium at the end
 SETTLED = 2e-4              # 0.02 %: the outputs may move no more than this between the two windows
+# IPTAT's own bound: 0.1 %, a tenth of its tightest rows (iptat_line, iptat_linearity: 1 %). At
+# 0.02 % 28 of 30 slow samples stopped in the CI run of a940158: IPTAT moved 0.031 % between the
+# windows (9.2977 -> 9.3007 uA, slow, sample 1) while the IOUTs met 0.02 %; IPTAT carries the
+# core's slow settling at ~2.4x the bandgap's relative size (its gain from dVBE).
+IPTAT_SETTLED = 1e-3
 
 TEMPS = [-40.0, 0.0, 27.0, 85.0, 125.0]
 SUPPLIES = [2.7, 3.3, 3.6]
@@ -229,7 +234,7 @@ class Part(NgspiceDut):
                                f"({early:.6e} A at 50..60 us, {late:.6e} A at 60..70 us)")
             result.append(late)
         iptat = self.meas("iptat", IPTAT, FINAL)
-        if not iptat > 0 or abs(self.meas("iptat_e", IPTAT, EARLIER) / iptat - 1) > SETTLED:
+        if not iptat > 0 or abs(self.meas("iptat_e", IPTAT, EARLIER) / iptat - 1) > IPTAT_SETTLED:
             raise SimError(f"code {code} at {self.vsup} V, {self.temp} C: IPTAT not settled or not sinking ({iptat:.6e} A)")
         return result, -self.meas("idd", "i(vdd)", FINAL), iptat
 

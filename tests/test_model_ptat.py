@@ -156,17 +156,20 @@ def test_fixture_parses_and_agrees():
     (lambda s: s.replace("@bg 125 3.6", "@bg 120 3.6"), "no record"),                   # a point missing
     (lambda s: s.replace("d6 = 8.500000e-01", "d6 = 1.700000e+00", 1), "vce_max"),     # PC too high
     (lambda s: s.replace("d5 = 1.005874e-05", "d5 = 1.005874e-09", 1), "IPTAT"),       # no IPTAT
-    (lambda s: s.replace("d8 = 6.373199e+02", "d8 = 0.000000e+00", 1), "HBT_DEV"),     # not a beta
+    (lambda s: s.replace("d8 = 6.373199e+02", "d8 = 0.000000e+00", 1), "XQB"),         # not a beta
 ])
 def test_fixture_faults_fail_plainly(edit, reason):
     with pytest.raises(MR.BenchError, match=reason):
         MR.parse_bg(edit(fixture_text()), "fixture", TEMPS, SUPPLIES)
 
 
-def test_deck_fills_the_device_paths():
+def test_deck_reads_r1_and_beta_from_probes():
+    """The drawn core's extracted netlist names its devices by number (CI run of a940158: the
+    model bench stopped on @n.xdut.xcore.xr1.nr1), so the deck reads no device inside the core."""
     text = (ROOT / "benches" / "model_bg.sp").read_text()
     assert "bypb iptat hr_bandgap" in text and "XLP iptat iptat ipts ipts sg13_hv_pmos w=4u l=2u" in text
-    assert text.count("$RESDEV") == 3 and text.count("$HBTDEV") == 3
+    assert "@n.xdut" not in text and "@q.xdut" not in text and "$RESDEV" not in text
+    assert text.count("let d7 = 1 / i(vprm)[n]") == 2 and text.count("let d8 = i(vqbc)[n] / i(vqbb)[n]") == 2
 
 
 # ---------------------------------------------------------------- the parameter file

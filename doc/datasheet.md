@@ -24,6 +24,7 @@ with wcs passives, 2.7 V, −40 C), fast (ff with bcs passives, 3.6 V, 125 C); m
 | VDDD | supply | 1.08–1.32 V | supply of the trim code: feeds the level shifters' low side (and the trim register) |
 | TRIM4..TRIM0 | input | VDDD logic | trim code 0..31, 16 mid-code; the current rises about 1.4 % a code. With VDDD absent the macro runs at code 16 |
 | IOUT3..IOUT0 | output | 0.8 V to VDD | four 10 µA sinks |
+| IPTAT | output | 0.8 V to VDD | one sink proportional to absolute temperature, about 10 µA at 27 C; not trimmed |
 
 Trim register `horiref_trim_reg` (rtl/horiref_trim_reg.sv; the kit's standard cells on VDDD):
 

@@ -662,3 +662,13 @@ folder, not kept.
     the ramps (slope 1333 ppm/K, linearity 41 %). Cause not traced (state that ngspice keeps
     from the transient into the next .dc). Fix: `reset` before the 27 C part; the deck's
     figures then agree with the bandgap deck's and the tuning runs (10.042 µA, 3254 ppm/K).
+79. **k = 6 leaves IPTAT's ±20 % window a tail** (M1; `signoff sim signoff/horiref.toml model
+    --corner tt --schematic` on the tree of 87fe68f). The model's population (eq. 5, the 100 seeds'
+    σ's: σ(VA − VB) 0.72 mV, σ(R1) 0.38 %) gives IPTAT 10.045 µA at 27 C, σ 6.55 % (the seeds'
+    own 6.35 %; M1's hand figure 15.6 %/√6 = 6.37 %), slope 3257 ppm/K with σ 49 ppm/K, and its
+    99.73rd percentile of |IPTAT/10 µA − 1| at 21.1 %: 99.59 % of 10⁵ parts inside ±20 %. h13a's
+    seeds put one of 100 (seed 1099) at +20.09 %. The same population's IOUT total error fell from
+    2.90 % to 2.06 % (σ(VTAP) 2.18 → 1.13 %, slope σ 68.7 → 30.9 ppm/K; note 76): the stretch row
+    model_total_error is met at tt there. Open in issue 13: k = 8 (σ ~5.5 %, 14 × 8 = 112 units,
+    the drawn array 16 × 9) or a smaller share of the amplifier's offset in IPTAT, argued against
+    the array's area and every bench's run time; the rows judge the samples as they come.
