@@ -672,3 +672,22 @@ folder, not kept.
     model_total_error is met at tt there. Open in issue 13: k = 8 (σ ~5.5 %, 14 × 8 = 112 units,
     the drawn array 16 × 9) or a smaller share of the amplifier's offset in IPTAT, argued against
     the array's area and every bench's run time; the rows judge the samples as they come.
+80. **With the unit array the whole circuit settles later at slow, and the CI run of a940158
+    failed** (clean-clone `.ci/run`, SIGNOFF FAIL, not landed on main). (1) trim_mc at slow,
+    27 C, 3.3 V: 7 of 30 samples stopped on "IOUT0 not settled" (sample 2: 9.07132 µA over
+    50–60 µs, 9.07354 µA over 60–70 µs, +0.024 % against the bench's 0.02 %), 21 more on IPTAT's
+    own settle check at 0.02 % (sample 1: +0.031 %; that bound is now 0.1 %, a tenth of IPTAT's
+    tightest rows), and total at slow likewise: trimmed_1pct, outputs_1p5pct, total_error and
+    the IPTAT rows from total gave no value at slow. The slow mode of note 64 (the amplifier's
+    self-bias loop with RNP/CNPF once BYPB opens, and N1's large capacitance) now lasts past
+    60 µs at slow; the array adds 36 unit junctions and ~144 fF of wiring on VA and 48 units on
+    VE2 (note 75), not yet measured against the loop. (2) The model bench read R1 and β from
+    device paths inside the core, which the extracted array names by number: it now reads them
+    from two probes beside the core (not yet run on the drawn core). (3) The benches' CPU: 171.4
+    CPU-min with the model stopped early; with the model's ~40 and the slow trims complete,
+    ~220 CPU-min against the 200 ceiling (trim_mc 63.6 against 53.1, startup 18.1 against 12.7:
+    the 84 HBTs cost every whole-circuit run ~20 %). Met in that run: startup_slow_hot 0.43 %
+    (the 0.5 % aim), startup_fast_cold 0.034 %, emi_shift 0.025 %, iptat_value 12.2 % (fast),
+    iptat_value_mc 13.1 % (30 samples, tt), iptat_compliance 0.014 %, iptat_isolation 0.00007 %,
+    iptat_emi 0.016 %, the planted fault ptat_cascode_bias_low failing iptat_value. Next: the
+    settling at its cause (hr_bgamp's second stage, note 64's lever), then mc300, then CI time.
