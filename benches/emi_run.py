@@ -8,7 +8,12 @@ RF-ridden VDD pin itself (the loads are used so), through its own 0 V ammeter.
 No DC operating point of the whole circuit is on the bench's path (R5): one transient from the
 supply ramp (0 -> vdd in 10 us through the choke, code 16 from t = 0, no operating point: uic),
 settled to 40 us, RF off 40..50 us (the RF-off average; each half is printed, R3), RF on from
-50 us, settled 10 us, the RF-on average 60..70 us; a fixed step of 1/25 of the RF period. (The
+50 us, settled 10 us, the RF-on average 60..70 us. Steps: at most TMAX_START (40 ns, 1/25 of the
+1 MHz period) throughout; once the RF is on, ngspice's truncation-error control sets shorter
+steps at 10 and 100 MHz. The bench counts the time points over the RF-on window's whole periods
+and asks for at least MIN_POINTS_PER_PERIOD (25) a period, the density of the fixed step of 1/25
+of the RF period that every run took until issue 13; short of it, the transient runs again at
+that fixed step (design note 73: 28 points a period at 100 MHz, tt, in half the time). (The
 RF-off window was 30..40 us until issue 12: with the bias gates' RC bypass released after the
 start-up, the whole circuit settles to 0.01 % only by ~40 us at slow; design note 64.) The
 generator is calibrated without an operating point of the macro: its first amplitude comes from
@@ -97,6 +102,8 @@ def start(folder: Path, vdd: str) -> list[str]:
 # --- the bench itself (R5): one transient from the supply ramp ---
 T_ON = 50e-6            # RF on
 T_END = 70e-6
+TMAX_START = 40e-9      # s, the step cap of every run: 1/25 of the 1 MHz period, the ramp's and start-up's
+MIN_POINTS_PER_PERIOD = 25
 PIN_TARGET = 0.306      # V, the amplitude at the pin that the generator aims at
 PIN_OK = (0.300, 0.312)  # V, the pin amplitude accepted: at least the specification's 300 mV
 # The macro's pin to ground as C_PIN_EST in parallel with R_PIN_EST, a first guess for the generator
@@ -135,11 +142,12 @@ def network_gain(folder: Path, f: float) -> float:
     return float(m.group(1))
 
 
-def transient(folder: Path, vdd: str, f: float, amp: float, name: str) -> None:
-    """The whole circuit from the supply ramp, RF of generator amplitude amp from T_ON."""
+def transient(folder: Path, vdd: str, f: float, amp: float, name: str, fixed: bool = False) -> None:
+    """The whole circuit from the supply ramp, RF of generator amplitude amp from T_ON; steps of at
+    most TMAX_START, or (fixed) of 1/25 of the RF period throughout."""
     text = circuit(f"PWL(0 0 10u {vdd})").replace(
         "Vgen g 0 DC 0 AC 1 SIN(0 0 {f_emi} 12u 0 0)", f"Vgen g 0 DC 0 SIN(0 {amp:.6g} {{f_emi}} {T_ON:g} 0 0)")
-    tmax = 1.0 / (25.0 * f)
+    tmax = 1.0 / (25.0 * f) if fixed else TMAX_START
     control = "\n".join([
         ".control", NO_OP_FALLBACK, "set wr_singlescale", "set wr_vecnames",
         "save " + " ".join(SAVE),
@@ -150,16 +158,34 @@ def transient(folder: Path, vdd: str, f: float, amp: float, name: str) -> None:
     run(folder, name, text + "\n" + control)
 
 
+def points_per_period(t, f: float) -> float:
+    """Time points a period over the whole RF periods of the RF-on window (emi_post.ON)."""
+    import emi_post  # noqa: E402
+    from horiref import emi  # noqa: E402
+    lo, hi = emi.whole_periods(emi_post.ON, f)
+    return sum(1 for x in t if lo <= x <= hi) / ((hi - lo) * f)
+
+
 def main() -> int:
     folder = Path(env("SIGNOFF_DIR"))
     vdd = env("SIGNOFF_VDD")
     f = float(env("SIGNOFF_F_EMI"))
     import emi_post  # noqa: E402  (the record's reader and peak measure)
     amp = PIN_TARGET / network_gain(folder, f)
+    # at 1 MHz (and below) the cap is itself 1/25 of the period: the fixed step of the first cut
+    fixed = 1.0 / (25.0 * f) >= TMAX_START
     for attempt in range(3):
         name = f"emi_rec_{attempt}"
-        transient(folder, vdd, f, amp, name)
+        transient(folder, vdd, f, amp, name, fixed)
         rec = emi_post.load(folder / f"{name}.txt")
+        density = points_per_period(rec["v(vdd)"][0], f)
+        print(f"calibration {attempt}: {density:.1f} time points a period over the RF-on window", file=sys.stderr)
+        if density < MIN_POINTS_PER_PERIOD and not fixed:
+            fixed = True
+            name = f"emi_rec_{attempt}_fixed"
+            transient(folder, vdd, f, amp, name, fixed)
+            rec = emi_post.load(folder / f"{name}.txt")
+            density = points_per_period(rec["v(vdd)"][0], f)
         pin = emi_post.peak(*rec["v(vdd)"], emi_post.ON, f)
         print(f"calibration {attempt}: generator {amp:.5g} V gives {1e3 * pin:.2f} mV at the pin", file=sys.stderr)
         if PIN_OK[0] <= pin <= PIN_OK[1]:
@@ -169,6 +195,8 @@ def main() -> int:
         raise SystemExit(f"emi_run: the pin amplitude stays off {PIN_OK} V after three runs")
     (folder / "emi_rec.txt").write_bytes((folder / f"{name}.txt").read_bytes())
     print(f"generator_v = {amp:.6g}")
+    print(f"points_per_period = {density:.2f}")
+    print(f"fixed_step = {int(fixed)}")
     print(f"calibration_runs = {attempt + 1}")
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "emi_post.py")], capture_output=True, text=True)
     sys.stdout.write(done.stdout)

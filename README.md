@@ -51,7 +51,9 @@ runs with the two own rows), startup_static 8.5, total 6.6 (on Sparse 1.3), trim
 rout 1.6, whole 1.3, bg_step 1.2, stab_vi 1.2, idd 0.8, logic_flow 0.6, stab_bg 0.1: 196.6 min,
 and the planted faults' runs 2.9 min: 199.5 CPU-min against the 200 CPU-min ceiling
 (architecture.md, CI budget). Issues 13–15 add rows, so their time must come from savings in
-these benches first.
+these benches first. The emi bench now caps its step at 40 ns through the start and leaves the
+RF-on steps to ngspice's truncation-error control, with a check of at least 25 points a period
+(design note 73): its 100 MHz runs take about half their time.
 
 | row | limit | figure (worst) | where | state |
 |---|---|---|---|---|

@@ -578,3 +578,16 @@ folder, not kept.
     figure is the run's). Issues 13–15 add HBT units to every whole-circuit run and new rows,
     so they must first take time out of the long benches (emi's 100 MHz runs step at 1/25 of
     the RF period through the 50 µs before the RF starts; trim_mc; model).
+73. **The emi bench's step: a cap through the start, truncation-error control under RF** (M4,
+    issue 13). Every emi run stepped at 1/25 of the RF period from t = 0, so at 100 MHz the 50 µs
+    before the RF took 0.4 ns steps (13.5 min a run at tt in the CI run of 1be2a2e, the longest
+    runs of CI). A scratch copy of that run's deck with a 40 ns cap throughout (1/25 of the 1 MHz
+    period, which the 1 MHz runs have always used through the same ramp and start-up) took
+    6.5 min on the same machine under load: ngspice's truncation-error control set 28 points a
+    period over the RF-on window (median step 0.34 ns, longest 0.55 ns), the RF-off halves read the
+    same to five digits (9.97929 / 9.97904 µA), the RF amplitudes at every node within 0.3 %, and
+    the output shift 0.0196 % against the fixed step's 0.0097 %: the figure's numerical
+    uncertainty at 100 MHz is about 0.01 pp, 1 % of the limit. benches/emi_run.py now caps every
+    run at 40 ns, counts the time points over the RF-on window's whole periods, prints it
+    (points_per_period), and below 25 a period runs the transient again at the fixed 1/25 of the
+    period (fixed_step = 1). At 1 MHz and below the step is the fixed one, as before.
