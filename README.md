@@ -42,6 +42,19 @@ vi_phase_margin 54.7° (slow, code 0; design note 70), bg_phase_margin 73.1°, m
 2.12 (limit 3), startup_slow_hot 0.926 %, startup_fast_cold 0.026 %, supply current 44.8 µA; the
 stretch row model_total_error stays missed (3.14–3.38 %, 3.38 % at fast; signoff/pending). Only
 the README's results follow 1be2a2e.
+
+**The CI run of commit 9c730a8** (the emi bench's step change, design note 73; `bash .ci/run`,
+empty HOME, clean clone, 2026-12-24 15:28–16:05 UTC, 37 min wall) **passed: exit 0, `SIGNOFF
+PASS` for both configurations**, with the same figures but emi_shift 0.0196 % (worst; 0.0107 %
+with the fixed step). Its run times are no clean measure: two processes of an earlier scratch
+run on this machine (a model bench and a trim_mc) were still running during part of it. The emi
+bench's nine runs summed 29.7 min there against 45.7 min in the run of 1be2a2e.
+
+**Issue 13 (the core's unit array and IPTAT) is on branch `i13`, not on main**: its CI run
+(commit a940158) failed, because the whole circuit with the unit array settles later at slow
+(trim_mc and total stopped on their settle checks) and the model bench read device names that
+the extracted array does not keep. What it holds and what is open: branch i13's design notes
+74–80.
 The table below is the CI run of 9f49068, before the repairs; the figures of the repairs follow it.
 
 Each bench's run time in the CI run of 1be2a2e (runs are single-threaded; the sum of each run's
