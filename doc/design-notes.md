@@ -591,3 +591,14 @@ folder, not kept.
     run at 40 ns, counts the time points over the RF-on window's whole periods, prints it
     (points_per_period), and below 25 a period runs the transient again at the fixed 1/25 of the
     period (fixed_step = 1). At 1 MHz and below the step is the fixed one, as before.
+74. **Issue 13's first landing failed and was taken back to a branch** (the CI run of a940158 on
+    the unit array and IPTAT; branch i13, whose own notes 74–80 record its runs and will be
+    renumbered when it lands). Cause: with Q1 as six units, Q2 as 48 and 30 IPTAT copies the
+    whole circuit settles later at slow: 7 of 30 trim_mc samples at slow, 27 C, 3.3 V moved
+    +0.024 % between 50–60 and 60–70 µs against the bench's 0.02 %, and total at slow gave no
+    value; the model bench read device paths inside the core that the extracted array names by
+    number. Main keeps the cells of issue 12. Fix (open, issue 13): the settling at its cause
+    (note 64's lever, hr_bgamp's second stage), the model's probes beside the core (on i13),
+    then the landing with its CI. Also this session: doc/records/crossings-emi.txt, cited by
+    note 71, was left out of its commit and is now committed; the emi bench's step check has a
+    test with known answers (tests/test_emi_steps.py).
