@@ -50,6 +50,11 @@ with the fixed step). Its run times are no clean measure: two processes of an ea
 run on this machine (a model bench and a trim_mc) were still running during part of it. The emi
 bench's nine runs summed 29.7 min there against 45.7 min in the run of 1be2a2e.
 
+**The CI run of commit 79ce28c** (main's head before issue 13 lands; `bash .ci/run`, empty HOME,
+clean clone, 2026-12-24 17:22–18:05 UTC, 43 min wall) **passed: exit 0, `SIGNOFF PASS` for both
+configurations**. Its run times are no clean measure either: for its first 40 minutes up to eight
+single-threaded scratch probes of the bandgap's settling (issue 13) shared the 8 cores with it.
+
 **Issue 13 (the core's unit array and IPTAT) is on branch `i13`, not on main**: its CI run
 (commit a940158) failed, because the whole circuit with the unit array settles later at slow
 (trim_mc and total stopped on their settle checks) and the model bench read device names that
