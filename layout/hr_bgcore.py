@@ -157,7 +157,7 @@ class ResRow:
 # P = IPTAT's copies (XQP_1..30, collector PC, base VA), D = dummy: the unit's shapes without its
 # emitter window, collector and base bars shorted to the emitter's Metal on VSS, so that no device
 # is extracted there (as whole npn13G2 with every terminal on VSS, LVS dropped them but the 42 in
-# the extracted netlist made a dc sweep of the core alone 12x slower: design note 75).
+# the extracted netlist made a dc sweep of the core alone 12x slower: design note 76).
 # The 7 x 12 core is the same turned by 180 degrees about its centre (each unit's image is of its
 # own group), so every group's centroid is the array's centre and a linear gradient cancels in
 # Q2/Q1 and QP/Q1. Within that, the pairs were chosen so that the groups' second moments match

@@ -42,6 +42,24 @@ vi_phase_margin 54.7° (slow, code 0; design note 70), bg_phase_margin 73.1°, m
 2.12 (limit 3), startup_slow_hot 0.926 %, startup_fast_cold 0.026 %, supply current 44.8 µA; the
 stretch row model_total_error stays missed (3.14–3.38 %, 3.38 % at fast; signoff/pending). Only
 the README's results follow 1be2a2e.
+
+**The CI run of commit 9c730a8** (the emi bench's step change, design note 73; `bash .ci/run`,
+empty HOME, clean clone, 2026-12-24 15:28–16:05 UTC, 37 min wall) **passed: exit 0, `SIGNOFF
+PASS` for both configurations**, with the same figures but emi_shift 0.0196 % (worst; 0.0107 %
+with the fixed step). Its run times are no clean measure: two processes of an earlier scratch
+run on this machine (a model bench and a trim_mc) were still running during part of it. The emi
+bench's nine runs summed 29.7 min there against 45.7 min in the run of 1be2a2e.
+
+**The CI run of commit 79ce28c** (main's head before issue 13 lands; `bash .ci/run`, empty HOME,
+clean clone, 2026-12-24 17:22–18:05 UTC, 43 min wall) **passed: exit 0, `SIGNOFF PASS` for both
+configurations**. Its run times are no clean measure either: for its first 40 minutes up to eight
+single-threaded scratch probes of the bandgap's settling (issue 13) shared the 8 cores with it.
+
+**Issue 13 (the core's unit array and IPTAT) is on branch `i13`, not on main**: its CI run
+(commit a940158) failed, because the whole circuit with the unit array settles later at slow
+(trim_mc and total stopped on their settle checks) and the model bench read device names that
+the extracted array does not keep. What it holds and what is open: branch i13's design notes
+75–81.
 The table below is the CI run of 9f49068, before the repairs; the figures of the repairs follow it.
 
 Each bench's run time in the CI run of 1be2a2e (runs are single-threaded; the sum of each run's
@@ -51,7 +69,9 @@ runs with the two own rows), startup_static 8.5, total 6.6 (on Sparse 1.3), trim
 rout 1.6, whole 1.3, bg_step 1.2, stab_vi 1.2, idd 0.8, logic_flow 0.6, stab_bg 0.1: 196.6 min,
 and the planted faults' runs 2.9 min: 199.5 CPU-min against the 200 CPU-min ceiling
 (architecture.md, CI budget). Issues 13–15 add rows, so their time must come from savings in
-these benches first.
+these benches first. The emi bench now caps its step at 40 ns through the start and leaves the
+RF-on steps to ngspice's truncation-error control, with a check of at least 25 points a period
+(design note 73): its 100 MHz runs take about half their time.
 
 | row | limit | figure (worst) | where | state |
 |---|---|---|---|---|

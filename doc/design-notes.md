@@ -591,7 +591,17 @@ folder, not kept.
     run at 40 ns, counts the time points over the RF-on window's whole periods, prints it
     (points_per_period), and below 25 a period runs the transient again at the fixed 1/25 of the
     period (fixed_step = 1). At 1 MHz and below the step is the fixed one, as before.
-74. **IPTAT's model: 5 VT ln 8 / R1 alone misses by up to 2.2 %** (h13c, horiref/model.py eq. 5).
+74. **Issue 13's first landing failed and was taken back to a branch** (the CI run of a940158 on
+    the unit array and IPTAT; branch i13, whose own notes, 75–81 since it landed, record its runs). Cause: with Q1 as six units, Q2 as 48 and 30 IPTAT copies the
+    whole circuit settles later at slow: 7 of 30 trim_mc samples at slow, 27 C, 3.3 V moved
+    +0.024 % between 50–60 and 60–70 µs against the bench's 0.02 %, and total at slow gave no
+    value; the model bench read device paths inside the core that the extracted array names by
+    number. Main keeps the cells of issue 12. Fix (open, issue 13): the settling at its cause
+    (note 64's lever, hr_bgamp's second stage), the model's probes beside the core (on i13),
+    then the landing with its CI. Also this session: doc/records/crossings-emi.txt, cited by
+    note 71, was left out of its commit and is now committed; the emi bench's step check has a
+    test with known answers (tests/test_emi_steps.py).
+75. **IPTAT's model: 5 VT ln 8 / R1 alone misses by up to 2.2 %** (h13c, horiref/model.py eq. 5).
     An ideal-loop core of the kit's devices (tests/cases/ptat_core_check.sp: 6 / 48 / 30 unit
     npn13G2, hr_bgcore's rppd sizes, PC at 0.85 V, typ libraries; run by hand, not the project's
     cells) carries 7.83 / 10.06 / 13.21 µA at −40 / 27 / 125 C, slope 3270 ppm/K at 27 C. The
@@ -608,7 +618,7 @@ folder, not kept.
     10.054 µA; no measured σ of VA − VB yet: with 1 mV assumed, 21.7 % and 99.52 %, slope σ
     68 ppm/K). So k = 6 holds the window at 3σ only to first order; the measured σ of VA − VB and
     of R1 from the 100 seeds, once the cells land, decide it.
-75. **hr_bgcore's HBT array, drawn: the first LVS found 17 unit bases open** (layout branch h13b,
+76. **hr_bgcore's HBT array, drawn: the first LVS found 17 unit bases open** (layout branch h13b,
     `signoff extract signoff/horiref_core.toml hr_bgcore`). Cause: the drawing's loop over unit
     rows laid each row's VA and VE2 tracks in the channel above the row, but a unit's base stub
     runs down to the channel below it; every base of the bottom unit row and those of units whose
@@ -627,20 +637,20 @@ folder, not kept.
     shorted on Metal1 (with 0.05 um round the contact bars, CntB.h1, which the kit's deck waives
     inside a device only): 84 HBTs extracted, the sweep 8.9 s, DRC clean, LVS 134 devices
     (build/h13b/so6).
-76. **The unit array's gain, from 100 seeds** (M1; helper h13a, schematic, tt, 3.3 V; the model's
+77. **The unit array's gain, from 100 seeds** (M1; helper h13a, schematic, tt, 3.3 V; the model's
     bandgap seeds 1001–1100 as benches/model_run.py draws them, model_bg.sp at −40/27/125 C with
     IPTAT recorded, run by a scratch copy of its run_bg in build/run/mc). Before (cells of
     9d7d176, one Q1 unit): σ(VTAP) 2.47 %, slope σ 82.0 ppm/K (note 58's 2.18 % and 68.7 ppm/K
     were the extracted core of 889c6b4). After (k = 6, l2 = 443.2u): σ(VTAP) 1.13 %, slope σ
     30.9 ppm/K: 2.2× and 2.7× less. The √6 = 2.45 of M1 is not all there because the array is
     no longer nearly all of it: the seeds' VA − VB at 27 C is 0.72 mV rms (hr_bgamp's pair; the
-    first measured figure that note 74 asked for), ×(1 + R2/R1) ≈ 9.4 onto VBG = 0.62 %, and the
+    first measured figure that note 75 asked for), ×(1 + R2/R1) ≈ 9.4 onto VBG = 0.62 %, and the
     array's hand figure VT·10 %·√(9.26²/6 + 8.26²/48)/VBG = 0.94 %: RSS 1.13 %, as measured. The
     amplifier's offset is now ~30 % of σ(VTAP)²; the next step on σ is its pair, not more units.
     IPTAT(27 C): σ 6.35 % (M1's 15.6 %/√6 = 6.37 %), slope σ 43.1 ppm/K; the seeds range
-    −16.7..+20.1 %: seed 1099 lies 0.09 % over the +20 % window (one in 100, ~3.2σ), as note 74's
+    −16.7..+20.1 %: seed 1099 lies 0.09 % over the +20 % window (one in 100, ~3.2σ), as note 75's
     model foresaw (99.64 % inside).
-77. **The bandgap's operating point failed with hr_ptat's first draft** (bandgap deck with the
+78. **The bandgap's operating point failed with hr_ptat's first draft** (bandgap deck with the
     IPTAT load, tt, schematic, l2 = 437u; build/run/tune/a): Newton, gmin and source stepping
     all stopped with VBG at 66 nV, the zero state (the .dc temp sweep of the same deck then
     converged). The draft had MB2 at 1u/2u, the PC clamp and the rhigh bias resistor. Each of:
@@ -656,23 +666,23 @@ folder, not kept.
     sample 8's zero-state op failing (build/run/bgs_tt2). The cells of 9d7d176 on the same bench
     and seeds: (a) stopped at 1.33–1.34 V in samples 4 and 5 (build/run/bgs_base); the tt
     samples of this bench were not recorded before (make blocks runs it at fast, −40 C).
-78. **ptat.sp read IPTAT 37 % high over temperature after its transients** (tt, schematic,
+79. **ptat.sp read IPTAT 37 % high over temperature after its transients** (tt, schematic,
     build/run/ptat_tt): the .dc temp sweep that followed the two ramps gave 13.7 µA at 27 C
     against 10.04 µA from the operating point just before it and from the same sweep without
     the ramps (slope 1333 ppm/K, linearity 41 %). Cause not traced (state that ngspice keeps
     from the transient into the next .dc). Fix: `reset` before the 27 C part; the deck's
     figures then agree with the bandgap deck's and the tuning runs (10.042 µA, 3254 ppm/K).
-79. **k = 6 leaves IPTAT's ±20 % window a tail** (M1; `signoff sim signoff/horiref.toml model
+80. **k = 6 leaves IPTAT's ±20 % window a tail** (M1; `signoff sim signoff/horiref.toml model
     --corner tt --schematic` on the tree of 87fe68f). The model's population (eq. 5, the 100 seeds'
     σ's: σ(VA − VB) 0.72 mV, σ(R1) 0.38 %) gives IPTAT 10.045 µA at 27 C, σ 6.55 % (the seeds'
     own 6.35 %; M1's hand figure 15.6 %/√6 = 6.37 %), slope 3257 ppm/K with σ 49 ppm/K, and its
     99.73rd percentile of |IPTAT/10 µA − 1| at 21.1 %: 99.59 % of 10⁵ parts inside ±20 %. h13a's
     seeds put one of 100 (seed 1099) at +20.09 %. The same population's IOUT total error fell from
-    2.90 % to 2.06 % (σ(VTAP) 2.18 → 1.13 %, slope σ 68.7 → 30.9 ppm/K; note 76): the stretch row
+    2.90 % to 2.06 % (σ(VTAP) 2.18 → 1.13 %, slope σ 68.7 → 30.9 ppm/K; note 77): the stretch row
     model_total_error is met at tt there. Open in issue 13: k = 8 (σ ~5.5 %, 14 × 8 = 112 units,
     the drawn array 16 × 9) or a smaller share of the amplifier's offset in IPTAT, argued against
     the array's area and every bench's run time; the rows judge the samples as they come.
-80. **With the unit array the whole circuit settles later at slow, and the CI run of a940158
+81. **With the unit array the whole circuit settles later at slow, and the CI run of a940158
     failed** (clean-clone `.ci/run`, SIGNOFF FAIL, not landed on main). (1) trim_mc at slow,
     27 C, 3.3 V: 7 of 30 samples stopped on "IOUT0 not settled" (sample 2: 9.07132 µA over
     50–60 µs, 9.07354 µA over 60–70 µs, +0.024 % against the bench's 0.02 %), 21 more on IPTAT's
@@ -681,7 +691,7 @@ folder, not kept.
     the IPTAT rows from total gave no value at slow. The slow mode of note 64 (the amplifier's
     self-bias loop with RNP/CNPF once BYPB opens, and N1's large capacitance) now lasts past
     60 µs at slow; the array adds 36 unit junctions and ~144 fF of wiring on VA and 48 units on
-    VE2 (note 75), not yet measured against the loop. (2) The model bench read R1 and β from
+    VE2 (note 76), not yet measured against the loop. (2) The model bench read R1 and β from
     device paths inside the core, which the extracted array names by number: it now reads them
     from two probes beside the core (not yet run on the drawn core). (3) The benches' CPU: 171.4
     CPU-min with the model stopped early; with the model's ~40 and the slow trims complete,
