@@ -32,7 +32,7 @@
 *   V_OS / V_D = (g_p/2) V_CM |Y| / g_m = 0.013 (10 MHz), 0.016 (100 MHz): the ~1 mV of RF that
 *   reaches VA - VB (emi bench, bg_rf_mv) gives <= 16 uV, six times under the 0.1 mV bound, so no
 *   RC is added at VA/VB (it would sit inside the loop). horiref/emi.py holds this pair as BG_PAIR.
-* Compensation: CC (cap_cmim, ~1 pF) from N1 to OUT; loop UGF ~ beta gm1 / (2 pi CC) with
+* Compensation: CC (cap_cmim, ~0.5 pF) from N1 to OUT; loop UGF ~ beta gm1 / (2 pi CC) with
 *   beta = (VB - VA)/VBG ~ 0.05 small-signal, so the loop is slow and easy; stab_bg measures it.
 
 .subckt hr_bgamp VDD VSS INP INN OUT IBN KICK BYPB KON KONB
@@ -129,8 +129,21 @@ XM3CB P7 KICK VSS VSS sg13_hv_nmos w=2u l=16u
 * The ratio keeps M6's share of M7 nearly constant over corners (M6 ratio above).
 XMP7D P7 P7 VDD VDD sg13_hv_pmos w=2u l=4u
 XM7 OUT P7 VDD VDD sg13_hv_pmos w=34u l=4u ng=17
-* CC: Miller capacitor N1 -> OUT, 26u x 26u cap_cmim ~ 1.0 pF.
-XCC N1 OUT cap_cmim w=26u l=26u
+* CC: Miller capacitor N1 -> OUT, 18u x 18u cap_cmim ~ 0.5 pF (26u x 26u, ~1.0 pF, until issue 13).
+*   Why smaller: the bias loop (R8: VBG -> RB -> IB -> tail -> M1's share -> M3C -> M7, 17 x
+*   half the tail into OUT) is positive feedback, ~0.6 of the output node's conductance, and slow
+*   through RNP/CNPF and NP/P7's capacitors; it puts a pole-zero doublet into the bandgap loop
+*   between ~5 and ~60 kHz (loop phase -117 deg at 25 kHz, ss, 27 C, 3.3 V; with IB fed from a fixed
+*   source instead of VBG the doublet is gone and the phase stays at -86 deg: scratch copies of
+*   stab_bg, design note 82). With 1 pF the loop crossed at 55 kHz, inside the doublet: the whole
+*   circuit rang after the start-up at ~28 kHz with a 6.5 us decay (whole-circuit probe at ss,
+*   27 C, 3.3 V: IOUT0 -0.019..-0.024 % between 50-60 us and 60-70 us in two samples, the trim
+*   bench's settle bound 0.02 %). 0.5 pF puts the crossing at 80-100 kHz, above the doublet's zero,
+*   where the phase has recovered: stab_bg (drawn, tt / slow / fast) 76.0 / 76.4 / 74.2 deg (1 pF:
+*   75.5 / 75.8 / 73.7 on the schematic), bg_step 2.4..3.0 %, and the same probe, drawn, four
+*   samples: 0.001..0.009 % between the two windows. 0.7 pF (22u) left 0.006..0.014 % on the
+*   schematic; 2 pF (32u) rang longer.
+XCC N1 OUT cap_cmim w=18u l=18u
 * --- bypass (held to the rail at RF) ---
 * NP, NB: 15u x 15u cap_cmim ~ 0.34 pF each. P7 (F2): 51u x 51u ~ 3.9 pF, so that the drawn
 * coupling onto P7 (extraction of layout/hr_bgamp.py: OUT 15 fF, VSS 12 fF, KICK 8 fF; 20, 7.5 and

@@ -43,7 +43,7 @@ M34_HALF = dict(w=2.0, l=16.0, ng=1)           # M3, M4, M3C: two halves each of
 M6 = dict(w=19.0, l=16.0, ng=2)
 MP7D = dict(w=2.0, l=4.0, ng=1)
 M7 = dict(w=34.0, l=4.0, ng=17)
-CC = dict(w=26.0, l=26.0)
+CC = dict(w=18.0, l=18.0)
 CBYP = dict(w=15.0, l=15.0)                    # CNP, CNB
 CP7 = dict(w=51.0, l=51.0)                     # XCP7 (F2: 3.9 pF)
 CNPF = dict(w=42.0, l=42.0)                    # XCNPF (F1)
@@ -146,7 +146,7 @@ def draw(ly):
     cnp_b, cnp_t = cap_terms(top, 26.0, YC, CBYP["w"], CBYP["l"], 13.0, 5.0)
     cnb_b, cnb_t = cap_terms(top, 68.0, YC, CBYP["w"], CBYP["l"], 13.0, 5.0)
     # CC at the right, its terminals straight on the N1 and OUT tracks
-    XCC = 90.0
+    XCC = 116.0 - CC["w"]   # right edge (and N1's tab) where the 26u CC had it: the OUT track ends left of it
     cc_b, cc_t = cap_terms(top, XCC, 22.0, CC["w"], CC["l"], ty["OUT"] - 22.0, ty["OUT"] - 22.0)
 
     # ------------------------------------------------------------------ TAIL well: the pair

@@ -701,3 +701,32 @@ folder, not kept.
     iptat_value_mc 13.1 % (30 samples, tt), iptat_compliance 0.014 %, iptat_isolation 0.00007 %,
     iptat_emi 0.016 %, the planted fault ptat_cascode_bias_low failing iptat_value. Next: the
     settling at its cause (hr_bgamp's second stage, note 64's lever), then mc300, then CI time.
+82. **The slow mode after the start-up was the bias loop's doublet, with the bandgap loop
+    crossing inside it** (M2, R8; issue 13). A whole-circuit probe (a scratch deck like
+    startup_wave, writing VBG, VA, VB, NP, NPF, N1, P7, BYPB, VTAP, PC and IOUT0 to 150 µs; ss,
+    two samples) found the same ring on main's cells and on the unit array: IOUT0 and VBG swing
+    at ~28 kHz with a 6.5 µs decay (VBG +4.3 mV at 32 µs, −0.27 mV at 50 µs, +17 µV at 68 µs:
+    16× a half period) from the kick on, through BYPB's release; at 27 C, 3.3 V IOUT0 moved
+    0.014–0.024 % between 50–60 and 60–70 µs (the unit array) and 0.010–0.019 % (main's cells at
+    −40 C, 2.7 V), against the trim bench's 0.02 %: the array only nudged a margin that was
+    already thin. Cause, from scratch copies of stab_bg at ss, 27 C, 3.3 V: the loop's phase fell
+    to −117° at 25 kHz and came back to −98° at 100 kHz, a pole-zero doublet between ~5 and
+    ~60 kHz, and the loop crossed at 55 kHz, inside it. The doublet is the amplifier's bias loop
+    (R8): VBG → RB → IB → the tail → M1's half → M3C → MP7D → M7, 17 × half the tail into OUT, is
+    positive feedback worth ~0.6 of the output node's conductance (the loop gain below the
+    doublet fell 7.5 dB with it broken), slowed by RNP/CNPF and NP's and P7's capacitors. With
+    IB fed from a fixed 1.09 V source instead of VBG the phase stayed at −86° to 60 kHz and the
+    margin read 94°; with BYPB held low (RNP shorted) the doublet stayed (63°), so it is not
+    RNP/CNPF alone. Fix: the bandgap loop crosses above the doublet's zero, where its phase has
+    recovered: CC 1.0 → 0.5 pF (26u → 18u square, drawn at the same right edge so that N1's tab
+    stays clear of the OUT track: the first redraw at the old corner shorted N1 to OUT, LVS found
+    it). After, drawn: stab_bg 76.0 / 76.4 / 74.2° at tt / slow / fast (crossing 95 / 81 / 99 kHz;
+    was 75.5 / 75.8 / 73.7° on the schematic with 1 pF), bg_step 2.4–3.0 %; the probe at ss, 27 C,
+    3.3 V, four samples: 0.001–0.009 % between the two windows; trim_mc at slow, 8 samples, all
+    settled (trimmed 0.06–0.64 %, outputs 0.17–0.74 %); startup_slow_hot 0.17–0.56 % in 30
+    samples (sample 24 over the 0.5 % aim; 0.19–0.93 % on main's cells, 0.43 % worst in the CI
+    run of a940158); emi at slow, 1 / 10 / 100 MHz: shift 0.003 / 0.010 / 0.009 %, iptat_emi up
+    to 0.012 %, the RF-off drift 0.009 % (all `signoff sim signoff/horiref.toml ... --corner slow`
+    on this tree, drawn leaves extracted). On the schematic 0.7 pF left 0.006–0.014 % between the
+    windows and 2 pF rang longer. The bias loop itself stays (it is what makes the tail track
+    the core over corners); removing it would need a bias for M7 that does not follow VBG.
