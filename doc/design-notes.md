@@ -706,10 +706,10 @@ folder, not kept.
     startup_wave, writing VBG, VA, VB, NP, NPF, N1, P7, BYPB, VTAP, PC and IOUT0 to 150 µs; ss,
     two samples) found the same ring on main's cells and on the unit array: IOUT0 and VBG swing
     at ~28 kHz with a 6.5 µs decay (VBG +4.3 mV at 32 µs, −0.27 mV at 50 µs, +17 µV at 68 µs:
-    16× a half period) from the kick on, through BYPB's release; at 27 C, 3.3 V IOUT0 moved
-    0.014–0.024 % between 50–60 and 60–70 µs (the unit array) and 0.010–0.019 % (main's cells at
-    −40 C, 2.7 V), against the trim bench's 0.02 %: the array only nudged a margin that was
-    already thin. Cause, from scratch copies of stab_bg at ss, 27 C, 3.3 V: the loop's phase fell
+    16× a half period) from the kick on, through BYPB's release (schematic). IOUT0 moved between
+    50–60 and 60–70 µs 0.014–0.024 % on the unit array at 27 C, 3.3 V, and at −40 C, 2.7 V
+    0.011–0.018 % on the array against 0.010–0.016 % on main's cells, while the trim bench allows
+    0.02 %: the array only nudged a margin that was already thin. Cause, from scratch copies of stab_bg at ss, 27 C, 3.3 V: the loop's phase fell
     to −117° at 25 kHz and came back to −98° at 100 kHz, a pole-zero doublet between ~5 and
     ~60 kHz, and the loop crossed at 55 kHz, inside it. The doublet is the amplifier's bias loop
     (R8): VBG → RB → IB → the tail → M1's half → M3C → MP7D → M7, 17 × half the tail into OUT, is
