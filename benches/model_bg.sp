@@ -21,6 +21,11 @@ model_bg: hr_bandgap alone for the model: VTAP, VBG and VA - VB at each temperat
 * 3.6 V did not converge with the defaults (100 and 50); the other decks keep the defaults (the
 * raised limits made the V-to-I deck 7x slower at tt, through its gmin steps)
 .option itl1=1000 itl2=1000
+* KLU (issue 13): with the drawn unit array (84 npn13G2, their self-heating on: the extracted
+* netlist drops selft=0, signoff/pending hbt_selft_extracted) a seed's run took 15.0 s on Sparse
+* 1.3 and 6.9 s on KLU, every printed figure the same within 2e-7 relative (seed 1010, tt, drawn;
+* design note 83). This deck runs .dc only (KLU breaks .noise, which stays in model_noise_bg.sp).
+.option klu
 VDD vdd 0 {vdd}
 XDUT vdd 0 vtap ibn bypb iptat hr_bandgap
 VLD vld 0 {vdd}
