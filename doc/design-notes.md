@@ -730,3 +730,24 @@ folder, not kept.
     on this tree, drawn leaves extracted). On the schematic 0.7 pF left 0.006–0.014 % between the
     windows and 2 pF rang longer. The bias loop itself stays (it is what makes the tail track
     the core over corners); removing it would need a bias for M7 that does not follow VBG.
+83. **The unit array's cost in CI, and three savings** (M4; issue 13). The CI run of a940158 put
+    the benches near 220 CPU-min against the 200 ceiling, and its model bench did not finish a
+    corner in its 30 minutes. Cause of the model's time: each of the 100 seeds of model_bg.sp
+    (the bandgap with the drawn array, 84 npn13G2 whose self-heating the extraction leaves on,
+    signoff/pending hbt_selft_extracted) took 15.0 s on Sparse 1.3, 8.9 s of it the operating
+    point at 125 C through gmin stepping ("The temperature limiting function received NaN") and
+    the rest the 166-point .dc temp sweep (seed 1010, tt, drawn; deck run by hand from the
+    bench's folder); main's core took a few seconds. Savings: (1) KLU in model_bg.sp: 6.9 s, every
+    figure the same within 2e-7 relative; the whole model bench at tt then took 25 min wall on a
+    machine loaded with make mc300 (7 processes) and printed total_err_abs_pct 2.09 %,
+    agree_pp 0.0006, IPTAT 10.044 µA and σ 6.56 % (its seeds' 6.36 %), yield 99.58 %;
+    `benches/model_run.py spread` of its parameters against the new mc300 record: |z| 0.73
+    (σ ratio 0.96, slope σ ratio 0.94). The bench's time-out is now 20 min × patience 3.
+    (2) startup.sp runs to 70 µs and takes its final value over 60–70 µs (was 100 µs, 80–100 µs):
+    with the loop above its doublet (note 82) IOUT0 over 60–70 µs lies within 0.0015 % of its
+    value at 140–150 µs (the probe of note 82, drawn, four samples), against the rows' 0.5 % aim
+    and 1 % limit. (3) op_run's seeding transient runs to 50 µs and its state is averaged over
+    48–50 µs (was 70 µs, 68–70 µs): the seeded operating point is Newton's from those node
+    voltages and must still match the transient within 0.05 % (SAME_OUT) and 50 µV, which the
+    transient meets with ~5× to spare at 50 µs on the probe. No figure's definition changed; the
+    trim benches' 50–70 µs windows stay (their settle check is the one note 82 was about).
