@@ -18,8 +18,14 @@ ptat: hr_bandgap's PTAT output IPTAT at one process corner (the Modes table's ip
 *                    corner's temperature: VDD and VLOAD ramped together, and VDD ramped with
 *                    VLOAD already up (the load's supply first); the HBT model's vce_max is 1.6 V
 *   pc_v             PC at the corner's operating point (near VBE(Q1), printed beside va_v)
+* Written (no figure): ptat_temp.txt, the 27 C part's .dc temp sweep at 3.3 V (-40..125 C, 1 K):
+*   temperature (C) and IPTAT (A) a line, the curve of doc/plot_iptat.png (make plots).
 * The corner's temperature is used first (compliance, ramps), then 27 C is set for the rest.
 .include $ROOT/cells/hr_bandgap.spice
+* Newton's iteration limits raised as in benches/model_bg.sp: with the drawn leaves extracted, at
+* slow, the compliance sweep and the 27 C temperature sweep stopped at a point where gmin stepping
+* failed with the defaults (100 and 50) (doc/design-notes.md, note 83)
+.option itl1=1000 itl2=1000
 VDD vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 XDUT vdd 0 vtap ibn bypb iptat hr_bandgap
 VEA vea 0 {vdd}
@@ -103,6 +109,9 @@ let line_pct = abs($i36v - $i27v)/i33v*100
 echo "iptat_ua = $&iptat_ua"
 echo "line_pct = $&line_pct"
 dc temp -40 125 1
+* the curve itself, for doc/plots.py (plot_iptat.png): temperature and IPTAT (A) at 3.3 V, 1 K
+* steps, in the run folder (a waveform: never committed)
+wrdata ptat_temp.txt i(vipt)
 let ip = i(vipt)
 * temperatures -40..125 C: index 67 is 27 C
 let tk = vector(166) - 40
