@@ -21,11 +21,13 @@ views: layout
 
 # The datasheet's curves (doc/plot_*.png; generated, committed with their generator doc/plots.py),
 # from the run folder of `make signoff` (or RUN=/path/to/a/CI/clone/build/signoff/horiref), the
-# start-up waveform run here and the emi-sweep record. matplotlib: requirements-doc.txt.
+# start-up waveform run and the ptat bench's run here (IPTAT(T), drawn leaves extracted as
+# sweeps/crossings.toml has them) and the emi-sweep record. matplotlib: requirements-doc.txt.
 RUN ?= build/signoff/horiref
 plots: layout
 	signoff sim sweeps/long.toml startup_wave --corner tt,slow,fast -j 3 --out build/plots-startup
-	$(PYTHON) doc/plots.py $(RUN) build/plots-startup
+	signoff sim sweeps/crossings.toml ptat --corner tt,slow,fast -j 3 --out build/plots-ptat
+	$(PYTHON) doc/plots.py $(RUN) build/plots-startup build/plots-ptat
 
 # The main job on the embedded default: the whole circuit at tt, trimmed by the production procedure
 # (on the drawn leaves extracted, so the layout comes first).

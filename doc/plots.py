@@ -1,12 +1,14 @@
 """The datasheet's curves (doc/plot_*.png), drawn from recorded runs. Generated files: `make plots`
 runs this script and rewrites them.
 
-    python3 doc/plots.py RUN STARTUP
+    python3 doc/plots.py RUN STARTUP PTAT
 
 RUN      the run folder of `signoff run signoff/horiref.toml` (build/signoff/horiref after
          `make signoff` or a CI run): total's and trimdac's printed figures at each corner, the
          model bench's .noise spectra
 STARTUP  the run folder of `signoff sim sweeps/long.toml startup_wave` (make plots)
+PTAT     the run folder of `signoff sim sweeps/crossings.toml ptat` (make plots): IPTAT(T) at
+         3.3 V (ptat_temp.txt) and the figures in its run.log at each corner
 and doc/records/emi-sweep-tt.txt (`make emi-sweep`). Each PNG's title names its source; the
 datasheet names the runs. A missing file or a line that can't be read stops the script.
 """
@@ -187,15 +189,59 @@ def plot_noise(run: Path) -> None:
     save(fig, "plot_noise.png")
 
 
+IPTAT_NOMINAL_UA = 10.0      # architecture rev 4, Modes: 10 uA +-20 % at 27 C, 3.3 V
+IPTAT_WINDOW = 0.20
+IPTAT_SLOPE_PPM = 3333.0     # 1/300 K, the Modes table's target (+-15 %)
+
+
+def iptat_curve(path: Path) -> tuple[list[float], list[float]]:
+    """Temperature (C) and IPTAT (uA) from benches/ptat.sp's wrdata file (temperature, ampere)."""
+    if not path.is_file():
+        raise SystemExit(f"plots.py: {path} is missing")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(rows) != 166 or any(len(r) != 2 for r in rows):
+        raise SystemExit(f"plots.py: {path} is not 166 lines of 2 columns (temperature -40..125 C, IPTAT)")
+    t = [float(r[0]) for r in rows]
+    if [round(x) for x in t] != list(range(-40, 126)):
+        raise SystemExit(f"plots.py: {path} is not a 1 K sweep from -40 to 125 C")
+    return t, [1e6 * float(r[1]) for r in rows]
+
+
+def plot_iptat(folder: Path) -> None:
+    """IPTAT over temperature at 3.3 V at each corner (sweeps/crossings.toml, bench ptat)."""
+    fig, ax = plt.subplots(figsize=(6.4, 4.0))
+    for corner in CORNERS:
+        run = folder / "spec" / "ptat" / corner
+        t, i = iptat_curve(run / "ptat_temp.txt")
+        v = figures(run / "run.log")
+        i27 = need(v, "iptat_ua", run / "run.log")
+        if abs(i[67] - i27) > 1e-3 * i27:        # index 67 is 27 C; the op and the sweep agree
+            raise SystemExit(f"plots.py: {run} sweep reads {i[67]:.4g} uA at 27 C, its op {i27:.4g} uA")
+        slope = need(v, "slope_ppm_per_k", run / "run.log")
+        ax.plot(t, i, color=COLOURS[corner], label=f"{corner}: {i27:.2f} uA, {slope:.0f} ppm/K at 27 C")
+    tt = [-40.0, 125.0]
+    ax.plot(tt, [IPTAT_NOMINAL_UA * (1 + 1e-6 * IPTAT_SLOPE_PPM * (x - 27)) for x in tt], "k--", lw=0.8,
+            label="target: 10 uA at 27 C, 3333 ppm/K")
+    ax.errorbar([27], [IPTAT_NOMINAL_UA], yerr=[[IPTAT_WINDOW * IPTAT_NOMINAL_UA]] * 2, color="k",
+                capsize=6, lw=1.2, fmt="none", label="10 uA +-20 % at 27 C")
+    ax.set_xlabel("temperature (C)")
+    ax.set_ylabel("IPTAT (uA)")
+    ax.set_title("IPTAT at 3.3 V, not trimmed (bench ptat, sweeps/crossings.toml, extracted core)",
+                 fontsize=9)
+    ax.legend(fontsize=7)
+    save(fig, "plot_iptat.png")
+
+
 def main(argv: list[str]) -> int:
-    if len(argv) != 2:
+    if len(argv) != 3:
         print(__doc__, file=sys.stderr)
         return 2
-    run, startup = Path(argv[0]), Path(argv[1])
+    run, startup, ptat = Path(argv[0]), Path(argv[1]), Path(argv[2])
     plot_total(run)
     plot_trim(run)
     plot_noise(run)
     plot_startup(startup)
+    plot_iptat(ptat)
     plot_emi(DOC / "records" / "emi-sweep-tt.txt")
     return 0
 

@@ -206,7 +206,8 @@ netgen (for the sign-off's DRC, LVS and extraction), Python 3 and GNU make.
     make test    # the tests: product-code tests (pytest), `signoff run` on each
                  # configuration in signoff/, and the pending list
     make plots   # the datasheet's curves (doc/plot_*.png) from a sign-off run folder
-                 # (RUN=...), a start-up waveform run and the emi-sweep record; needs
+                 # (RUN=...), a start-up waveform run, a ptat bench run (IPTAT(T) at
+                 # the three corners) and the emi-sweep record; needs
                  # matplotlib (requirements-doc.txt)
 
 One bench at one corner while designing: `make whole CORNER=slow` (any bench name of

@@ -158,6 +158,59 @@ settled within 4·10⁻⁷ % 20 µs after the ramp).
 
 ![start-up](plot_startup.png)
 
+## PTAT output (IPTAT)
+
+IPTAT is a sink proportional to absolute temperature, about 10 µA at 27 C, for a pin at 0.8 V to
+VDD. It is the collector current of 30 unit copies of Q1 in hr_bgcore's npn13G2 array (Q1 is 6
+units, Q2 48: base on VA, emitter on VSS), so 5 × I(Q1) = 5 VT ln 8 / R1 to first order, with
+R1's TC and the kit's tnf, base-current and Early terms in the slope (horiref/model.py eq. 5).
+hr_ptat only holds the copies' VCE and takes the swing: its HV NMOS cascode MC (8 µm/2 µm) holds
+their collectors' node PC near V_BE, as Q1's own collector, from a diode replica biased with
+about 1 µA from VDD through 1.5 MΩ; the drain shield MS (gate on VDD, as hr_dist's) keeps MC's
+drain under ~1.9 V; a two-diode clamp holds PC below the HBT model's vce_max of 1.6 V while the
+bias is up before VA. IPTAT is **not trimmed**: the 27 C trim sets the IOUT branch only.
+
+Figures from `signoff sim sweeps/crossings.toml ptat --corner tt,slow,fast -j 2` (benches/ptat.sp,
+IPTAT into the standard load; hr_bgcore and hr_bgamp extracted, hr_startup and hr_ptat
+schematic; no mismatch) on the tree of commit 86baa9e, 2026-12-24. The value, slope, linearity
+and line are at 27 C (the sweep −40..125 C) with the corner's process and passives; compliance
+and PC's peak at the corner's own supply and temperature. Limits: architecture rev 4, Modes
+(the rows iptat_* of signoff/horiref.toml judge the same quantities in the whole-circuit
+benches: whole, trim_mc, total, rout, emi).
+
+| parameter | conditions | limit (Modes) | tt | slow | fast | unit |
+|---|---|---|---|---|---|---|
+| IPTAT | 27 C, 3.3 V | 10 ± 20 % (8–12) | 10.041 (+0.41 %) | 9.041 (−9.59 %) | 11.22 (+12.2 %) | µA |
+| IPTAT at −40 / 125 C | 3.3 V | — | 7.83 / 13.19 | 7.08 / 11.82 | 8.72 / 14.79 | µA |
+| slope, d ln IPTAT / dT | 27 C, 3.3 V | 3333 ± 15 % (2833–3833) | 3254 | 3192 | 3292 | ppm/K |
+| linearity: largest deviation from the best straight line | −40..125 C, 3.3 V | ≤ 1 | 0.244 | 0.311 | 0.201 | % of IPTAT(27 C) |
+| line, IPTAT(3.6 V) against IPTAT(2.7 V) | 27 C | ≤ 1 | 0.078 | 0.079 | 0.080 | % |
+| compliance, pin 0.8 V → VDD | the corner's VDD and temperature | ≤ 0.5 | 0.0074 | 0.0047 | 0.0136 | % |
+| PC's peak over two 10 µs supply ramps | the corner's VDD and temperature | < 1.6 (vce_max; no row) | 0.974 | 0.960 | 0.919 | V |
+
+The slope is 1–4 % under 1/300 K (3333 ppm/K) at every corner; design note 75 gives its terms
+(R1's TC, the kit's tnf, the copies' base current as β falls with temperature). The curves:
+
+![IPTAT over temperature](plot_iptat.png)
+
+**Spread.** The nominal part moves −9.6 % (slow) to +12.2 % (fast) with the corners (R1's rppd
+sheet at wcs and bcs is the cause that signoff/horiref.toml's rows give; these runs do not
+separate it from the devices' corners). On top of that comes mismatch, untrimmed: σ 6.35 % of
+IPTAT(27 C) at tt from 100 seeds (design note 77: schematic, tt, 3.3 V, the model's bandgap
+seeds 1001–1100; seeds from −16.7 to +20.1 %, one of 100 0.09 % over the window), the unit
+areas' share alone 6.37 % by hand (15.6 %/√6). That spread is the main part of the ±20 %
+window: its 3σ is 19 %. The model's 10⁵ parts at tt put 99.59 % inside ±20 % (99.73rd
+percentile 21.1 %; design note 80, `signoff sim signoff/horiref.toml model --corner tt
+--schematic` on 87fe68f). So the window holds mismatch samples at tt only, and the Modes rows
+judge the nominal part at every corner and the mismatch samples at tt (iptat_value_mc); at slow
+and fast the corner's shift and the same σ together do not fit in ±20 %.
+
+Not from these runs: IPTAT under 300 mV of RF at the VDD pin moved at most 0.012 % at slow,
+1 / 10 / 100 MHz (row iptat_emi; design note 82, `signoff sim signoff/horiref.toml emi --corner
+slow` on that note's tree, hr_bgamp's CC 0.5 pF of commit 8c7e3e6, drawn leaves extracted).
+The other rows (iptat_isolation and the whole-circuit iptat_* rows) have no run on this tree
+yet.
+
 ## Area
 
 Reported, gating nothing (the drawn leaves, `signoff run signoff/horiref_core.toml` in the same
@@ -174,4 +227,5 @@ doc/layout_hr_trim.png (`make views`).
 
 The curves are drawn by doc/plots.py (`make plots RUN=<run folder>`) from the run folder of the
 CI run of commit 9f49068 (total, trimdac, model), a `signoff sim sweeps/long.toml startup_wave`
-run at the three corners, and the emi-sweep record.
+run at the three corners, a `signoff sim sweeps/crossings.toml ptat` run at the three corners
+(plot_iptat.png: the run of commit 86baa9e above) and the emi-sweep record.

@@ -730,3 +730,21 @@ folder, not kept.
     on this tree, drawn leaves extracted). On the schematic 0.7 pF left 0.006–0.014 % between the
     windows and 2 pF rang longer. The bias loop itself stays (it is what makes the tail track
     the core over corners); removing it would need a bias for M7 that does not follow VBG.
+83. **ptat.sp gave no figure at slow with the drawn leaves extracted** (helper h13d, `signoff sim
+    sweeps/crossings.toml ptat --corner tt,slow,fast -j 2` on the tree of 3219f94 with the
+    wrdata line added; hr_bgcore and hr_bgamp extracted, hr_startup and hr_ptat schematic):
+    tt and fast printed every figure; at slow (ss, wcs, 2.7 V, −40 C) the compliance sweep
+    (`dc vpin`) and the 27 C temperature sweep each stopped on a point where Newton (default
+    itl2 = 50), dynamic gmin, true gmin and source stepping all failed (the sweep at −17 C, after
+    23 points), and signoff took the run as failed. The same deck on the schematic at slow
+    (`--schematic`) printed every figure (IPTAT 9.0417 µA, 3192 ppm/K). Cause not traced
+    further: each operating point of the extracted netlist warns of a singular matrix at
+    nodes between the split rppd segments of hr_bgcore's and hr_bgamp's resistors, and each
+    sweep point at slow went through gmin stepping before the one that failed. Fix: Newton's
+    limits raised to 1000 as in model_bg.sp (`.option itl1=1000 itl2=1000`; no device or
+    source changed). Then all three corners give every figure (on 86baa9e: slow IPTAT 9.0412 µA,
+    3192 ppm/K; tt and fast as before to the printed digits but for the fifth: tt slope 3254.1 →
+    3254.2 ppm/K, compliance 0.0073932 → 0.0073921 %). The price is time: tt took 3.8 min, fast 2.5 and
+    slow 11.0 (run folder file times) against about 70 s for all three with the defaults, the
+    extractions included (a machine loaded by other runs, so no clean measure); ptat is no CI bench (sweeps/crossings.toml, `make plots`). The failed
+    run's folder was overwritten by the rerun; its figures above are from its printed output.
