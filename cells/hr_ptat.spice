@@ -14,6 +14,8 @@
 * 3.6 V, tt 27 C / ss -40 C / ff 125 C: build/run/tune/clamp); the clamp MCL1/MCL2 holds it there
 * at 1.10-1.11 V. Over 10 us supply ramps (benches/ptat.sp, tt, schematic: VDD and the load's
 * supply together, and the load's first) PC peaks at 1.102 V, the clamp's level.
+* With hr_bgcore and hr_bgamp drawn and extracted (sweeps/crossings.toml ptat, tree of 86baa9e) PC
+* peaks at 0.974 / 0.960 / 0.919 V at tt / slow / fast: VA comes up sooner, the clamp is not reached.
 * IPTAT (benches/ptat.sp, tt, schematic, build/run/x_tt): 10.04 uA at 27 C, 3.3 V; slope
 * 3254 ppm/K at 27 C; linearity 0.24 % (-40..125 C); line 0.077 % (2.7 -> 3.6 V); compliance
 * 0.007 % (pin 0.8 V -> 3.3 V).
