@@ -203,7 +203,11 @@ window: its 3σ is 19 %. The model's 10⁵ parts at tt put 99.59 % inside ±20 %
 percentile 21.1 %; design note 80, `signoff sim signoff/horiref.toml model --corner tt
 --schematic` on 87fe68f). So the window holds mismatch samples at tt only, and the Modes rows
 judge the nominal part at every corner and the mismatch samples at tt (iptat_value_mc); at slow
-and fast the corner's shift and the same σ together do not fit in ±20 %.
+and fast the corner's shift and the same σ together do not fit in ±20 %. The drawn core's own 300 samples at tt
+(`make mc300` on 3219f94, doc/records/mc300.txt, drawn leaves extracted) put IPTAT between
+8.42 and 12.02 µA, σ 0.64 µA (6.3 %): one sample of 300 lies outside the window (+20.20 %, the
+next +19.10 %), as the model's 99.58 % inside foresees; the 30 samples of CI's iptat_value_mc
+are all inside.
 
 Not from these runs: IPTAT under 300 mV of RF at the VDD pin moved at most 0.012 % at slow,
 1 / 10 / 100 MHz (row iptat_emi; design note 82, `signoff sim signoff/horiref.toml emi --corner
