@@ -6,7 +6,7 @@
 
 The whole circuit's operating point does not converge from ngspice's own start at every corner and
 sample (doc/design-notes.md, notes 13 and 26). So each operating point here is seeded: a start run
-ramps the supply 0 -> V in 10 us and runs to 50 us (benches/dut.inc, code 16), its settled node
+ramps the supply 0 -> V in 10 us and runs to 70 us (benches/dut.inc, code 16), its settled node
 voltages are written out (wrnodev), and the operating point at V is then solved by Newton with
 those as .nodeset, the transient-op fallback off (D11): it converges to a real operating point or
 the bench fails. The operating point must then be the state that seeded it (R4): its outputs
@@ -37,7 +37,7 @@ import ngbatch  # noqa: E402
 from ngspice_dut import NO_OP_FALLBACK  # noqa: E402
 
 # The seeded operating point against the settled start run: outputs within 0.05 %, INP - INN and
-# VA - VB within 50 uV (the start run's settling residue at 48..50 us, ~0.01 % at ss, is ~5x smaller).
+# VA - VB within 50 uV (the start run's own settling residue at 68..70 us is ~10x smaller).
 SAME_OUT = 5e-4
 SAME_DIFF = 50e-6
 EA_D = "v(xdut.xvi.xea.inpf) - v(xdut.xvi.xea.innf)"
@@ -69,13 +69,11 @@ def run(folder: Path, name: str, text: str) -> str:
 
 def seeds(folder: Path, vdd: float) -> tuple[str, dict]:
     """Start the circuit from a 10 us ramp to vdd; its settled node voltages as .nodeset lines, and
-    its settled state (outputs, INP - INN, VA - VB averaged over 48..50 us)."""
+    its settled state (outputs, INP - INN, VA - VB averaged over 68..70 us)."""
     name = f"start_{vdd:g}".replace(".", "v")
-    # the seeding transient's steps of at most 100 ns (design note 44). It ran to 70 us until issue 13
-    # (design note 65); with the bandgap loop above its bias loop's doublet (design note 82) IOUT0 at
-    # 48..50 us lies within ~0.01 % of its final value, inside SAME_OUT: 50 us (design note 83)
-    control = (f"\n.control\n{NO_OP_FALLBACK}\ntran 100n 50u\nwrnodev {name}.ic\n{STATE}"
-               + "".join(f"meas tran m_{n} avg s_{n} from=48u to=50u\n" for n in ("ea", "bg", "i0", "i1", "i2", "i3", "ip"))
+    # the seeding transient's steps of at most 100 ns (design note 44): its last 20 us are flat
+    control = (f"\n.control\n{NO_OP_FALLBACK}\ntran 100n 70u\nwrnodev {name}.ic\n{STATE}"
+               + "".join(f"meas tran m_{n} avg s_{n} from=68u to=70u\n" for n in ("ea", "bg", "i0", "i1", "i2", "i3", "ip"))
                + "".join(f'echo "s_{n} = $&m_{n}"\n' for n in ("ea", "bg", "i0", "i1", "i2", "i3", "ip")) + ".endc")
     log = run(folder, name, circuit(f"PWL(0 0 10u {vdd})") + control)
     lines = [f".nodeset {m.group(1)}={m.group(2)}" for m in

@@ -730,7 +730,7 @@ folder, not kept.
     on this tree, drawn leaves extracted). On the schematic 0.7 pF left 0.006–0.014 % between the
     windows and 2 pF rang longer. The bias loop itself stays (it is what makes the tail track
     the core over corners); removing it would need a bias for M7 that does not follow VBG.
-83. **The unit array's cost in CI, and three savings** (M4; issue 13). The CI run of a940158 put
+83. **The unit array's cost in CI, and three savings** (M4; issue 13; (2) stands, (3) was taken back). The CI run of a940158 put
     the benches near 220 CPU-min against the 200 ceiling, and its model bench did not finish a
     corner in its 30 minutes. Cause of the model's time: each of the 100 seeds of model_bg.sp
     (the bandgap with the drawn array, 84 npn13G2 whose self-heating the extraction leaves on,
@@ -742,14 +742,13 @@ folder, not kept.
     machine loaded with make mc300 (7 processes) and printed total_err_abs_pct 2.09 %,
     agree_pp 0.0006, IPTAT 10.044 µA and σ 6.56 % (its seeds' 6.36 %), yield 99.58 %;
     `benches/model_run.py spread` of its parameters against the new mc300 record: |z| 0.73
-    (σ ratio 0.96, slope σ ratio 0.94). The bench's time-out is now 20 min × patience 3.
+    (σ ratio 0.96, slope σ ratio 0.94). The bench's time-out was set to 20 min, under signoff's
+    default of 30 (a misreading of `patience`; now 60 min, note 85).
     (2) startup.sp runs to 70 µs and takes its final value over 60–70 µs (was 100 µs, 80–100 µs):
     with the loop above its doublet (note 82) IOUT0 over 60–70 µs lies within 0.0015 % of its
     value at 140–150 µs (the probe of note 82, drawn, four samples), against the rows' 0.5 % aim
-    and 1 % limit. (3) op_run's seeding transient runs to 50 µs and its state is averaged over
-    48–50 µs (was 70 µs, 68–70 µs): the seeded operating point is Newton's from those node
-    voltages and must still match the transient within 0.05 % (SAME_OUT) and 50 µV, which the
-    transient meets with ~5× to spare at 50 µs on the probe. No figure's definition changed; the
+    and 1 % limit. (3) op_run's seeding transient to 50 µs (was 70 µs): taken back after the CI
+    run of 507e36a, where rout's operating point at slow failed from those seeds (note 85). No figure's definition changed; the
     trim benches' 50–70 µs windows stay (their settle check is the one note 82 was about).
 84. **ptat.sp gave no figure at slow with the drawn leaves extracted** (helper h13d, `signoff sim
     sweeps/crossings.toml ptat --corner tt,slow,fast -j 2` on the tree of 3219f94 with the
@@ -769,3 +768,29 @@ folder, not kept.
     slow 11.0 (run folder file times) against about 70 s for all three with the defaults, the
     extractions included (a machine loaded by other runs, so no clean measure); ptat is no CI bench (sweeps/crossings.toml, `make plots`). The failed
     run's folder was overwritten by the rerun; its figures above are from its printed output.
+85. **The CI run of 507e36a failed (SIGNOFF FAIL; issue 13 stays on branch i13)** (clean-clone
+    `.ci/run`, 2026-12-24 20:29–21:13 UTC, 44 min wall). (1) trim_mc at slow, 27 C, 3.3 V, sample
+    19: "IOUT0 not settled", 9.127208 µA over 50–60 µs against 9.129337 µA over 60–70 µs
+    (+0.023 % against the bench's 0.02 %), so trimmed_1pct and outputs_1p5pct lack one of 90
+    values; the other 29 slow samples settled. CC 0.5 pF (note 82) cut the ring that the probe
+    saw in its four samples to 0.001–0.009 %, but not in every sample: a second slow part of
+    the settling is left, not yet traced (the probe of note 82 on sample 19 is the next step).
+    (2) rout at slow: the operating point seeded from op_run's shortened 50 µs transient failed
+    (Newton, gmin and source stepping; singular-matrix warnings at hr_trim's n2_6 and at a device
+    of hr_ea), so output_compliance, iptat_compliance and iptat_isolation lack their slow value:
+    the 70 µs seeding transient is restored. (3) The model bench stopped at all three corners on
+    the 20 min time-out set in note 83 (tt had 97 of its 100 seeds done): now 60 min. (4) The
+    benches' CPU (sum of each run folder's file-time span): trim_mc 89.1, model 59.9 (cut at
+    3 × 20 min), emi 38.9, startup 17.0, linereg 14.1, startup_static 12.8, total 10.9, rout 5.7,
+    trimdac 5.1, whole 4.0, kick 3.0, bg_step 2.2, stab_vi 1.4, idd 1.1, logic_flow 0.8: 266
+    CPU-min against the 200 ceiling with the model incomplete (main's cells: 199.5 in the CI run
+    of 1be2a2e, trim_mc 53.1 there). The unit array costs far more than note 81's ~20 %: trim_mc
+    +68 %. Every whole-circuit run carries 84 HBTs with their self-heating on (the extraction
+    drops selft=0, signoff/pending hbt_selft_extracted), which sends operating points through
+    gmin stepping. Next: the cost at its cause — fewer, larger Q2 instances (48 → 12 of Nx = 4
+    would raise the array's share of σ(VTAP) by ~13 %, Q2 being 9 % of the array's variance) and
+    the copies likewise, weighed against IPTAT's σ — then the slow sample's settling, then the
+    landing. Met in the same run: every other row at every corner (emi_shift_stretch worst
+    0.0185 % at tt, 100 MHz; untrimmed_spread ±3.7 % at 3σ of 30 samples), the planted faults
+    (4 of 4). The second configuration (horiref_core) was not reached: `make signoff` stops at
+    the first configuration that fails.
