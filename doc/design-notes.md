@@ -774,7 +774,13 @@ folder, not kept.
     (+0.023 % against the bench's 0.02 %), so trimmed_1pct and outputs_1p5pct lack one of 90
     values; the other 29 slow samples settled. CC 0.5 pF (note 82) cut the ring that the probe
     saw in its four samples to 0.001–0.009 %, but not in every sample: a second slow part of
-    the settling is left, not yet traced (the probe of note 82 on sample 19 is the next step).
+    the settling is left. The probe of note 82 on samples 1–19 (slow, 27 C, 3.3 V, drawn, on
+    7452705's cells) reproduces it: 18 samples move 0.0004–0.009 % between the two windows,
+    sample 19 0.0235 %, and its waveform is the same ~30 kHz ring with a larger residue (VBG
+    +6.7 mV at 30 µs, −0.49 mV at 46 µs, +37 µV at 64 µs: ×14 a half period). So the doublet's
+    mode is still there; the smaller CC only cut its residue in most samples. The cure is the
+    bias loop itself: M7's share must stop following VBG's self-bias through the slow RNP/CNPF
+    and P7 path (hr_bgamp's second stage, note 64's lever), which redraws hr_bgamp.
     (2) rout at slow: the operating point seeded from op_run's shortened 50 µs transient failed
     (Newton, gmin and source stepping; singular-matrix warnings at hr_trim's n2_6 and at a device
     of hr_ea), so output_compliance, iptat_compliance and iptat_isolation lack their slow value:
