@@ -791,9 +791,11 @@ folder, not kept.
     trimdac 5.1, whole 4.0, kick 3.0, bg_step 2.2, stab_vi 1.4, idd 1.1, logic_flow 0.8: 266
     CPU-min against the 200 ceiling with the model incomplete (main's cells: 199.5 in the CI run
     of 1be2a2e, trim_mc 53.1 there). The unit array costs far more than note 81's ~20 %: trim_mc
-    +68 %. Every whole-circuit run carries 84 HBTs with their self-heating on (the extraction
-    drops selft=0, signoff/pending hbt_selft_extracted), which sends operating points through
-    gmin stepping. Next: the cost at its cause — fewer, larger Q2 instances (48 → 12 of Nx = 4
+    +68 %. The HBTs' self-heating (left on by the extraction, signoff/pending
+    hbt_selft_extracted) is not that cost: the probe's 150 µs transient (slow sample 1, 27 C,
+    3.3 V, drawn) took 23.0 s as extracted and 23.6 s with selft=0 added to the 84 HBT lines of a
+    scratch copy, both through gmin stepping at the start, IOUT0 0.0026 % apart (the pending
+    row's estimate: ~0.004 %). Where the time goes is not yet measured. Next: the cost at its cause — fewer, larger Q2 instances (48 → 12 of Nx = 4
     would raise the array's share of σ(VTAP) by ~13 %, Q2 being 9 % of the array's variance) and
     the copies likewise, weighed against IPTAT's σ — then the slow sample's settling, then the
     landing. Met in the same run: every other row at every corner (emi_shift_stretch worst
