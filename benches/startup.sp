@@ -4,8 +4,9 @@ startup: output 20 us after a 10 us supply ramp, against its final value
 * (20 us after the ramp's end) from its average over 60..70 us, the worst of IOUT0..3. The final
 * window was 80..100 us until issue 13; since the bandgap loop crosses above its bias loop's
 * doublet (hr_bgamp's CC, design note 82) IOUT0 over 60..70 us lies within 0.0015 % of its value at
-* 140..150 us (whole-circuit probe, ss, 27 C, 3.3 V, four samples, drawn), 1/300 of the 0.5 % aim,
-* and the run is 30 % shorter (design note 83). Time steps: at most 50 ns (ngspice's error control
+* 140..150 us (whole-circuit probe, ss, 27 C, 3.3 V, four samples, drawn; 0.0023 % in sample 19
+* of the same probe over samples 1-19, design note 85), against the 0.5 % aim; the run simulates
+* 30 % less time (design note 83). Not probed at the start-up rows' own ss 125 C and ff -40 C. Time steps: at most 50 ns (ngspice's error control
 * may take smaller ones); 200 us at 20 ns took up to 9 min a run at slow (CI run of commit 9dcaa3b).
 .include $ROOT/benches/dut.inc
 Vdd vdd 0 PWL(0 0 10u {vdd})

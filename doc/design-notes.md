@@ -746,8 +746,9 @@ folder, not kept.
     default of 30 (a misreading of `patience`; now 60 min, note 85).
     (2) startup.sp runs to 70 µs and takes its final value over 60–70 µs (was 100 µs, 80–100 µs):
     with the loop above its doublet (note 82) IOUT0 over 60–70 µs lies within 0.0015 % of its
-    value at 140–150 µs (the probe of note 82, drawn, four samples), against the rows' 0.5 % aim
-    and 1 % limit. (3) op_run's seeding transient to 50 µs (was 70 µs): taken back after the CI
+    value at 140–150 µs (the probe of note 82, drawn, four samples; 0.0023 % in slow sample 19,
+    note 85), against the rows' 0.5 % aim and 1 % limit; not probed at the start-up rows' own
+    ss 125 C and ff −40 C. (3) op_run's seeding transient to 50 µs (was 70 µs): taken back after the CI
     run of 507e36a, where rout's operating point at slow failed from those seeds (note 85). No figure's definition changed; the
     trim benches' 50–70 µs windows stay (their settle check is the one note 82 was about).
 84. **ptat.sp gave no figure at slow with the drawn leaves extracted** (helper h13d, `signoff sim
