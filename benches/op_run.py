@@ -71,8 +71,8 @@ def seeds(folder: Path, vdd: float) -> tuple[str, dict]:
     """Start the circuit from a 10 us ramp to vdd; its settled node voltages as .nodeset lines, and
     its settled state (outputs, INP - INN, VA - VB averaged over 68..70 us)."""
     name = f"start_{vdd:g}".replace(".", "v")
-    # the seeding transient's steps of at most 100 ns (design note 44): its last 20 us are flat
-    control = (f"\n.control\n{NO_OP_FALLBACK}\ntran 100n 70u\nwrnodev {name}.ic\n{STATE}"
+    # the seeding transient's steps of at most 200 ns (design notes 44, 86): its last 20 us are flat
+    control = (f"\n.control\n{NO_OP_FALLBACK}\ntran 100n 70u 0 200n\nwrnodev {name}.ic\n{STATE}"
                + "".join(f"meas tran m_{n} avg s_{n} from=68u to=70u\n" for n in ("ea", "bg", "i0", "i1", "i2", "i3", "ip"))
                + "".join(f'echo "s_{n} = $&m_{n}"\n' for n in ("ea", "bg", "i0", "i1", "i2", "i3", "ip")) + ".endc")
     log = run(folder, name, circuit(f"PWL(0 0 10u {vdd})") + control)

@@ -11,13 +11,25 @@
 *          add time steps)
 *   ld     high from 0.8 to 1.0 us: the edge at 0.9 us loads d[4:0], the one at 1.1 us holds it
 *   d[4:0] the deck's code (parameter code, through b4..b0 of dut.inc) at VDDD
+*   later  a load edge at 80.9, 110.9, 140.9 and 170.9 us (ld high 0.8..1.0 us after 80, 110, 140
+*          and 170 us): trim_mc stops the transient at each of those times, sets d[4:0] to the next
+*          code (alter of Vd4..Vd0) and resumes, so that the part is programmed while powered, as
+*          on the tester; with d unchanged an edge loads the same code again (design note 86)
 * At 0.9 us VDD is at 0.3 V of its 10 us ramp: the macro is still off when its code arrives.
 * ngspice's d_cosim runs Icarus once per process (after a reset its outputs stay low), so each
 * transient of the trim bench is its own ngspice process on the same deck and seed (design
 * note 42).
 Vrst rst_a 0 PWL(0 {vddd} 0.1u {vddd} 0.102u 0 0.3u 0 0.302u {vddd})
-Vclk clk_a 0 PWL(0 0 0.9u 0 0.902u {vddd} 1.0u {vddd} 1.002u 0 1.1u 0 1.102u {vddd} 1.2u {vddd} 1.202u 0)
-Vld ld_a 0 PWL(0 0 0.8u 0 0.802u {vddd} 1.0u {vddd} 1.002u 0)
+Vclk clk_a 0 PWL(0 0 0.9u 0 0.902u {vddd} 1.0u {vddd} 1.002u 0 1.1u 0 1.102u {vddd} 1.2u {vddd} 1.202u 0
++ 80.9u 0 80.902u {vddd} 81.0u {vddd} 81.002u 0
++ 110.9u 0 110.902u {vddd} 111.0u {vddd} 111.002u 0
++ 140.9u 0 140.902u {vddd} 141.0u {vddd} 141.002u 0
++ 170.9u 0 170.902u {vddd} 171.0u {vddd} 171.002u 0)
+Vld ld_a 0 PWL(0 0 0.8u 0 0.802u {vddd} 1.0u {vddd} 1.002u 0
++ 80.8u 0 80.802u {vddd} 81.0u {vddd} 81.002u 0
++ 110.8u 0 110.802u {vddd} 111.0u {vddd} 111.002u 0
++ 140.8u 0 140.802u {vddd} 141.0u {vddd} 141.002u 0
++ 170.8u 0 170.802u {vddd} 171.0u {vddd} 171.002u 0)
 Vd4 d4_a 0 DC {b4*vddd}
 Vd3 d3_a 0 DC {b3*vddd}
 Vd2 d2_a 0 DC {b2*vddd}

@@ -48,7 +48,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from horiref.trim import TARGET, trim  # noqa: E402
+from horiref.trim import TARGET, check_code, trim  # noqa: E402
 from ngspice_dut import FAILED, NgspiceDut, SimError  # noqa: E402
 
 # Nets that show the loops' equilibrium (flat names of the whole-circuit fixture).
@@ -65,18 +65,41 @@ EQ_LIMIT = 10e-3 if os.environ.get("SIGNOFF_SEED") else 1e-4
 GATE = "v(xdut.xvi.gate)"
 VTAP_RANGE = (0.45, 0.75)
 
-# A measurement's transient runs to 70 us (60 us until issue 12: with the bias gates' RC bypass
-# released after the start-up, IOUT0 at ss, 27 C, 3.3 V overshoots to +0.28 % at 35 us and settles by
-# ~55 us, so 40..50 against 50..60 us moved 0.057 % and the run stopped; design note 65).
-FINAL = ("60u", "70u")      # averaging window of a measurement
-EARLIER = ("50u", "60u")    # the window before it, for the settling check
-LAST = ("69u", "70u")       # equilibrium at the end
+# A measurement's transient runs to 80 us with its step capped at 200 ns (issue 13, design note 86).
+# 60 us until issue 12: with the bias gates' RC bypass released after the start-up, IOUT0 at ss,
+# 27 C, 3.3 V overshoots to +0.28 % at 35 us and settles by ~55 us, so 40..50 against 50..60 us
+# moved 0.057 % and the run stopped (design note 65); 70 us until issue 13: the bandgap loop's
+# slow mode after the start-up (design notes 82, 85, 86; ~30 kHz, each half period ~13x smaller)
+# leaves its second lobe on 50..60 us, and slow sample 19 moved 0.023 % between 50..60 and 60..70 us.
+# windows() below: a measurement's average over its last 10 us (70..80 us from the ramp), checked
+# against the 10 us before, and the loops' equilibrium over its last 1 us
+# trim_mc programs each later code through the register while the part stays powered, as the
+# tester does (issue 13, design note 86): the transient stops at the end of each measurement
+# (STOPS_US), the register's d inputs (Vd4..Vd0 of benches/trim_reg.inc) are set to the next code,
+# its load edge 0.9 us after the stop loads it, and the run resumes; a later code's outputs are
+# averaged over its segment's last 10 us and checked against the 10 us before (the V-to-I loop
+# settles a code step within the segment's first 10 us: design note 86). More codes than stops,
+# or another supply or temperature, start the part again from the ramp. total keeps one transient
+# a code (its code sources have no register).
+STOPS_US = (80, 110, 140, 170, 200)
+D_SOURCES = ("vd4", "vd3", "vd2", "vd1", "vd0")   # the register's d[4:0] at VDDD (trim_reg.inc)
+STOP_MET = re.compile(r"^\s*\d+\s*:\s*condition met: stop\s+when time = (\S+)\s*$")
+ITERLIM = "doAnalyses: Too many iterations without convergence"
+
 SETTLED = 2e-4              # 0.02 %: the outputs may move no more than this between the two windows
 # IPTAT's own bound: 0.1 %, a tenth of its tightest rows (iptat_line, iptat_linearity: 1 %). At
 # 0.02 % 28 of 30 slow samples stopped in the CI run of a940158: IPTAT moved 0.031 % between the
 # windows (9.2977 -> 9.3007 uA, slow, sample 1) while the IOUTs met 0.02 %; IPTAT carries the
 # core's slow settling at ~2.4x the bandgap's relative size (its gain from dVBE).
 IPTAT_SETTLED = 1e-3
+
+
+def windows(end_us: int) -> tuple[tuple[str, str], tuple[str, str], tuple[str, str]]:
+    """The windows of a measurement whose segment ends at end_us: the 10 us before its average (the
+    settling check), its average, and its last 1 us (the loops' equilibrium)."""
+    return ((f"{end_us - 20}u", f"{end_us - 10}u"), (f"{end_us - 10}u", f"{end_us}u"),
+            (f"{end_us - 1}u", f"{end_us}u"))
+
 
 TEMPS = [-40.0, 0.0, 27.0, 85.0, 125.0]
 SUPPLIES = [2.7, 3.3, 3.6]
@@ -134,7 +157,7 @@ def write_deck(folder: Path, register: bool) -> Path:
 
 class Part(NgspiceDut):
     """The simulated part. Each measurement starts it from a 10 us supply ramp (as in use) and runs
-    it to 70 us; the outputs are averaged over 60..70 us and must agree with 50..60 us within
+    it to 80 us; the outputs are averaged over 70..80 us and must agree with 60..70 us within
     SETTLED, and the loops must be in equilibrium at the end, or the run stops (no figure). A
     code already settled at the same supply and temperature is read back, not run again.
     The whole circuit's DC operating point is not used: Newton with gmin and source stepping does
@@ -156,17 +179,24 @@ class Part(NgspiceDut):
         # bench's rerun on Sparse, though it gave a figure, left a failed simulation in its output,
         # so the run gave no value (design note 68). trim_mc keeps KLU with the rerun of note 43.
         self.always_sparse = not register
-        # Steps of at most 100 ns: past the start-up (about 20 us) the outputs are flat and the
+        # Steps of at most 200 ns: past the start-up (about 20 us) the outputs are flat and the
         # step sits at its cap; 100 ns against 50 ns gave IOUT0 over 50..60 us the same to seven
-        # digits with a quarter fewer time points (design note 44).
-        super().__init__(str(deck), OUTPUTS[0], analysis="tran 100n 70u", cwd=str(deck.parent), log=str(log),
-                         code_commands=self.commands)
+        # digits with a quarter fewer time points (design note 44), and 200 ns against 100 ns the
+        # same to 3e-7 with 25 % less CPU (a scratch whole-circuit transient, slow, 27 C, 3.3 V,
+        # sample 19, drawn: design note 86).
+        self.vddd = float(env("SIGNOFF_VDDD"))
+        self.running = None     # (supply, temperature) of the register's transient that can go on
+        self.seg = 0            # the index in STOPS_US where that transient stands
+        end = STOPS_US[-1] if register else STOPS_US[0]
+        super().__init__(str(deck), OUTPUTS[0], analysis=f"tran 100n {end}u 0 200n", cwd=str(deck.parent),
+                         log=str(log), code_commands=self.commands)
 
     def commands(self, code: int) -> list[str]:
         """Code and supply are deck parameters, set before the reset; the temperature is set after
         it (a reset restores the header's .temp), and so is a change of solver."""
         return ([f"alterparam vsup={self.vsup}", *self.reparse(code), f"option temp = {self.temp}"]
-                + (["option sparse"] if self.on_sparse else []))
+                + (["option sparse"] if self.on_sparse else [])
+                + ([f"stop when time = {s}u" for s in STOPS_US[:-1]] if self.register else []))
 
     def at(self, vsup: float, temp: float) -> None:
         """Supply and temperature of the next measurements."""
@@ -180,11 +210,78 @@ class Part(NgspiceDut):
         return self.value(name)
 
     def simulate(self, code: int):
+        if self.register and self.running == (self.vsup, self.temp) and self.seg + 1 < len(STOPS_US):
+            try:
+                out = self.next_code(code)
+            except SimError as e:
+                if "timestep too small" not in str(e).lower():
+                    raise
+                print(f"trim_run: code {code} at {self.vsup} V, {self.temp} C, programmed at "
+                      f"{STOPS_US[self.seg]} us: {e}; run again from the ramp", file=sys.stderr)
+                out = self.from_ramp(code)
+        else:
+            out = self.from_ramp(code)
+        _, _, last = windows(STOPS_US[self.seg])
+        ea = abs(self.meas("eq_ea", f"{EA_INP}-{EA_INN}", last))
+        bg = abs(self.meas("eq_bg", f"{BG_VA}-{BG_VB}", last))
+        vtap = self.meas("vtap", VTAP, last)
+        gate = self.meas("gate", GATE, last)
+        if (ea > EQ_LIMIT or bg > EQ_LIMIT or not VTAP_RANGE[0] <= vtap <= VTAP_RANGE[1]
+                or not 0.2 <= gate <= self.vsup - 0.2):
+            raise SimError(f"code {code} at {self.vsup} V, {self.temp} C: loops out of equilibrium "
+                           f"(|INP-INN| = {ea:.3g} V, |VA-VB| = {bg:.3g} V, VTAP = {vtap:.4f} V, GATE = {gate:.3f} V)")
+        return out
+
+    def check_stop(self, out: list[str], code: int, end_us: int) -> None:
+        """A register run must stand at end_us with no failure. At a stop ngspice-45 may print
+        "doAnalyses: Too many iterations without convergence" where it otherwise prints
+        "doAnalyses: pause requested" (slow, sample 2: the run resumed, and code 17's IOUT0 over its
+        segment equalled a fresh transient's; design note 86): that line alone is taken as the
+        stop, and only right after ngspice's own line that the stop at end_us is met. Any other
+        failure line, or a run that does not stand at end_us, raises SimError."""
+        for i, line in enumerate(out):
+            if not FAILED.search(line):
+                continue
+            met = STOP_MET.match(out[i - 1]) if i > 0 else None
+            if (ITERLIM in line and met and end_us < STOPS_US[-1]
+                    and abs(float(met.group(1)) - end_us * 1e-6) < 1e-12):
+                continue
+            self.running = None
+            raise SimError(f"code {code}: {line.strip()}")
+        now = self.value("time[length(time)-1]")
+        if abs(now - end_us * 1e-6) > 1e-12:
+            self.running = None
+            raise SimError(f"code {code}: the transient stands at {now:.6e} s, not at its stop {end_us} us")
+
+    def next_code(self, code: int) -> list[str]:
+        """Program `code` through the register in the stopped transient and run to its next stop."""
+        check_code(code)
+        for k, source in zip((4, 3, 2, 1, 0), D_SOURCES):
+            self._run(f"alter {source} dc = {((code >> k) & 1) * self.vddd:g}")
+        out = self._run("resume")
+        self.check_stop(out, code, STOPS_US[self.seg + 1])
+        self.seg += 1
+        return out
+
+    def run_register(self, code: int) -> list[str]:
+        """A register run from the ramp: the code, supply and temperature, the stops, the analysis."""
+        check_code(code)
+        for command in self.commands(code):
+            self._run(command)
+        out = self._run(self.analysis)
+        self.check_stop(out, code, STOPS_US[0])
+        return out
+
+    def from_ramp(self, code: int) -> list[str]:
+        """Start the part from the supply ramp at `code` and run to the first stop (trim_mc) or to
+        the end (total)."""
+        self.running, self.seg = None, 0
         self.on_sparse = self.always_sparse
         if self.register:
-            self.restart()  # d_cosim runs Icarus once a process: a new process for each transient
+            self.restart()  # d_cosim runs Icarus once a process: a new process for each start
+        first = self.run_register if self.register else super().simulate
         try:
-            out = super().simulate(code)
+            out = first(code)
         except SimError as e:
             # KLU (the fixture's solver) keeps the pivot order of its first factorisation, and a
             # transient can then stop with "timestep too small" where Sparse 1.3, which re-pivots,
@@ -195,15 +292,9 @@ class Part(NgspiceDut):
                   file=sys.stderr)
             self.on_sparse = True
             self.restart()  # also where the process could go on: the register restarts with it
-            out = super().simulate(code)
-        ea = abs(self.meas("eq_ea", f"{EA_INP}-{EA_INN}", LAST))
-        bg = abs(self.meas("eq_bg", f"{BG_VA}-{BG_VB}", LAST))
-        vtap = self.meas("vtap", VTAP, LAST)
-        gate = self.meas("gate", GATE, LAST)
-        if (ea > EQ_LIMIT or bg > EQ_LIMIT or not VTAP_RANGE[0] <= vtap <= VTAP_RANGE[1]
-                or not 0.2 <= gate <= self.vsup - 0.2):
-            raise SimError(f"code {code} at {self.vsup} V, {self.temp} C: loops out of equilibrium "
-                           f"(|INP-INN| = {ea:.3g} V, |VA-VB| = {bg:.3g} V, VTAP = {vtap:.4f} V, GATE = {gate:.3f} V)")
+            out = first(code)
+        if self.register:
+            self.running = (self.vsup, self.temp)
         return out
 
     def outputs(self, code: int) -> list[float]:
@@ -225,18 +316,19 @@ class Part(NgspiceDut):
 
     def _settle(self, code: int) -> tuple[list[float], float, float]:
         self.simulate(code)
+        earlier, final, _ = windows(STOPS_US[self.seg])
         result = []
         for k, probe in enumerate(OUTPUTS):
-            late = self.meas(f"late{k}", probe, FINAL)
-            early = self.meas(f"early{k}", probe, EARLIER)
+            late = self.meas(f"late{k}", probe, final)
+            early = self.meas(f"early{k}", probe, earlier)
             if not late > 0 or abs(early / late - 1) > SETTLED:
                 raise SimError(f"code {code} at {self.vsup} V, {self.temp} C: IOUT{k} not settled "
-                               f"({early:.6e} A at 50..60 us, {late:.6e} A at 60..70 us)")
+                               f"({early:.6e} A at {earlier[0]}..{earlier[1]}, {late:.6e} A at {final[0]}..{final[1]})")
             result.append(late)
-        iptat = self.meas("iptat", IPTAT, FINAL)
-        if not iptat > 0 or abs(self.meas("iptat_e", IPTAT, EARLIER) / iptat - 1) > IPTAT_SETTLED:
+        iptat = self.meas("iptat", IPTAT, final)
+        if not iptat > 0 or abs(self.meas("iptat_e", IPTAT, earlier) / iptat - 1) > IPTAT_SETTLED:
             raise SimError(f"code {code} at {self.vsup} V, {self.temp} C: IPTAT not settled or not sinking ({iptat:.6e} A)")
-        return result, -self.meas("idd", "i(vdd)", FINAL), iptat
+        return result, -self.meas("idd", "i(vdd)", final), iptat
 
     def measure(self, code: int) -> float:
         return self.outputs(code)[0]
