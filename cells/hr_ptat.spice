@@ -61,4 +61,14 @@ XMS IPTAT VDD ND VSS sg13_hv_nmos w=10u l=1u ng=2
 *   use (~0.3 V each at PC ~ 0.6 V: < 1 nA); it bounds PC while the bias is up before VA.
 XMCL1 PC PC NCL VSS sg13_hv_nmos w=0.5u l=4u
 XMCL2 NCL NCL VSS VSS sg13_hv_nmos w=0.5u l=4u
+* --- estimated wire loads (the cell is not drawn yet, issue 15; they leave the schematic once it is)
+* PC: ~30 um of Metal2 from hr_bgcore's PC pin to MC, shielded by VSS on both sides (the layout
+*   duty above), ~0.3 fF/um with the shields: ~10 fF (the array's own PC wiring, 108 fF to VSS, is
+*   in hr_bgcore's extraction).
+Cw_PC PC VSS 10f
+* IPTAT: up to ~300 um of Metal3 from MS to the macro's pin across a macro of ~300 x 300 um (the
+*   drawn leaves are 120-160 um a side), ~0.1 fF/um over VSS: 30 fF, as hr_dist's IIN.
+Cw_IPTAT IPTAT VSS 30f
+* Junctions: no as/ad given, so the kit's sg13_hv_nmos takes its pre-layout estimate from W, ng
+* and z1/z2 (sg13g2_moshv_mod.lib: as = 0 computes them), as every undrawn leaf here.
 .ends hr_ptat
