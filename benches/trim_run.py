@@ -26,6 +26,9 @@ parameters of the deck (alterparam and reset), never an edited device line.
   bridge in the deck a transient takes about 40 % more time points, design note 42), in one
   interactive ngspice process, whose sample stays across alterparam and reset; a new process on
   the same deck and seed only for a transient rerun on Sparse 1.3 (design note 43).
+- Both keep the part powered between measurements at one temperature (Part, design note 86):
+  trim_mc programs its next code through the register, total sets its next code on the code
+  sources or ramps the supply; a new temperature starts the part again from the ramp.
 
 Each operating point must be a real one: a transient-op fallback, an ngspice error, or a loop out
 of equilibrium (|INP - INN| at the EA pair or |VA - VB| at the bandgap amplifier over the bound
@@ -83,6 +86,14 @@ VTAP_RANGE = (0.45, 0.75)
 # a code (its code sources have no register).
 STOPS_US = (80, 110, 140, 170, 200)
 D_SOURCES = ("vd4", "vd3", "vd2", "vd1", "vd0")   # the register's d[4:0] at VDDD (trim_reg.inc)
+# total (code sources, no register) goes on the same way: a code set on its sources Vc4..Vc0
+# (benches/dut.inc) and read CODE_SEG_US later, or the supply (VDD with VLOAD) ramped in 2 us from
+# 1 us after the stop and read SUPPLY_SEG_US later: after 2.7 -> 3.3 V IOUT0 moved -0.017 % over
+# 17..27 us and < 0.002 % from 27 us on (slow, sample 2, a scratch copy of the deck; design note 86)
+C_SOURCES = ("vc4", "vc3", "vc2", "vc1", "vc0")
+CODE_SEG_US = 30
+SUPPLY_SEG_US = 60
+TOTAL_TSTOP_US = 1000       # beyond any sequence of total's segments at one temperature
 STOP_MET = re.compile(r"^\s*\d+\s*:\s*condition met: stop\s+when time = (\S+)\s*$")
 ITERLIM = "doAnalyses: Too many iterations without convergence"
 
@@ -156,10 +167,14 @@ def write_deck(folder: Path, register: bool) -> Path:
 
 
 class Part(NgspiceDut):
-    """The simulated part. Each measurement starts it from a 10 us supply ramp (as in use) and runs
-    it to 80 us; the outputs are averaged over 70..80 us and must agree with 60..70 us within
-    SETTLED, and the loops must be in equilibrium at the end, or the run stops (no figure). A
-    code already settled at the same supply and temperature is read back, not run again.
+    """The simulated part. Each run starts it from a 10 us supply ramp (as in use) and runs it to a
+    stop at 80 us; the outputs are averaged over 70..80 us and must agree with 60..70 us within
+    SETTLED, and the loops must be in equilibrium at the end, or the run stops (no figure). The
+    part then stays powered for the next measurement at the same temperature (design note 86):
+    trim_mc programs the next code through the register (STOPS_US); total sets the next code on
+    its code sources (a segment of CODE_SEG_US) or moves the supply by a 2 us ramp (SUPPLY_SEG_US),
+    and each segment is read over its own last 10 us against the 10 us before. A code already
+    settled at the same supply and temperature is read back, not run again.
     The whole circuit's DC operating point is not used: Newton with gmin and source stepping does
     not converge at every supply and temperature (the level shifters' latches sit at their
     metastable point during gmin stepping; doc/design-notes.md), and the transient-op fallback is
@@ -169,6 +184,7 @@ class Part(NgspiceDut):
         self.register = register
         self.vsup = float(env("SIGNOFF_VDD"))
         self.temp = float(env("SIGNOFF_TEMP"))
+        self.vddd = float(env("SIGNOFF_VDDD"))
         # (code, supply, temperature) -> (outputs, supply current): one part, one mismatch sample,
         # so a repeated measurement at the same code and conditions gives the same currents; the
         # trim's own measurements of codes already settled are read from here, not run again.
@@ -179,24 +195,27 @@ class Part(NgspiceDut):
         # bench's rerun on Sparse, though it gave a figure, left a failed simulation in its output,
         # so the run gave no value (design note 68). trim_mc keeps KLU with the rerun of note 43.
         self.always_sparse = not register
+        # The transient that stands at a stop: its temperature (None: none), the stop (us), the
+        # code and supply there, the supply's PWL corners so far (us, V), and trim_mc's place in
+        # STOPS_US.
+        self.running: float | None = None
+        self.t_end, self.code_now, self.vsup_now, self.pwl, self.seg = 0, None, None, [], 0
+        self.tstop = STOPS_US[-1] if register else TOTAL_TSTOP_US
         # Steps of at most 200 ns: past the start-up (about 20 us) the outputs are flat and the
         # step sits at its cap; 100 ns against 50 ns gave IOUT0 over 50..60 us the same to seven
         # digits with a quarter fewer time points (design note 44), and 200 ns against 100 ns the
         # same to 3e-7 with 25 % less CPU (a scratch whole-circuit transient, slow, 27 C, 3.3 V,
         # sample 19, drawn: design note 86).
-        self.vddd = float(env("SIGNOFF_VDDD"))
-        self.running = None     # (supply, temperature) of the register's transient that can go on
-        self.seg = 0            # the index in STOPS_US where that transient stands
-        end = STOPS_US[-1] if register else STOPS_US[0]
-        super().__init__(str(deck), OUTPUTS[0], analysis=f"tran 100n {end}u 0 200n", cwd=str(deck.parent),
+        super().__init__(str(deck), OUTPUTS[0], analysis=f"tran 100n {self.tstop}u 0 200n", cwd=str(deck.parent),
                          log=str(log), code_commands=self.commands)
 
     def commands(self, code: int) -> list[str]:
         """Code and supply are deck parameters, set before the reset; the temperature is set after
-        it (a reset restores the header's .temp), and so is a change of solver."""
+        it (a reset restores the header's .temp), and so is a change of solver; then the stops."""
+        stops = STOPS_US[:-1] if self.register else STOPS_US[:1]
         return ([f"alterparam vsup={self.vsup}", *self.reparse(code), f"option temp = {self.temp}"]
                 + (["option sparse"] if self.on_sparse else [])
-                + ([f"stop when time = {s}u" for s in STOPS_US[:-1]] if self.register else []))
+                + [f"stop when time = {s}u" for s in stops])
 
     def at(self, vsup: float, temp: float) -> None:
         """Supply and temperature of the next measurements."""
@@ -209,19 +228,29 @@ class Part(NgspiceDut):
             raise SimError(f"meas {name} of {what} failed: {''.join(out[-3:])}")
         return self.value(name)
 
+    def can_go_on(self, code: int) -> bool:
+        """Whether the next measurement continues the standing transient: the same temperature,
+        and for trim_mc the same supply with a stop left, for total a change of code or of supply
+        (not both)."""
+        if self.running != self.temp:
+            return False
+        if self.register:
+            return self.vsup == self.vsup_now and self.seg + 1 < len(STOPS_US)
+        return (code != self.code_now) != (self.vsup != self.vsup_now)
+
     def simulate(self, code: int):
-        if self.register and self.running == (self.vsup, self.temp) and self.seg + 1 < len(STOPS_US):
+        if self.can_go_on(code):
             try:
-                out = self.next_code(code)
+                out = self.go_on(code)
             except SimError as e:
                 if "timestep too small" not in str(e).lower():
                     raise
-                print(f"trim_run: code {code} at {self.vsup} V, {self.temp} C, programmed at "
-                      f"{STOPS_US[self.seg]} us: {e}; run again from the ramp", file=sys.stderr)
+                print(f"trim_run: code {code} at {self.vsup} V, {self.temp} C, continued from "
+                      f"{self.t_end} us: {e}; run again from the ramp", file=sys.stderr)
                 out = self.from_ramp(code)
         else:
             out = self.from_ramp(code)
-        _, _, last = windows(STOPS_US[self.seg])
+        _, _, last = windows(self.t_end)
         ea = abs(self.meas("eq_ea", f"{EA_INP}-{EA_INN}", last))
         bg = abs(self.meas("eq_bg", f"{BG_VA}-{BG_VB}", last))
         vtap = self.meas("vtap", VTAP, last)
@@ -233,7 +262,7 @@ class Part(NgspiceDut):
         return out
 
     def check_stop(self, out: list[str], code: int, end_us: int) -> None:
-        """A register run must stand at end_us with no failure. At a stop ngspice-45 may print
+        """A run must stand at end_us with no failure. At a stop ngspice-45 may print
         "doAnalyses: Too many iterations without convergence" where it otherwise prints
         "doAnalyses: pause requested" (slow, sample 2: the run resumed, and code 17's IOUT0 over its
         segment equalled a fresh transient's; design note 86): that line alone is taken as the
@@ -243,7 +272,7 @@ class Part(NgspiceDut):
             if not FAILED.search(line):
                 continue
             met = STOP_MET.match(out[i - 1]) if i > 0 else None
-            if (ITERLIM in line and met and end_us < STOPS_US[-1]
+            if (ITERLIM in line and met and end_us < self.tstop
                     and abs(float(met.group(1)) - end_us * 1e-6) < 1e-12):
                 continue
             self.running = None
@@ -253,18 +282,31 @@ class Part(NgspiceDut):
             self.running = None
             raise SimError(f"code {code}: the transient stands at {now:.6e} s, not at its stop {end_us} us")
 
-    def next_code(self, code: int) -> list[str]:
-        """Program `code` through the register in the stopped transient and run to its next stop."""
+    def go_on(self, code: int) -> list[str]:
+        """The next measurement in the standing transient: program `code` (through the register, or
+        on the code sources), or ramp the supply to self.vsup, and run to the segment's stop."""
         check_code(code)
-        for k, source in zip((4, 3, 2, 1, 0), D_SOURCES):
-            self._run(f"alter {source} dc = {((code >> k) & 1) * self.vddd:g}")
+        if self.register or code != self.code_now:
+            sources = D_SOURCES if self.register else C_SOURCES
+            for k, source in zip((4, 3, 2, 1, 0), sources):
+                self._run(f"alter {source} dc = {((code >> k) & 1) * self.vddd:g}")
+            end = STOPS_US[self.seg + 1] if self.register else self.t_end + CODE_SEG_US
+        else:
+            self.pwl += [(self.t_end + 1, self.vsup_now), (self.t_end + 3, self.vsup)]
+            corners = " ".join(f"{t:g}u {v:g}" for t, v in self.pwl)
+            for source in ("vdd", "vload"):
+                self._run(f"alter @{source}[pwl] = [ {corners} ]")
+            end = self.t_end + SUPPLY_SEG_US
+        if not self.register:
+            self._run(f"stop when time = {end}u")
         out = self._run("resume")
-        self.check_stop(out, code, STOPS_US[self.seg + 1])
+        self.check_stop(out, code, end)
+        self.t_end, self.code_now, self.vsup_now = end, code, self.vsup
         self.seg += 1
         return out
 
-    def run_register(self, code: int) -> list[str]:
-        """A register run from the ramp: the code, supply and temperature, the stops, the analysis."""
+    def run_fresh(self, code: int) -> list[str]:
+        """A run from the ramp: the code, supply and temperature, the stops, the analysis."""
         check_code(code)
         for command in self.commands(code):
             self._run(command)
@@ -273,15 +315,13 @@ class Part(NgspiceDut):
         return out
 
     def from_ramp(self, code: int) -> list[str]:
-        """Start the part from the supply ramp at `code` and run to the first stop (trim_mc) or to
-        the end (total)."""
+        """Start the part from the supply ramp at `code` and run to the first stop."""
         self.running, self.seg = None, 0
         self.on_sparse = self.always_sparse
         if self.register:
             self.restart()  # d_cosim runs Icarus once a process: a new process for each start
-        first = self.run_register if self.register else super().simulate
         try:
-            out = first(code)
+            out = self.run_fresh(code)
         except SimError as e:
             # KLU (the fixture's solver) keeps the pivot order of its first factorisation, and a
             # transient can then stop with "timestep too small" where Sparse 1.3, which re-pivots,
@@ -292,9 +332,9 @@ class Part(NgspiceDut):
                   file=sys.stderr)
             self.on_sparse = True
             self.restart()  # also where the process could go on: the register restarts with it
-            out = first(code)
-        if self.register:
-            self.running = (self.vsup, self.temp)
+            out = self.run_fresh(code)
+        self.running, self.t_end, self.code_now, self.vsup_now = self.temp, STOPS_US[0], code, self.vsup
+        self.pwl = [(0, 0.0), (10, self.vsup)]
         return out
 
     def outputs(self, code: int) -> list[float]:
@@ -316,7 +356,7 @@ class Part(NgspiceDut):
 
     def _settle(self, code: int) -> tuple[list[float], float, float]:
         self.simulate(code)
-        earlier, final, _ = windows(STOPS_US[self.seg])
+        earlier, final, _ = windows(self.t_end)
         result = []
         for k, probe in enumerate(OUTPUTS):
             late = self.meas(f"late{k}", probe, final)
@@ -369,7 +409,8 @@ def run_total(part: Part) -> None:
     worst = 0.0
     at_33 = {}
     ptat = {}   # (temp, supply) -> IPTAT
-    for temp in TEMPS:
+    # 27 C first: the part that the trim left powered at 27 C, 3.3 V goes on to 2.7 and 3.6 V
+    for temp in sorted(TEMPS, key=lambda t: t != 27.0):
         for vsup in SUPPLIES:
             part.at(vsup, temp)
             outs = part.outputs(result.code)
