@@ -6,7 +6,8 @@
 
 The whole circuit's operating point does not converge from ngspice's own start at every corner and
 sample (doc/design-notes.md, notes 13 and 26). So each operating point here is seeded: a start run
-ramps the supply 0 -> V in 10 us and runs to 70 us (benches/dut.inc, code 16), its settled node
+ramps the supply 0 -> V in 10 us and runs to 70 us (benches/dut.inc, code 16; linereg's run then
+ramps on to its second supply and runs 60 us more, design note 86), its settled node
 voltages are written out (wrnodev), and the operating point at V is then solved by Newton with
 those as .nodeset, the transient-op fallback off (D11): it converges to a real operating point or
 the bench fails. The operating point must then be the state that seeded it (R4): its outputs
@@ -26,6 +27,7 @@ catches an unsettled or fallback state, whatever the offset.)
 
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -34,7 +36,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import ngbatch  # noqa: E402
-from ngspice_dut import NO_OP_FALLBACK  # noqa: E402
+from ngspice_dut import FAILED, NO_OP_FALLBACK  # noqa: E402
 
 # The seeded operating point against the settled start run: outputs within 0.05 %, INP - INN and
 # VA - VB within 50 uV (the start run's own settling residue at 68..70 us is ~10x smaller).
@@ -46,6 +48,13 @@ RAILS = ("if v(xdut.vtap) < 0.45 | v(xdut.vtap) > 0.75 | v(xdut.xvi.gate) < 0.2 
          "  set bad = 1\nend")
 STATE = (f"let s_ea = {EA_D}\nlet s_bg = {BG_D}\n"
          "let s_i0 = i(vam0)\nlet s_i1 = i(vam1)\nlet s_i2 = i(vam2)\nlet s_i3 = i(vam3)\nlet s_ip = i(vamp)\n")
+KEYS = ("ea", "bg", "i0", "i1", "i2", "i3", "ip")
+# a later supply's segment of the start run: after 2.7 -> 3.3 V IOUT0 moved < 0.002 % from 27 us
+# after the ramp on (benches/trim_run.py SUPPLY_SEG_US, design note 86); the state is read over its
+# last 2 us, 58..60 us after the ramp
+SUPPLY_SEG_US = 60
+STOP_MET = re.compile(r"^\s*\d+\s*:\s*condition met: stop\s+when time = (\S+)\s*$")
+ITERLIM = "doAnalyses: Too many iterations without convergence"
 SHOW = "".join(f'echo "{n} = $&{n}"\n' for n in ("s_ea", "s_bg", "s_i0", "s_i1", "s_i2", "s_i3", "s_ip"))
 
 
@@ -67,21 +76,62 @@ def run(folder: Path, name: str, text: str) -> str:
     return ngbatch.run(folder, name, text, "op_run")
 
 
-def seeds(folder: Path, vdd: float) -> tuple[str, dict]:
-    """Start the circuit from a 10 us ramp to vdd; its settled node voltages as .nodeset lines, and
-    its settled state (outputs, INP - INN, VA - VB averaged over 68..70 us)."""
-    name = f"start_{vdd:g}".replace(".", "v")
-    # the seeding transient's steps of at most 200 ns (design notes 44, 86): its last 20 us are flat
-    control = (f"\n.control\n{NO_OP_FALLBACK}\ntran 100n 70u 0 200n\nwrnodev {name}.ic\n{STATE}"
-               + "".join(f"meas tran m_{n} avg s_{n} from=68u to=70u\n" for n in ("ea", "bg", "i0", "i1", "i2", "i3", "ip"))
-               + "".join(f'echo "s_{n} = $&m_{n}"\n' for n in ("ea", "bg", "i0", "i1", "i2", "i3", "ip")) + ".endc")
-    log = run(folder, name, circuit(f"PWL(0 0 10u {vdd})") + control)
-    lines = [f".nodeset {m.group(1)}={m.group(2)}" for m in
-             (re.match(r"\.ic\s+(v\([^)]*\))\s*=\s*(\S+)", x) for x in (folder / f"{name}.ic").read_text().splitlines())
-             if m and "#branch" not in m.group(1)]
-    if len(lines) < 50:
-        raise SystemExit(f"op_run: the start run at {vdd} V left only {len(lines)} node voltages")
-    return "\n".join(lines), state(values(log), f"the start run at {vdd} V")
+def seeds(folder: Path, *supplies: float) -> list[tuple[str, dict]]:
+    """Start the circuit from a 10 us ramp to the first supply and run to 70 us; then, for each
+    further supply, ramp to it in 2 us from 1 us after the last stop and run SUPPLY_SEG_US more
+    (the part stays powered, as benches/trim_run.py's total; design note 86). At each stop: the
+    settled node voltages as .nodeset lines, and the settled state (outputs, INP - INN, VA - VB)
+    averaged over the last 2 us."""
+    name = "start_" + "_".join(f"{v:g}".replace(".", "v") for v in supplies)
+    ends = [70 + SUPPLY_SEG_US * k for k in range(len(supplies))]
+    corners = [(0, 0.0), (10, supplies[0])]
+    # the seeding transient's steps of at most 200 ns (design notes 44, 86): its flat parts sit at it
+    control = [".control", NO_OP_FALLBACK] + [f"stop when time = {e}u" for e in ends[:-1]]
+    control.append(f"tran 100n {ends[-1]}u 0 200n")
+    for k, (vdd, end) in enumerate(zip(supplies, ends)):
+        if k:
+            corners += [(ends[k - 1] + 1, supplies[k - 1]), (ends[k - 1] + 3, vdd)]
+            pwl = " ".join(f"{c:g}u {v:g}" for c, v in corners)
+            control += [f"alter @vdd[pwl] = [ {pwl} ]", f"alter @vload[pwl] = [ {pwl} ]", "resume"]
+        control += [f"wrnodev {name}_{k}.ic", STATE.rstrip()]
+        control += [f"meas tran m_{n} avg s_{n} from={end - 2}u to={end}u" for n in KEYS]
+        control += [f'echo "seed{k}_s_{n} = $&m_{n}"' for n in KEYS]
+    log = run_stopped(folder, name, circuit(f"PWL(0 0 10u {supplies[0]})") + "\n" + "\n".join(control + [".endc"]),
+                      [e * 1e-6 for e in ends[:-1]])
+    out = []
+    for k, vdd in enumerate(supplies):
+        lines = [f".nodeset {m.group(1)}={m.group(2)}" for m in
+                 (re.match(r"\.ic\s+(v\([^)]*\))\s*=\s*(\S+)", x) for x in (folder / f"{name}_{k}.ic").read_text().splitlines())
+                 if m and "#branch" not in m.group(1)]
+        if len(lines) < 50:
+            raise SystemExit(f"op_run: the start run at {vdd} V left only {len(lines)} node voltages")
+        v = {key[len(f"seed{k}_"):]: x for key, x in values(log).items() if key.startswith(f"seed{k}_")}
+        out.append(("\n".join(lines), state(v, f"the start run at {vdd} V")))
+    return out
+
+
+def run_stopped(folder: Path, name: str, text: str, stops: list[float]) -> str:
+    """ngbatch.run for a deck whose transient stops and resumes. At a stop ngspice-45 may print
+    "doAnalyses: Too many iterations without convergence" where it otherwise prints "doAnalyses:
+    pause requested" (benches/trim_run.py, design note 86); that line is taken as the stop only
+    right after ngspice's own line that a stop of `stops` is met. Any other failure line stops the
+    bench, as in ngbatch.run."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"* op_run: {name}\n{text.rstrip()}\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)  # signoff bounds a run (its minutes)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    lines = log.splitlines()
+    for i, line in enumerate(lines):
+        if not FAILED.search(line):
+            continue
+        met = STOP_MET.match(lines[i - 1]) if i > 0 else None
+        if ITERLIM in line and met and any(abs(float(met.group(1)) - s) < 1e-12 for s in stops):
+            continue
+        raise SystemExit(f"op_run: the {name} run failed: {line}; see {folder}/{name}.log")
+    if done.returncode != 0:
+        raise SystemExit(f"op_run: the {name} run failed: {done.returncode}; see {folder}/{name}.log")
+    return log
 
 
 def values(log: str) -> dict:
@@ -113,11 +163,11 @@ def same_state(op: dict, settled: dict, what: str) -> None:
                          f"(outputs {100 * dev_out:.4f} %, INP-INN {1e6 * dev_ea:.2f} uV, VA-VB {1e6 * dev_bg:.2f} uV)")
 
 
-def op_at(folder: Path, vdd: float) -> list:
+def op_at(folder: Path, vdd: float, seed: tuple[str, dict]) -> list:
     control = (f".control\n{NO_OP_FALLBACK}\nset bad = 0\nop\n{RAILS}\n{STATE}{SHOW}"
                "if $bad = 1\n  echo RAILS FAILED\nend\n.endc")
     name = f"op_{vdd:g}".replace(".", "v")
-    nodesets, settled = seeds(folder, vdd)
+    nodesets, settled = seed
     log = run(folder, name, circuit(str(vdd), nodesets) + "\n" + control)
     if "RAILS FAILED" in log:
         raise SystemExit(f"op_run: the operating point at {vdd} V is off its rails; see {folder}/{name}.log")
@@ -127,7 +177,8 @@ def op_at(folder: Path, vdd: float) -> list:
 
 
 def linereg(folder: Path) -> None:
-    high, low = op_at(folder, 3.6), op_at(folder, 2.7)
+    s_high, s_low = seeds(folder, 3.6, 2.7)     # one start run: 3.6 V, then down to 2.7 V
+    high, low = op_at(folder, 3.6, s_high), op_at(folder, 2.7, s_low)
     print(f"iout0_2v7_ua = {1e6 * low[0]:.5f}")
     print(f"iptat_2v7_ua = {1e6 * low[4]:.5f}")
     print(f"iptat_shift_abs_pct = {abs(100 * (high[4] / low[4] - 1)):.6f}")
@@ -147,7 +198,7 @@ def rout(folder: Path) -> None:
                "let qmax = maximum(i(vam0))\nlet qmin = minimum(i(vam0))\nlet qavg = mean(i(vam0))\n"
                "let iso_pct = 100*(qmax-qmin)/qavg\nprint pavg\nprint p_change_pct\nprint iso_pct\n"
                f"alter Vforcep = 0.8\nop\n{RAILS}\nif $bad = 1\n  echo RAILS FAILED\nend\n.endc")
-    nodesets, settled = seeds(folder, vdd)
+    [(nodesets, settled)] = seeds(folder, vdd)
     log = run(folder, "rout", circuit(str(vdd), nodesets + f"\nVforce ld0 0 {vdd}\nVforcep ldp 0 {vdd}") + "\n" + control)
     if "RAILS FAILED" in log:
         raise SystemExit(f"op_run: an operating point of the sweep is off its rails; see {folder}/rout.log")
