@@ -8,10 +8,12 @@ SIGNOFF_VDD and SIGNOFF_TEMP set. At that corner's process it
    r_dc, a Q1 unit's beta and VA for horiref/model.py eq. 5), model_str.sp (R of every tap), model_vi.sp
    (loop error referred to VTAP, copy ratio) and model_dist.sp (mirror ratios, leakage) at
    -40/0/27/85/125 C x 2.7/3.3/3.6 V (operating points, or .dc temp sweeps from 27 C where an
-   operating point from scratch did not converge; the transient-op fallback is off);
+   operating point from scratch did not converge; the transient-op fallback is off), the bandgap's
+   and the loop's node voltages at -40 C and 3.3 V kept as the seeds' nodesets;
 2. runs the same decks with mismatch, SEEDS fixed seeds (100) (the header's libraries switched to their
    mismatch sections and its `.option seed` set to each seed), at -40/27/125 C and 3.3 V (the bandgap
-   and the loop on one .dc temp sweep from 125 C down, or the two sweeps where it fails), and takes each
+   and the loop from those nodesets at -40 C in .dc temp steps up to 27 and 125 C; where that fails,
+   one sweep from 125 C down, then the two sweeps: design note 86), and takes each
    sigma (offset at 27 C and drift per K) as the rms over the seeds of the deviation from the
    nominal run (rms about zero: mismatch has zero mean); for IPTAT the seeds give the sigmas of
    VA - VB and of R1 (the unit areas' sigma is the kit's law, in the model) and the transistors' own
@@ -183,30 +185,77 @@ def fmt(xs) -> str:
 
 # ----------------------------------------------------------------------------- block runs
 
-def sweeps(temps, single: bool) -> dict[str, str]:
-    """The decks' .dc temp sweeps: 28 C down and 26 C up (two operating points from scratch), or
-    one sweep from the highest temperature down (one)."""
-    if single:
-        return {"$DNFROM": fmt([max(temps)]), "$DNLAST": fmt([max(temps)]), "$UPSWEEP": "0"}
-    return {"$DNFROM": "28", "$DNLAST": "27", "$UPSWEEP": "1"}
+JUMP = 67      # K: the seeds' largest .dc temp step, upward from the lowest temperature (design note 86)
+MODES = ("jump", "one", "two")
+
+
+def sweeps(temps, supplies, mode: str, nodesets: Path | None = None, write: bool = False) -> dict[str, str]:
+    """The decks' .dc temp sweeps (benches/model_bg.sp, model_vi.sp): "jump", from the nodesets
+    (a nominal run's node voltages at the lowest temperature) up from the lowest temperature to each
+    other one in steps of at most JUMP K, at one supply set by .param (the mismatch seeds' first
+    try); "one", one sweep from the highest temperature down (one operating point from scratch);
+    "two", 28 C down and 26 C up (two). write: the nominal run writes its node voltages at 3.3 V
+    for the seeds' nodesets."""
+    subs = {"$JUMP": "0", "$NODESETS": "* no nodesets", "$NSWRITE": "1" if write else "0",
+            "$VDDPARAM": "* the supply by alterparam"}
+    if mode == "jump":
+        if nodesets is None or len(supplies) != 1:
+            raise BenchError("the short path runs one supply from the nominal run's nodesets")
+        subs.update({"$JUMP": str(JUMP), "$NODESETS": f".include {nodesets}",
+                     "$VDDPARAM": f".param vdd={supplies[0]:g}"})
+    if mode == "two":
+        return {**subs, "$DNFROM": "28", "$DNLAST": "27", "$UPSWEEP": "1"}
+    return {**subs, "$DNFROM": fmt([max(temps)]), "$DNLAST": fmt([max(temps)]), "$UPSWEEP": "0"}
 
 
 def run_swept(folder, tag, run_one):
-    """A seed's deck on one sweep, or on two where one did not converge (noted in its log)."""
-    try:
-        return run_one(True)
-    except BenchError as e:
-        (folder / f"{tag}.note").write_text(f"one sweep failed, run on two: {e}\n")
-        return run_one(False)
+    """A seed's deck on the short path, or on one sweep where that failed an analysis or a check,
+    or on two where one failed as well; each fallback is noted in TAG.note beside its log."""
+    failed = []
+    for mode in MODES:
+        try:
+            result = run_one(mode)
+        except BenchError as e:
+            failed.append(f"{mode}: {e}")
+            (folder / f"{tag}.note").write_text("".join(f"{f}\n" for f in failed))
+            if mode == MODES[-1]:
+                raise
+            continue
+        if failed:
+            (folder / f"{tag}.note").write_text("".join(f"{f}\n" for f in failed) + f"run on {mode}\n")
+        return result
+    raise AssertionError("unreachable")
+
+
+def write_nodesets(raw: Path, temp: float, out: Path) -> int:
+    """`.nodeset v(NODE)=V` for every node of a nominal run's raw file (model_*_nodes_3.3.raw, its
+    down sweep) at temperature temp, into out; device-internal nodes (named with '#') are left out,
+    as a .nodeset cannot name them. Returns the number of nodes; BenchError if temp is not swept."""
+    names, data = read_raw(raw)
+    if not names or names[0] != "temp-sweep":
+        raise BenchError(f"{raw.name}: not a .dc temp sweep")
+    rows = [i for i, t in enumerate(data[:, 0]) if abs(t - temp) < 1e-9]
+    if not rows:
+        raise BenchError(f"{raw.name}: no point at {temp:g} C")
+    lines = []
+    for name, value in zip(names, data[rows[0]]):
+        m = re.fullmatch(r"v\(([^#()]+)\)", name)
+        if m:
+            lines.append(f".nodeset v({m.group(1)})={value:.10g}")
+    if not lines:
+        raise BenchError(f"{raw.name}: no node voltages")
+    out.write_text("* nominal node voltages at %g C (benches/model_run.py, from %s)\n" % (temp, raw.name)
+                   + "\n".join(lines) + "\n")
+    return len(lines)
 
 
 BG_COLUMNS = ("vtap", "vbg", "vab", "ibn", "iptat", "vpc", "r1", "beta", "va")
 
 
-def run_bg(folder, header, tag, temps, supplies, eq=EQ_NOM, single=False):
+def run_bg(folder, header, tag, temps, supplies, eq=EQ_NOM, mode="two", nodesets=None, write=False):
     out = run(folder, f"model_bg_{tag}", deck_text("model_bg", header, {
         "$SUPPLIES": fmt(supplies), "$TEMPS": fmt(temps), "$TMIN": fmt([min(temps)]),
-        "$TMAX": fmt([max(temps)]), **sweeps(temps, single)}))
+        "$TMAX": fmt([max(temps)]), **sweeps(temps, supplies, mode, nodesets, write)}))
     return parse_bg(out, tag, temps, supplies, eq)
 
 
@@ -249,10 +298,12 @@ def run_str(folder, header, tag, temps):
     return dict(r=r, tree_v=table[:, 32] - table[:, 16])
 
 
-def run_vi(folder, header, tag, temps, supplies, code=16, eq=EQ_NOM, single=False):
+def run_vi(folder, header, tag, temps, supplies, code=16, eq=EQ_NOM, mode="two", nodesets=None, write=False):
+    if mode == "jump" and code != 16:
+        raise BenchError("the V-to-I deck's short path runs its own code, 16")
     out = run(folder, f"model_vi_{tag}", deck_text("model_vi", header, {
         "$SUPPLIES": fmt(supplies), "$TEMPS": fmt(temps), "$TMIN": fmt([min(temps)]),
-        "$TMAX": fmt([max(temps)]), "$CODES": str(code), **sweeps(temps, single)}))
+        "$TMAX": fmt([max(temps)]), "$CODES": str(code), **sweeps(temps, supplies, mode, nodesets, write)}))
     recs = records(out, "vi", 5)
     key = lambda a: (float(a[1]), float(a[2]))  # noqa: E731
     istr, imir, vos, vin, vg = (grid(recs, key, temps, supplies, c) for c in range(5))
@@ -455,9 +506,12 @@ def main() -> int:
     header = env("SIGNOFF_HEADER")
     temp_c, vdd = float(env("SIGNOFF_TEMP")), float(env("SIGNOFF_VDD"))
     # 1. nominal block runs
-    bg = run_bg(folder, header, "nom", TEMPS, SUPPLIES)
+    bg = run_bg(folder, header, "nom", TEMPS, SUPPLIES, write=True)
     st = run_str(folder, header, "nom", TEMPS)
-    vi = run_vi(folder, header, "nom", TEMPS, SUPPLIES)
+    vi = run_vi(folder, header, "nom", TEMPS, SUPPLIES, write=True)
+    ns_bg, ns_vi = folder / "model_bg_nodeset.inc", folder / "model_vi_nodeset.inc"
+    write_nodesets(folder / "model_bg_nodes_3.3.raw", min(SEED_TEMPS), ns_bg)
+    write_nodesets(folder / "model_vi_nodes_3.3.raw", min(SEED_TEMPS), ns_vi)
     di = run_dist(folder, header, "nom", TEMPS, SUPPLIES)
     leak = di[0.0]
     mirror = (di[I_DIST] - leak) / I_DIST
@@ -472,14 +526,14 @@ def main() -> int:
         mc_header = folder / f"header_mismatch_{seed}.spice"
         mc_header.write_text(mismatch_header(Path(header).read_text(), seed))
         b = run_swept(folder, f"model_bg_{tag}",
-                      lambda one: run_bg(folder, str(mc_header), tag, SEED_TEMPS, [3.3], EQ_MC, one))
+                      lambda mode: run_bg(folder, str(mc_header), tag, SEED_TEMPS, [3.3], EQ_MC, mode, ns_bg))
         d_bg.append(b["vtap"][:, 0] / bg["vtap"][it_s, iv33] - 1)
         vab27.append(b["vab"][SEED_TEMPS.index(27.0), 0])
         d_ipt.append(b["iptat"][:, 0] / bg["iptat"][it_s, iv33] - 1)
         d_r1.append(b["r1"][:, 0] / bg["r1"][it_s, iv33] - 1)
         d_vab.append(b["vab"][:, 0] - bg["vab"][it_s, iv33])
         v = run_swept(folder, f"model_vi_{tag}",
-                      lambda one: run_vi(folder, str(mc_header), tag, SEED_TEMPS, [3.3], 16, EQ_MC, one))
+                      lambda mode: run_vi(folder, str(mc_header), tag, SEED_TEMPS, [3.3], 16, EQ_MC, mode, ns_vi))
         d_ea.append(v["vos"][:, 0] - vi["vos"][it_s, iv33])
         d_cp.append(v["copy"][:, 0] / vi["copy"][it_s, iv33] - 1)
         vin27.append(v["vin"][SEED_TEMPS.index(27.0), 0])

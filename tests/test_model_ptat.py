@@ -169,7 +169,7 @@ def test_deck_reads_r1_and_beta_from_probes():
     text = (ROOT / "benches" / "model_bg.sp").read_text()
     assert "bypb iptat hr_bandgap" in text and "XLP iptat iptat ipts ipts sg13_hv_pmos w=4u l=2u" in text
     assert "@n.xdut" not in text and "@q.xdut" not in text and "$RESDEV" not in text
-    assert text.count("let d7 = 1 / i(vprm)[n]") == 2 and text.count("let d8 = i(vqbc)[n] / i(vqbb)[n]") == 2
+    assert text.count("let d7 = 1 / i(vprm)[n]") == 3 and text.count("let d8 = i(vqbc)[n] / i(vqbb)[n]") == 3
 
 
 # ---------------------------------------------------------------- the parameter file

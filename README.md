@@ -60,7 +60,7 @@ failed, of a940158 on the whole circuit's settling at slow and the model's devic
 note 81), of 507e36a on one slow trim sample still unsettled (+0.023 % against 0.02 %), rout's
 operating point at slow from a shortened seed (taken back), the model bench's time-out, and
 266 CPU-min of benches against the 200 ceiling (design note 85). What it holds and what is open:
-branch i13's design notes 75–85.
+branch i13's design notes 75–86 (86: the model bench's seeds, branch h13e).
 The table below is the CI run of 9f49068, before the repairs; the figures of the repairs follow it.
 
 Each bench's run time in the CI run of 1be2a2e (runs are single-threaded; the sum of each run's

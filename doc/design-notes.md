@@ -803,3 +803,44 @@ folder, not kept.
     0.0185 % at tt, 100 MHz; untrimmed_spread ±3.7 % at 3σ of 30 samples), the planted faults
     (4 of 4). The second configuration (horiref_core) was not reached: `make signoff` stops at
     the first configuration that fails.
+86. **The model bench's seeds spent their time in the temperature sweep's path, not in the
+    circuit** (M4; issue 13; helper h13e). The model bench took 25.2 min a corner (reference run:
+    `signoff sim signoff/horiref.toml model --corner tt` on 74a8557, drawn leaves extracted, its run
+    folder's file times), 20.2 of them in the 100 mismatch seeds, ~9 s of each seed's ~12 s in
+    model_bg.sp. Where (seed 1011, tt, drawn, the run's deck by hand, one process, build/h13e/probe):
+    its one `.dc temp 125 -40 -1` cost 8608 Newton iterations and 11.9 s. Sweeps over sub-ranges
+    put 2216 iterations in the first point (gmin stepping from scratch), 20–110 per 5 K down to
+    75 C, ~4900 over 75–65 C and 4 a point below. Over 95–69 C BYPB (held to VDD by a 0.5 µS
+    PMOS) wandered 3.292–3.316 V from point to point with 4.8 nA of KCL left at the node (the
+    PMOS's current, no other device above 1 pA) until Newton failed at 67 C ("singular matrix"
+    at hr_ptat's VCAS) and gmin stepping started again: a false convergence of the KLU factors
+    reused along the sweep, for on Sparse 1.3 the same sweep held BYPB at 3.29998 V and took 4
+    iterations at every point (its first point then 6177). Each point also costs ~25–30 ms outside
+    Newton, the temperature update (the V-to-I deck, without HBTs, ~1 ms), so 165 points cost
+    ~4 s however well they converge. Operating points from nodesets are chaotic: seed 1011 at
+    125 C from the nominal 125 C solution took 4278 iterations and 23 s (gmin stepping), from the
+    nominal 27 C one 40. Steps from a converged point: up 55–98 K in ~12–21 iterations; down 11 and
+    17 K (11 of 11 seeds) and up 165 K (7 of 8) into gmin stepping, 25–55 s a seed; down 4 and 6 K
+    (25 of 25) not. Fix (benches/model_bg.sp, model_vi.sp, model_run.py): the nominal run writes
+    its node voltages at 3.3 V on its down sweep, and each seed starts from those at −40 C as
+    nodesets and steps up, −40 → 27 C and −40 → 15 → 70 → 125 C (6 points), at reltol 1e-6 (each
+    jump ends on a Newton step within reltol: at 1e-4 the V-to-I deck's loop error came 1.4 µV
+    off), with its one supply as `.param vdd` instead of alterparam and a re-parse (0.3 s bandgap,
+    0.5 s loop). Where that path fails an analysis or a check the deck runs as before (one sweep
+    from 125 C, then two), noted beside the log; the transient-op fallback stays off. After
+    (`tools/model_seed_paths.py`, build/h13e/final_{tt,slow,fast}, drawn, this machine shared with
+    two other helpers): 100 of 100 seeds at each corner on the short path, none through gmin
+    stepping, a seed's bandgap 0.83–1.57 s CPU (mean 1.15–1.18) and loop 0.77–1.42 s (mean
+    1.06–1.09) against 6.2–13.6 s and 1.5–3.7 s on the path before (seeds 1001–1012). Records against the path before, seeds 1001–1012, worst
+    of −40/27/125 C: tt VTAP 2.0e-8, IPTAT 7.8e-8 relative, VA − VB 1.5 nV, loop error 0.19 µV,
+    copy ratio 1.6e-9; fast 1.0e-8, 3.6e-8, 0.9 nV, 0.19 µV, 1.1e-9; slow 1.8e-8, 6.7e-8, 1.1 nV,
+    0.19 µV, 1.8e-9 but for seeds 1003 (VTAP 8.0e-6, IPTAT 5.0e-5) and 1008 (5.0e-7, 4.0e-6),
+    where the path before is the one that is off: against the same deck on Sparse at reltol 1e-8
+    the path before is 8.0e-6 and 5.0e-5 (1003), the short path 8.9e-9 and 1.7e-8 (its VBG 9 µV
+    off along the KLU sweep, within reltol 1e-4). At tt all 100 seeds against the reference run's
+    own logs: VTAP 2.0e-8, IPTAT 7.8e-8, VA − VB 1.5 nV, loop error 0.30 µV (the 1 K sweep's own
+    error: 0.001–0.30 µV against reltol 1e-8 in 6 seeds, the short path's < 1 nV). The whole bench
+    at tt (`signoff sim signoff/horiref.toml model --corner tt -j 1 --out build/h13e/model_tt`):
+    see the figures in the line below. Not done: the nominal runs (~47 s a corner: six sweeps
+    from scratch), the string and distribution decks (~1 s a seed, mostly parse) and the
+    transistor run (trim_run.py total, ~3.5 min) are as they were.
