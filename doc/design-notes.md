@@ -840,7 +840,15 @@ folder, not kept.
     off along the KLU sweep, within reltol 1e-4). At tt all 100 seeds against the reference run's
     own logs: VTAP 2.0e-8, IPTAT 7.8e-8, VA − VB 1.5 nV, loop error 0.30 µV (the 1 K sweep's own
     error: 0.001–0.30 µV against reltol 1e-8 in 6 seeds, the short path's < 1 nV). The whole bench
-    at tt (`signoff sim signoff/horiref.toml model --corner tt -j 1 --out build/h13e/model_tt`):
-    see the figures in the line below. Not done: the nominal runs (~47 s a corner: six sweeps
-    from scratch), the string and distribution decks (~1 s a seed, mostly parse) and the
-    transistor run (trim_run.py total, ~3.5 min) are as they were.
+    at tt (`signoff sim signoff/horiref.toml model --corner tt -j 1 --out build/h13e/model_tt` on
+    a3aa0fb, drawn, the same shared machine; run folder's file times): 10.0 min against 25.2 —
+    nominal runs 63.5 s (58.3), seeds 313 s (1210: 3.13 s a seed against 12.10), noise 9.2 s
+    (7.3), transistor run 216 s (235); no seed fell back or went through gmin stepping. Every
+    figure as the reference run printed it but total_err_abs_pct 2.09143 → 2.09142 %,
+    pop_median_err_pct 0.88293 → 0.88291 %, p_sigma_vos_ea_uv 1642.06 → 1642.12,
+    p_sigma_vos_ea_drift_nv_per_k 1183.64 → 1183.11 and p_sigma_ea_inp_inn_uv 1656.04 → 1656.11
+    (the loop's 1 K sweep's own error, above); model_spread now prints (|z| 0.725; the reference
+    run's mc300 record was of the older format and gave none). Not run: the whole bench at slow
+    and fast (their seeds only, above). Left as they were: the nominal runs (six sweeps from
+    scratch, ~1 min a corner), the string and distribution decks (~1 s a seed, mostly parsing;
+    the distribution deck's re-parse 0.16 s) and the transistor run (trim_run.py total, ~3.6 min).

@@ -45,4 +45,4 @@ issue 12) name their runs; "the CI run" there is the one the README names.
 | M-lesser, IPTAT — the copies' base current on VA; tnf in IPTAT's slope; hr_ptat's bias before VA floats PC | base current: a budget line in hr_bgcore's comments and the model's β term (note 75); tnf: eq. 5 carries NF(T) (slope 3265 against the transistors' 3270 ppm/K, note 75); PC: a two-diode clamp in hr_ptat (1.10–1.11 V with VA at 0, against the model's vce_max 1.6 V) and ptat.sp's pc_max_v over the ramps (1.102 V at tt) | shown at tt on the schematic (helper h13a's runs, notes 78–79); slow and fast open |
 | M2 — F1's RCs and F2's CP7 in the start-up path | bypass switches closed by hr_startup from power-up until after the kick; the kick scaled with CP7; the bypass leaves the RF on NPF/IBNF unchanged (1.236/1.917 mV with and without the switches, slow, 1 MHz, H1's scratch run) | met with two additions: hr_bgamp's start-up aids MNS and MP7X/SP7 (design note 64), and the later RF-off window of the emi bench; the trim, op and headroom transients run to 70 µs (design note 65). The slow settling at slow was the bias loop's doublet (R8, design note 82): with CC 0.5 pF IOUT0 moves 0.001–0.009 % between 50–60 and 60–70 µs at ss, 27 C, 3.3 V (four samples, drawn; 0.014–0.024 % before), trim_mc at slow settled in 8 samples; but in the CI run of 507e36a slow sample 19 still moved 0.023 % (the same ring, a larger residue: design note 85): **open**, the cure is the bias loop itself |
 | M3 — a comparison against CI's 30 trim_mc seeds could not catch a model at half the spread | compared with ≥ 100 samples (mc300), bound from both counts; no 27 C percentile comparison (there was none); design notes 59–60 | met: tests/faults/model_vtap_sigma_half.patch and _double.patch fail (z −8.3, +4.9), the unchanged model passes, a stale record gives no figure (tests/test_model_spread.py) |
-| M4 — rev 4's rows overrun CI's 30 min | the README prints the clean-clone CI's wall time and each bench's CPU; this issue's additions: model bench 100 seeds (~+19 CPU-min), two start-up rows, the clean-tree test | shown: the CI run of 1be2a2e took 29 min wall on 8 cores, its benches' runs 196.6 CPU-min and the planted faults' 2.9 (README: each bench's time), 199.5 against the 200 CPU-min ceiling (design note 72); the rev 4 rows of issues 13–15 are not yet in and need savings first: open for them |
+| M4 — rev 4's rows overrun CI's 30 min | the README prints the clean-clone CI's wall time and each bench's CPU; this issue's additions: model bench 100 seeds (~+19 CPU-min), two start-up rows, the clean-tree test | shown: the CI run of 1be2a2e took 29 min wall on 8 cores, its benches' runs 196.6 CPU-min and the planted faults' 2.9 (README: each bench's time), 199.5 against the 200 CPU-min ceiling (design note 72); the rev 4 rows of issues 13–15 are not yet in and need savings first; the model bench's seeds start from the nominal run's node voltages and step up in temperature: 25.2 → 10.0 min at tt, 100 of 100 seeds on the short path at each corner (design note 86, branch h13e; not yet in a CI run): open for them |
