@@ -41,6 +41,10 @@ $NODESETS
 * netlist drops selft=0, signoff/pending hbt_selft_extracted) a seed's run took 15.0 s on Sparse
 * 1.3 and 6.9 s on KLU, every printed figure the same within 2e-7 relative (seed 1010, tt, drawn;
 * design note 83). This deck runs .dc only (KLU breaks .noise, which stays in model_noise_bg.sp).
+* The seeds' short path keeps KLU: 100 seeds at tt, median 1.31 s against 1.59 s on Sparse 1.3, no
+* gmin stepping on either (design note 86); on the long sweeps its reused factors can stop Newton
+* off the solution (BYPB, 16 mV; VTAP of slow seed 1003, 8e-6), which the short path's few points
+* and reltol 1e-6 do not show.
 .option klu
 * The short path runs one supply, set by the line below (.param vdd=V after the header's; a comment
 * line on the other paths) instead of alterparam and a re-parse (reset: 0.29 of a seed's 1.16 s,
@@ -81,9 +85,9 @@ foreach vs $SUPPLIES
   save all
   optran 1 1 1 0 1u 0
   if $JUMP > 0
-* the short path: each jump ends on a Newton step within reltol, so reltol 1e-6 here (no iteration
-* more at tt, seeds 1001-1010): VTAP and IPTAT within 2.0e-8 and 7.8e-8 of the reference tt run's
-* 1 K sweep, VA - VB within 1.5 nV, 100 seeds (design note 86)
+* the short path: each jump ends on a Newton step within reltol, so reltol 1e-6 here (the same
+* 24 + 54 iterations as at 1e-4, tt, seeds 1001, 1005, 1009): VTAP and IPTAT within 2.0e-8 and
+* 7.8e-8 of the reference tt run's 1 K sweep, VA - VB within 1.5 nV, 100 seeds (design note 86)
     option reltol=1e-6
     set first = 1
     foreach t $TEMPS
