@@ -7,7 +7,7 @@
 The whole circuit's operating point does not converge from ngspice's own start at every corner and
 sample (doc/design-notes.md, notes 13 and 26). So each operating point here is seeded: a start run
 ramps the supply 0 -> V in 10 us and runs to 70 us (benches/dut.inc, code 16; linereg's run then
-ramps on to its second supply and runs 60 us more, design note 86), its settled node
+ramps on to its second supply and runs 60 us more, design note 87), its settled node
 voltages are written out (wrnodev), and the operating point at V is then solved by Newton with
 those as .nodeset, the transient-op fallback off (D11): it converges to a real operating point or
 the bench fails. The operating point must then be the state that seeded it (R4): its outputs
@@ -50,7 +50,7 @@ STATE = (f"let s_ea = {EA_D}\nlet s_bg = {BG_D}\n"
          "let s_i0 = i(vam0)\nlet s_i1 = i(vam1)\nlet s_i2 = i(vam2)\nlet s_i3 = i(vam3)\nlet s_ip = i(vamp)\n")
 KEYS = ("ea", "bg", "i0", "i1", "i2", "i3", "ip")
 # a later supply's segment of the start run: after 2.7 -> 3.3 V IOUT0 moved < 0.002 % from 27 us
-# after the ramp on (benches/trim_run.py SUPPLY_SEG_US, design note 86); the state is read over its
+# after the ramp on (benches/trim_run.py SUPPLY_SEG_US, design note 87); the state is read over its
 # last 2 us, 58..60 us after the ramp
 SUPPLY_SEG_US = 60
 STOP_MET = re.compile(r"^\s*\d+\s*:\s*condition met: stop\s+when time = (\S+)\s*$")
@@ -79,13 +79,13 @@ def run(folder: Path, name: str, text: str) -> str:
 def seeds(folder: Path, *supplies: float) -> list[tuple[str, dict]]:
     """Start the circuit from a 10 us ramp to the first supply and run to 70 us; then, for each
     further supply, ramp to it in 2 us from 1 us after the last stop and run SUPPLY_SEG_US more
-    (the part stays powered, as benches/trim_run.py's total; design note 86). At each stop: the
+    (the part stays powered, as benches/trim_run.py's total; design note 87). At each stop: the
     settled node voltages as .nodeset lines, and the settled state (outputs, INP - INN, VA - VB)
     averaged over the last 2 us."""
     name = "start_" + "_".join(f"{v:g}".replace(".", "v") for v in supplies)
     ends = [70 + SUPPLY_SEG_US * k for k in range(len(supplies))]
     corners = [(0, 0.0), (10, supplies[0])]
-    # the seeding transient's steps of at most 200 ns (design notes 44, 86): its flat parts sit at it
+    # the seeding transient's steps of at most 200 ns (design notes 44, 87): its flat parts sit at it
     control = [".control", NO_OP_FALLBACK] + [f"stop when time = {e}u" for e in ends[:-1]]
     control.append(f"tran 100n {ends[-1]}u 0 200n")
     for k, (vdd, end) in enumerate(zip(supplies, ends)):
@@ -113,7 +113,7 @@ def seeds(folder: Path, *supplies: float) -> list[tuple[str, dict]]:
 def run_stopped(folder: Path, name: str, text: str, stops: list[float]) -> str:
     """ngbatch.run for a deck whose transient stops and resumes. At a stop ngspice-45 may print
     "doAnalyses: Too many iterations without convergence" where it otherwise prints "doAnalyses:
-    pause requested" (benches/trim_run.py, design note 86); that line is taken as the stop only
+    pause requested" (benches/trim_run.py, design note 87); that line is taken as the stop only
     right after ngspice's own line that a stop of `stops` is met. Any other failure line stops the
     bench, as in ngbatch.run."""
     deck = folder / f"{name}.sp"

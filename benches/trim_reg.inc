@@ -14,7 +14,7 @@
 *   later  a load edge at 80.9, 110.9, 140.9 and 170.9 us (ld high 0.8..1.0 us after 80, 110, 140
 *          and 170 us): trim_mc stops the transient at each of those times, sets d[4:0] to the next
 *          code (alter of Vd4..Vd0) and resumes, so that the part is programmed while powered, as
-*          on the tester; with d unchanged an edge loads the same code again (design note 86)
+*          on the tester; with d unchanged an edge loads the same code again (design note 87)
 * At 0.9 us VDD is at 0.3 V of its 10 us ramp: the macro is still off when its code arrives.
 * ngspice's d_cosim runs Icarus once per process (after a reset its outputs stay low), so each
 * transient of the trim bench is its own ngspice process on the same deck and seed (design

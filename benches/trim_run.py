@@ -26,7 +26,7 @@ parameters of the deck (alterparam and reset), never an edited device line.
   bridge in the deck a transient takes about 40 % more time points, design note 42), in one
   interactive ngspice process, whose sample stays across alterparam and reset; a new process on
   the same deck and seed only for a transient rerun on Sparse 1.3 (design note 43).
-- Both keep the part powered between measurements at one temperature (Part, design note 86):
+- Both keep the part powered between measurements at one temperature (Part, design note 87):
   trim_mc programs its next code through the register, total sets its next code on the code
   sources or ramps the supply; a new temperature starts the part again from the ramp.
 
@@ -68,20 +68,20 @@ EQ_LIMIT = 10e-3 if os.environ.get("SIGNOFF_SEED") else 1e-4
 GATE = "v(xdut.xvi.gate)"
 VTAP_RANGE = (0.45, 0.75)
 
-# A measurement's transient runs to 80 us with its step capped at 200 ns (issue 13, design note 86).
+# A measurement's transient runs to 80 us with its step capped at 200 ns (issue 13, design note 87).
 # 60 us until issue 12: with the bias gates' RC bypass released after the start-up, IOUT0 at ss,
 # 27 C, 3.3 V overshoots to +0.28 % at 35 us and settles by ~55 us, so 40..50 against 50..60 us
 # moved 0.057 % and the run stopped (design note 65); 70 us until issue 13: the bandgap loop's
-# slow mode after the start-up (design notes 82, 85, 86; ~30 kHz, each half period ~13x smaller)
+# slow mode after the start-up (design notes 82, 85, 87; ~30 kHz, each half period ~13x smaller)
 # leaves its second lobe on 50..60 us, and slow sample 19 moved 0.023 % between 50..60 and 60..70 us.
 # windows() below: a measurement's average over its last 10 us (70..80 us from the ramp), checked
 # against the 10 us before, and the loops' equilibrium over its last 1 us
 # trim_mc programs each later code through the register while the part stays powered, as the
-# tester does (issue 13, design note 86): the transient stops at the end of each measurement
+# tester does (issue 13, design note 87): the transient stops at the end of each measurement
 # (STOPS_US), the register's d inputs (Vd4..Vd0 of benches/trim_reg.inc) are set to the next code,
 # its load edge 0.9 us after the stop loads it, and the run resumes; a later code's outputs are
 # averaged over its segment's last 10 us and checked against the 10 us before (the V-to-I loop
-# settles a code step within the segment's first 10 us: design note 86). More codes than stops,
+# settles a code step within the segment's first 10 us: design note 87). More codes than stops,
 # or another supply or temperature, start the part again from the ramp. total keeps one transient
 # a code (its code sources have no register).
 STOPS_US = (80, 110, 140, 170, 200)
@@ -89,7 +89,7 @@ D_SOURCES = ("vd4", "vd3", "vd2", "vd1", "vd0")   # the register's d[4:0] at VDD
 # total (code sources, no register) goes on the same way: a code set on its sources Vc4..Vc0
 # (benches/dut.inc) and read CODE_SEG_US later, or the supply (VDD with VLOAD) ramped in 2 us from
 # 1 us after the stop and read SUPPLY_SEG_US later: after 2.7 -> 3.3 V IOUT0 moved -0.017 % over
-# 17..27 us and < 0.002 % from 27 us on (slow, sample 2, a scratch copy of the deck; design note 86)
+# 17..27 us and < 0.002 % from 27 us on (slow, sample 2, a scratch copy of the deck; design note 87)
 C_SOURCES = ("vc4", "vc3", "vc2", "vc1", "vc0")
 CODE_SEG_US = 30
 SUPPLY_SEG_US = 60
@@ -170,7 +170,7 @@ class Part(NgspiceDut):
     """The simulated part. Each run starts it from a 10 us supply ramp (as in use) and runs it to a
     stop at 80 us; the outputs are averaged over 70..80 us and must agree with 60..70 us within
     SETTLED, and the loops must be in equilibrium at the end, or the run stops (no figure). The
-    part then stays powered for the next measurement at the same temperature (design note 86):
+    part then stays powered for the next measurement at the same temperature (design note 87):
     trim_mc programs the next code through the register (STOPS_US); total sets the next code on
     its code sources (a segment of CODE_SEG_US) or moves the supply by a 2 us ramp (SUPPLY_SEG_US),
     and each segment is read over its own last 10 us against the 10 us before. A code already
@@ -205,7 +205,7 @@ class Part(NgspiceDut):
         # step sits at its cap; 100 ns against 50 ns gave IOUT0 over 50..60 us the same to seven
         # digits with a quarter fewer time points (design note 44), and 200 ns against 100 ns the
         # same to 3e-7 with 25 % less CPU (a scratch whole-circuit transient, slow, 27 C, 3.3 V,
-        # sample 19, drawn: design note 86).
+        # sample 19, drawn: design note 87).
         super().__init__(str(deck), OUTPUTS[0], analysis=f"tran 100n {self.tstop}u 0 200n", cwd=str(deck.parent),
                          log=str(log), code_commands=self.commands)
 
@@ -265,7 +265,7 @@ class Part(NgspiceDut):
         """A run must stand at end_us with no failure. At a stop ngspice-45 may print
         "doAnalyses: Too many iterations without convergence" where it otherwise prints
         "doAnalyses: pause requested" (slow, sample 2: the run resumed, and code 17's IOUT0 over its
-        segment equalled a fresh transient's; design note 86): that line alone is taken as the
+        segment equalled a fresh transient's; design note 87): that line alone is taken as the
         stop, and only right after ngspice's own line that the stop at end_us is met. Any other
         failure line, or a run that does not stand at end_us, raises SimError."""
         for i, line in enumerate(out):
