@@ -852,3 +852,49 @@ folder, not kept.
     and fast (their seeds only, above). Left as they were: the nominal runs (six sweeps from
     scratch, ~1 min a corner), the string and distribution decks (~1 s a seed, mostly parsing;
     the distribution deck's re-parse 0.16 s) and the transistor run (trim_run.py total, ~3.6 min).
+87. **Issue 13's CI cost at its cause, and the slow mode measured past** (M4, M2; issue 13). Where
+    a whole-circuit transient's time goes (scratch copies of the probe deck of note 82 cut to
+    the trim bench's `tran 100n 70u`, slow, 27 C, 3.3 V, sample 19, one process each, four at a
+    time): as extracted 12.1 s (1,025 accepted points); hr_bgcore's schematic in place of its
+    extraction 14.1 s; the same with the 84 unit HBTs lumped into 10 instances (timing only)
+    8.8 s; every leaf schematic 9.3 s. So the unit array's HBTs are ~37 % of a whole-circuit
+    transient, and the extraction's capacitors are not the cost. The step cap, not the array,
+    is the bench's lever: 200 ns (was 100 ns) gave IOUT0 over 60–70 µs the same to 2e-7 with 25 %
+    less CPU (9.1 s; 400 ns and 1 µs took more rejected steps for little gain). Changes, none
+    to a cell or a figure's definition:
+    (1) benches/trim_run.py: each measurement's step cap 200 ns; op_run.py's seeding transient
+    the same. (2) The trim benches measure over 70–80 µs against 60–70 µs (was 60–70 against
+    50–70): the slow mode after the start-up (note 85; slow sample 19: IOUT0 +0.62 % at 32 µs,
+    −0.045 % at 48 µs, +0.0035 % at 66 µs, ~30 kHz, each half period ~13× smaller) leaves its
+    second lobe on 50–60 µs. trim_mc at slow, 20 samples, on this tree before (3): all settled,
+    sample 19 trimmed 0.60 % (`signoff sim signoff/horiref.toml trim_mc --corner slow
+    --samples 20`, drawn leaves extracted). (3) trim_mc programs its later codes through the
+    register while the part stays powered, as the tester does: the transient stops at 80 µs
+    (code 16 measured), the register's d inputs are altered to code 17, its load edge at 80.9 µs
+    (benches/trim_reg.inc gains load edges at 80.9, 110.9, 140.9 and 170.9 µs) loads it, and the
+    run resumes to 110 µs, and so on for the trimmed code and its corrections. Code 17 after 16
+    settles within 10 µs of its load edge: slow sample 2's IOUT0 over 90–100 and 100–110 µs
+    9.284896 / 9.284897 µA, against 9.284895 µA from a fresh transient at code 17 (70–80 µs). A
+    sample costs one start and two or three 30 µs segments instead of three or four starts:
+    32–36 s against 48–55 s a sample (slow, three samples at a time beside other runs; figures
+    the same to 1e-4 pp: trimmed 0.31730 / 0.47653 / 0.23570 % against 0.31730 / 0.47654 /
+    0.23580 %). One ngspice behaviour met on the way: at a `stop when time = 80u` of slow
+    sample 2 ngspice-45 printed "doAnalyses: Too many iterations without convergence" in place
+    of "pause requested", and the run then resumed normally (the comparison above is that
+    sample); trim_run.py takes that line as the stop only right after ngspice's "condition met"
+    line for the same time and with the transient standing there, and any other failure line
+    still stops the bench. (4) total goes on the same way at each temperature: the code on its
+    code sources (30 µs segments), the supply (VDD with VLOAD) by a 2 µs ramp from 1 µs after
+    the stop (60 µs segments: after 2.7 → 3.3 V IOUT0 moved −0.017 % over 17–27 µs after the ramp
+    and < 0.002 % from 27 µs on; slow, sample 2, a scratch copy of the deck), 27 C first so that
+    the trim's powered part goes on to 2.7 and 3.6 V: 5 starts a corner instead of 17. total at
+    slow: 124 s against 225 s (`signoff sim ... total --corner slow`, bf052f8 against 808e0f3,
+    other runs beside both), every figure the same within 1e-4 pp (err_85c_3v3 0.90827 →
+    0.90832 %, iptat_line 0.09823 → 0.09831 %); ngspice's line above came at 3 of its 17 stops.
+    The model bench's transistor run is this same command. (5) op_run.py's linereg seeds both of
+    its supplies from one start run (3.6 V to 70 µs, then a 2 µs ramp to 2.7 V and 60 µs more):
+    linereg at slow, two samples, the same figures (0.01299 and 0.022118 %), 15–17 s a sample
+    (41–42 s before, with more runs beside it); rout keeps its one start. trim_mc side by side at
+    tt, three samples each, started together (74a8557 against 808e0f3): 47–70 s against 34–39 s a
+    sample, the same figures. trim_reg.inc is one of the files that name the circuit
+    (circuit_id), so make mc300 was run again (doc/records/mc300.txt).
