@@ -55,11 +55,11 @@ clean clone, 2026-12-24 17:22–18:05 UTC, 43 min wall) **passed: exit 0, `SIGNO
 configurations**. Its run times are no clean measure either: for its first 40 minutes up to eight
 single-threaded scratch probes of the bandgap's settling (issue 13) shared the 8 cores with it.
 
-**Issue 13 (the core's unit array and IPTAT) is on branch `i13`, not on main**: its CI run
-(commit a940158) failed, because the whole circuit with the unit array settles later at slow
-(trim_mc and total stopped on their settle checks) and the model bench read device names that
-the extracted array does not keep. What it holds and what is open: branch i13's design notes
-74–80.
+**Issue 13 (the core's unit array and IPTAT) is on branch `i13`, not on main**: its CI runs
+failed, of a940158 on the whole circuit's settling at slow and the model's device names, of
+507e36a on one slow trim sample still unsettled (+0.023 % against 0.02 %), rout's operating
+point at slow from a shortened seed, the model bench's time-out and 266 CPU-min of benches
+against the 200 ceiling. What it holds and what is open: branch i13's design notes 75–85.
 The table below is the CI run of 9f49068, before the repairs; the figures of the repairs follow it.
 
 Each bench's run time in the CI run of 1be2a2e (runs are single-threaded; the sum of each run's
