@@ -196,8 +196,8 @@ built stands in `signoff/pending`, which CI prints.
 
 The project needs the machine's tools: **signoff** (the sign-off command: it supplies the kit's
 model headers at each corner and judges every row; only a run whose last line is
-`SIGNOFF PASS` is signed off — today's last line is `SIGNOFF OPEN`: rows and parts stand
-pending), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout (its Python module too), Magic and
+`SIGNOFF PASS` is signed off — the last line of each configuration in the CI run of 79ce28c is
+`SIGNOFF PASS`; the parts not built yet stand in signoff/pending), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout (its Python module too), Magic and
 netgen (for the sign-off's DRC, LVS and extraction), Python 3 and GNU make.
 
     make run     # the whole circuit at tt: the production trim (horiref/trim.py) on one
