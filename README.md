@@ -16,13 +16,16 @@ cap_cmim only.
  │                 VBG│ │VA│VB    │   │ ▲INN  ▲INP          │ISTR            │   (4 cascoded
  │                    ▼ │  │      │   │ │RC   │RC           ▼                │    NMOS sinks)
  │                 hr_bgcore ─────┼VTAP┘   SENSE◄── hr_trim (rppd string,    │
- │                 (npn13G2 1:8)  │   │                  32-tap NMOS tree)   │
+ │  (6+48 unit npn13G2, 30 copies)│   │                  32-tap NMOS tree)   │
+ │    PC ─► hr_ptat ─► IPTAT      │   │                                      │
  └──────────── IBN (EA bias) ─────┘   └──────────────── ▲ T[4:0], TB[4:0] ───┘
                                                          │ (VDD level)
  VDDD, TRIM[4:0] ──────────────────────────────► hr_lshift
 ```
 
-Pins (top cell `horiref`, cells/horiref.spice): `VDD VSS VDDD TRIM4..TRIM0 IOUT3..IOUT0`.
+Pins (top cell `horiref`, cells/horiref.spice): `VDD VSS VDDD TRIM4..TRIM0 IOUT3..IOUT0 IPTAT`.
+IPTAT sinks about 10 µA at 27 C that rises with absolute temperature (~3200 ppm/K at 27 C), from
+0.8 V to VDD; it is not trimmed (architecture rev 4, Modes; doc/datasheet.md).
 VDDD (1.08–1.32 V) feeds only the level shifters; TRIM is the code at VDDD level (16 is
 mid-code, the current rises 1.4 % a code); with VDDD absent the macro powers up at code 16.
 The code comes from the trim register `horiref_trim_reg` (rtl/horiref_trim_reg.sv, the kit's
