@@ -898,3 +898,64 @@ folder, not kept.
     tt, three samples each, started together (74a8557 against 808e0f3): 47–70 s against 34–39 s a
     sample, the same figures. trim_reg.inc is one of the files that name the circuit
     (circuit_id), so make mc300 was run again (doc/records/mc300.txt).
+88. **The bias loop replaced by a beta multiplier: found on the schematic, not adopted in issue 13**
+    (helper h13f, R8, M2; branch h13f, commit 15ce323: cells/hr_bgamp.spice there, not on i13;
+    schematic only, not drawn). Cause of the slow mode (notes 82, 85): the tail, and with it M7 (17 × M1's half),
+    followed VBG through RB → MB → MBP → NP, a positive loop worth 0.97–0.998 of OUT's
+    conductance at DC (stab_bg's gain at 1 Hz on the schematic: 77.5 dB at ss, 27 C, 3.3 V and
+    102.9 dB at tt; 48.0 and 47.8 dB with the loop gone) and slowed by RNP/CNPF and P7. Fix (cells/hr_bgamp.spice of commit 15ce323): the tail's diode NP is fed by a beta
+    multiplier, MBA (20/2) and MBK (8 × MBA, 160/2) with RBM (150 µm rppd, ~77 kΩ) and MPA (1 ×
+    MPB): in weak inversion I·RBM = VT ln 8, the core's law for I(R1), so the tail and M7 track
+    the core over temperature and the resistor corner without VBG; MBP is gone, RB → MB → MBI
+    still sets IBN (2.0 µA, unchanged). MBS (2/2, a tenth of MB) ties the multiplier to VBG
+    (0.10 of NP's 1.0 µA), so that it has no zero state with VBG up: without it three of seven
+    RBM lengths found no DC operating point in a scratch stab_bg copy at ss, −40 C, 2.7 V. MPS
+    (PMOS 0.5/5 from VDD into MBA's diode, gate KONB) starts the multiplier from power-up until
+    the kick ends and replaces MNS; KON is no longer used inside the cell (port kept). Runs
+    (`signoff sim ... --schematic`, before = the cells of ff000a5, after = commit 15ce323; the
+    probe is /work/i13/build/probe/probe.sp as a deck bench in a scratch configuration):
+    stab_bg tt / slow 76.85° at 100 kHz / 77.14° at 85 kHz → 87.35° at 112 kHz / 88.42° at
+    93 kHz; the loop's phase over 1–300 kHz had its minimum −126.5° at 20–22 kHz (the doublet),
+    now it stays within −92° to 100 kHz and falls only above the crossing (−112° / −117° at
+    282 kHz). bg_step (bg_bias_loop_ringing) 2.88 / 3.88 % → 1.37 / 0.82 %; its VDD step's final
+    VBG shift 35 / 46 µV → 15 / 8 µV. Probe at ss, 27 C, 3.3 V, nominal and samples 1–19: IOUT0
+    over 30–40 µs +0.02…+0.17 % from its 140–150 µs value (the ~30 kHz ring, VBG +4.2 mV at
+    25 µs, −0.19 mV at 41 µs nominal) → +0.003…+0.004 % (one slow approach, no ring); 50–60 against
+    60–70 µs −0.0026…+0.0003 % → +0.0001 % in every sample; 60–70 against 140–150 µs ≤ 0.0008 % →
+    < 0.00005 %; σ(IOUT0) over the 19 samples 1.12 → 1.13 %. startup at slow 0.35–0.53 % →
+    0.007–0.022 % (10 samples); startup_slow_hot 0.047–0.36 % → 0.0011–0.067 % (30 samples);
+    whole at tt 0.082 → 0.076 %; idd at tt 45.97 → 46.70 µA; startup_static one equilibrium at
+    tt / slow / fast before and after (the amplifier's drive at VBG = 0: 41 / 47 / 33 →
+    27 / 29 / 22 µA). emi at slow, 1 MHz: emi_shift 0.0130 → 0.0144 %, the RF-off drift
+    0.0088 → 0.0004 %, iptat_emi 0.016 → 0.048 %; VDD − NP carries 16.1 mV of RF (5.1 before),
+    NPF 1.05 mV (0.39). Operating point (scratch stab_bg copies, tt / ss / ff × −40 / 27 / 125 C
+    at each corner's VDD): VA − VB −24…+13 µV (−33…+59 before), M6 4.5–5.6 × M4's current
+    (3.7–7.4 before); over 27 points of VDD 2.7 / 3.3 / 3.6 V × temperature × corner one
+    operating point failed (ff, 3.3 V, −40 C), as one did before (tt, 2.7 V, −40 C). The
+    amplifier's own current at tt 6.3 → 7.0 µA (MPA's 1 µA; ≤ 8 µA), 8.9 → 10.4 µA at ff, 125 C.
+    Failed on the way (each schematic, scratch decks): MNS left on NP beside the multiplier (its
+    5.6–7.4 µA at full gate drive added to the multiplier's): at ff, 125 C, 3.6 V the tail ran
+    at 10 µA against the kick's 5.3 µA; KICK rose to 1.40 V, 40 mV under TAIL, M1 went into
+    triode, M2 held N1 high and VBG stayed at 0.68 V with the kick on (bg_step at fast); a
+    latch-free kick needs the tail under the kick. A weak start-up instead (4 × 0.5/25 PMOS from
+    VDD through an NMOS switch on KON into NBM, ~0.2–0.5 µA): the multiplier came up slowly
+    through NP's 3.1 pF and the startup row at slow read 3.98–9.22 % (10 samples), 0.52–1.22 %
+    at 125 C; MPS at 0.5/20: N1 back to its level only by 30 µs at ss, −40 C (sample 7); MNS at
+    0.5/60 on NP: two re-kicks. The brief's other ideas, in scratch stab_bg copies at ss, 27 C,
+    3.3 V on the cells before: MBP's gate filtered slow (10 MΩ, 10 pF, ideal parts): no dip
+    above 1 kHz (89.7°), but the whole circuit then relaxed with re-kicks every ~6 µs in the
+    probe (the tail's bias came too late after each kick); filtered fast (1 MΩ, 0.1 pF): no
+    change (76.6°, −128° at 18 kHz); the loop made fast instead (RNP shorted, CNPF and CP7
+    5 µm squares): 57.4° at 164 kHz, the doublet moved up into the crossing; M7's diode fed from
+    an NB mirror (an 8/2 NMOS from NB into P7, M3C cut to a quarter): the operating point found
+    was the latched kick (VBG 0.07 V). Open: the drawn hr_bgamp (layout/hr_bgamp.py) is still
+    the old circuit, so every bench with the drawn leaves extracted runs without this fix until
+    it is redrawn (MBA, MBK, RBM, MPA, CNBM, MBS, MPS in; MBP, MNS out; KON's pin); the new
+    sample draws differ (devices added before others in the netlist), so doc/records/mc300.txt
+    is of another circuit; not run here: trim_mc, total, linereg, rout, kick, model, emi at 10
+    and 100 MHz, and anything drawn.
+    Why not adopted here: the drawn hr_bgamp would have to be redrawn, and mc300, the model and
+    CI rerun on it; and the cut is not finished: the amplifier's own current at ff, 125 C is
+    10.4 µA against its 8 µA budget, VDD − NP carries three times the RF, iptat_emi at slow,
+    1 MHz triples. The benches measure past the slow mode instead (note 87); the cure stays open
+    in doc/review.md (R8, M2).

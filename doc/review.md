@@ -32,7 +32,7 @@ issue 12) name their runs; "the CI run" there is the one the README names.
 | R5 — EMI bench stood on a whole-circuit op | benches/emi_run.py: one transient from the supply ramp (uic, no operating point), generator from an .ac of the RF network alone, then scaled on the measured pin amplitude (printed: pin_rf_mv, calibration_runs) | met at the three corners (CI run) and run at the crossings (`make crossings`, doc/records/crossings.txt) |
 | R6 — stab_vi at code 16 only | `stab_vi` prints pm_deg_c0, pm_deg_c16, pm_deg_c31; pm_deg is the worst | met: slow 49.1° (code 0), 53.2°, 57.1° |
 | R7 — the D5 case could not fail | `idd` run 2 feeds the loads from the VDD pin: idd_loads_on_vdd_rise_ua; own row `idd_excludes_outputs` (≥ 30 µA) | met: tt idd 43.7 µA, rise 39.8 µA (= iload_ua) |
-| R8 — bgamp's bias loop left closed | `bg_step`: 0.5 µA into VBG and a 100 mV VDD step; own row `bg_bias_loop_ringing` (overshoot ≤ 25 %) at every corner; the amplifier alone into a weak load (design note 35) | met: overshoot 0.82 % tt, 0.68 % slow, 1.27 % fast; with 210 kΩ to VSS as its only load the bias loop's gain passed unity (core_hr_bgamp's first form): the core's load keeps it under Issue 13: the bias loop is positive feedback (~0.6 of OUT's conductance) and put a doublet at ~5–60 kHz into the bandgap loop, which crossed inside it at 55 kHz: a 28 kHz ring after the start-up with a 6.5 µs decay (design note 82); CC 1.0 → 0.5 pF moved the crossing to 80–100 kHz, above it: stab_bg 74.2–76.4°, bg_step 2.4–3.0 % (drawn, 8c7e3e6) |
+| R8 — bgamp's bias loop left closed | `bg_step`: 0.5 µA into VBG and a 100 mV VDD step; own row `bg_bias_loop_ringing` (overshoot ≤ 25 %) at every corner; the amplifier alone into a weak load (design note 35) | met: overshoot 0.82 % tt, 0.68 % slow, 1.27 % fast; with 210 kΩ to VSS as its only load the bias loop's gain passed unity (core_hr_bgamp's first form): the core's load keeps it under Issue 13: the bias loop is positive feedback (~0.6 of OUT's conductance) and put a doublet at ~5–60 kHz into the bandgap loop, which crossed inside it at 55 kHz: a 28 kHz ring after the start-up with a 6.5 µs decay (design note 82); CC 1.0 → 0.5 pF moved the crossing to 80–100 kHz, above it: stab_bg 74.2–76.4°, bg_step 2.4–3.0 % (drawn, 8c7e3e6); the loop itself is removed on the schematic by a beta-multiplier bias (branch h13f, design note 88: stab_bg 87.4 / 88.4° at tt / slow with no phase dip, bg_step 1.37 / 0.82 %), not yet drawn |
 | R9 — figures with no recorded run | `make blocks` (doc/records/blocks.txt: dist 30 samples, trim_rt, lshift, bg_startup 10 samples), `make headroom`, `make crossings`, `make crossings-stab-bg`, `make mc300` (doc/records/mc300.txt: trim_mc at tt, 300 samples, now with the drawn leaves extracted); every make target records its output, failures too | met: `make mc300` on commit 20ae531 (79 min with 5 jobs): all 300 samples meet both rows, trimmed IOUT0 worst 0.70 %, worst output 1.18 %, codes 9–21; the untrimmed error's mean − 3σ is −8.1 % and mean + 3σ +7.5 % |
 | R10 — smaller points | rshunt: kept in the op benches (1e-10 S a node, as gmin); the trim-gate RC's 4.7 MHz: kept, the on-switches carry no current and ~1 fF of Cgs into a 30 kΩ tap passes nothing at 1 MHz; VTAP and IBN wire loads: the drawn leaves' nets are extracted, the parents' short nets carry none; lshift.sp now loads each output with the tree's filter (100 kΩ into 0.34 pF); hr_pass's 15 pF: kept (the V-to-I loop's dominant pole and the pass's RF hold) | answered as said |
 | Crossings of the specification's ranges | `make crossings` (sweeps/crossings.toml, doc/records/crossings.txt, schematic): whole, startup (10 samples), stab_bg, stab_vi, emi (1 and 100 MHz, 3.3 V), headroom at ss −40 C 3.6 V, ff 125 C 2.7 V, ss with bcs passives, ff with wcs, sf −40 C 2.7 V, fs 125 C 2.7 V, ss 125 C 2.7 V | every block works at every crossing; stab_bg had no operating point at ss, −40 C, 3.6 V in `make crossings`: its bench now has 1 pS rshunt (design note 39) and `make crossings-stab-bg` (doc/records/crossings-stab_bg.txt) gives 70.7–76.4° at all seven; startup 0.98 % at ss, 125 C, 2.7 V (design note 37) |
@@ -43,6 +43,6 @@ issue 12) name their runs; "the CI run" there is the one the README names.
 | F5 — startup_static's zero-state operating point could not see a dead start-up, and died with NaN at ff, −40 C | the operating point replaced by a loop-broken DC sweep of VBG counting the equilibria (one with hr_startup; three with KICK open), the 1 ms ramp kept (design note 56); `kick_left_open` still fails startup_static | met: one equilibrium at every corner; startup_static_ff_cold gives a figure in every sample, 7.45–13.02 % (drawn, 11207fa), its pending row removed; kick_left_open fails startup_static (three equilibria) in the CI run |
 | M1 — one Q1 instance set the bandgap's spread (91 % of σ(VBG) 2.2 %) and would set IPTAT's (σ 15.6 %) | hr_bgcore rebuilt as k = 6 unit npn13G2 for Q1, 48 for Q2 and 30 copies for IPTAT (collectors on PC, hr_ptat's cascode), one 14 × 9 common-centroid array with a dummy ring, drawn, DRC and LVS clean (design notes 76–77); the model's IPTAT term with the copy-to-Q1 area term, tnf, β loading and Early terms (eq. 5, note 75); rows iptat_value, iptat_value_mc, iptat_slope, iptat_linearity, iptat_line, iptat_compliance, iptat_isolation, iptat_emi; planted fault ptat_cascode_bias_low | partly shown: 100 seeds at tt, schematic: σ(VTAP) 2.47 → 1.13 % (2.2 %/√6 = 0.90 % plus the amplifier's offset, note 77), slope σ 82 → 31 ppm/K, σ(IPTAT) 6.35 % (M1: 6.37 %); the model's population total 2.90 → 2.06 % at tt (note 80); IPTAT's own 99.73rd percentile 21.1 %, 99.59 % inside ±20 % (note 80: open); mc300 not rerun on the array, so model_spread is pending |
 | M-lesser, IPTAT — the copies' base current on VA; tnf in IPTAT's slope; hr_ptat's bias before VA floats PC | base current: a budget line in hr_bgcore's comments and the model's β term (note 75); tnf: eq. 5 carries NF(T) (slope 3265 against the transistors' 3270 ppm/K, note 75); PC: a two-diode clamp in hr_ptat (1.10–1.11 V with VA at 0, against the model's vce_max 1.6 V) and ptat.sp's pc_max_v over the ramps (1.102 V at tt) | shown at tt on the schematic (helper h13a's runs, notes 78–79); slow and fast open |
-| M2 — F1's RCs and F2's CP7 in the start-up path | bypass switches closed by hr_startup from power-up until after the kick; the kick scaled with CP7; the bypass leaves the RF on NPF/IBNF unchanged (1.236/1.917 mV with and without the switches, slow, 1 MHz, H1's scratch run) | met with two additions: hr_bgamp's start-up aids MNS and MP7X/SP7 (design note 64), and the later RF-off window of the emi bench; the trim, op and headroom transients run to 70 µs (design note 65). The slow settling at slow was the bias loop's doublet (R8, design note 82): with CC 0.5 pF IOUT0 moves 0.001–0.009 % between 50–60 and 60–70 µs at ss, 27 C, 3.3 V (four samples, drawn; 0.014–0.024 % before), trim_mc at slow settled in 8 samples; but in the CI run of 507e36a slow sample 19 still moved 0.023 % (the same ring, a larger residue: design note 85): **open**, the cure is the bias loop itself |
+| M2 — F1's RCs and F2's CP7 in the start-up path | bypass switches closed by hr_startup from power-up until after the kick; the kick scaled with CP7; the bypass leaves the RF on NPF/IBNF unchanged (1.236/1.917 mV with and without the switches, slow, 1 MHz, H1's scratch run) | met with two additions: hr_bgamp's start-up aids MNS and MP7X/SP7 (design note 64), and the later RF-off window of the emi bench; the trim, op and headroom transients run to 70 µs (design note 65). The slow settling at slow was the bias loop's doublet (R8, design note 82): with CC 0.5 pF IOUT0 moves 0.001–0.009 % between 50–60 and 60–70 µs at ss, 27 C, 3.3 V (four samples, drawn; 0.014–0.024 % before), trim_mc at slow settled in 8 samples; but in the CI run of 507e36a slow sample 19 still moved 0.023 % (the same ring, a larger residue: design note 85). The trim and total benches now read each measurement over 70–80 µs against 60–70 µs (design note 87; trim_mc at slow, 20 samples, all settled, sample 19 trimmed 0.60 %), which measures past the ring but does not cure it; a beta-multiplier bias for the tail and M7 removes the doublet and the ring on the schematic (branch h13f, design note 88: startup at slow 0.35–0.53 → 0.007–0.022 %, startup_slow_hot ≤ 0.36 → ≤ 0.067 %), not drawn and over its current budget at ff, 125 C: **open** |
 | M3 — a comparison against CI's 30 trim_mc seeds could not catch a model at half the spread | compared with ≥ 100 samples (mc300), bound from both counts; no 27 C percentile comparison (there was none); design notes 59–60 | met: tests/faults/model_vtap_sigma_half.patch and _double.patch fail (z −8.3, +4.9), the unchanged model passes, a stale record gives no figure (tests/test_model_spread.py) |
 | M4 — rev 4's rows overrun CI's 30 min | the README prints the clean-clone CI's wall time and each bench's CPU; this issue's additions: model bench 100 seeds (~+19 CPU-min), two start-up rows, the clean-tree test | shown: the CI run of 1be2a2e took 29 min wall on 8 cores, its benches' runs 196.6 CPU-min and the planted faults' 2.9 (README: each bench's time), 199.5 against the 200 CPU-min ceiling (design note 72); the rev 4 rows of issues 13–15 are not yet in and need savings first; the model bench's seeds start from the nominal run's node voltages and step up in temperature: 25.2 → 10.0 min at tt, 100 of 100 seeds on the short path at each corner (design note 86, branch h13e; not yet in a CI run): open for them |
