@@ -25,8 +25,10 @@ from horiref.trim import check_code, trim  # noqa: E402
 # `optran` with a zero final time (its fourth argument) turns that fallback off and keeps the
 # three ordinary methods (its first three arguments), so a failed operating point is an error.
 NO_OP_FALLBACK = "optran 1 1 1 0 10u 0"
+# "unable to open input file": Icarus under d_cosim when its compiled design is not found (the
+# register then drives nothing; design note 89)
 FAILED = re.compile(r"(?i)^\s*error|simulation\(s\) aborted|could not be simulated|transient op|"
-                    r"timestep too small|too many iterations")
+                    r"timestep too small|too many iterations|unable to open input file")
 
 
 class SimError(RuntimeError):

@@ -128,8 +128,11 @@ CODE_SOURCES = re.compile(r"^Vc4 c4 0 .*?^Rc0 c0 trim0 2k\n", re.M | re.S)
 
 def with_register(fixture: str, vvp: Path) -> str:
     """dut.inc's text with its code sources and their resistors (Vc4 .. Rc0) replaced by the trim
-    register's fixture (benches/trim_reg.inc), whose d_cosim runs `vvp`."""
-    register = (ROOT / "benches" / "trim_reg.inc").read_text().replace("$VVP", str(vvp))
+    register's fixture (benches/trim_reg.inc), whose d_cosim runs `vvp`, named by its file name
+    alone: the deck runs in vvp's folder, and ngspice lowercases the deck's text, so that an
+    absolute path with capitals (a clone in /tmp/ci13b.Dgxn) named no file and the register
+    never ran (CI run of b185211, design note 89)."""
+    register = (ROOT / "benches" / "trim_reg.inc").read_text().replace("$VVP", vvp.name)
     text, n = CODE_SOURCES.subn(lambda _: register, fixture)
     if n != 1:
         raise SystemExit("trim_run: benches/dut.inc has no block of code sources Vc4 .. Rc0 to replace")

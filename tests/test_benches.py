@@ -45,10 +45,14 @@ def test_trim_bench_puts_the_register_in_place_of_the_code_sources(tmp_path):
     import sys
     sys.path.insert(0, str(ROOT / "benches"))
     import trim_run
+    from ngspice_dut import FAILED
     fixture = (ROOT / "benches" / "dut.inc").read_text()
     text = trim_run.with_register(fixture, tmp_path / "reg.vvp")
     assert "Vc4 " not in text and "Rc0 c0 trim0 2k" in text
-    assert f'sim_args=["{tmp_path / "reg.vvp"}"]' in text
+    # the compiled register by its file name alone (the deck runs beside it): ngspice lowercases
+    # the deck, so an absolute path with capitals named no file (design note 89)
+    assert 'sim_args=["reg.vvp"]' in text and str(tmp_path) not in text
+    assert FAILED.search("/tmp/ci13b.dgxn/x/horiref_trim_reg.vvp: Unable to open input file.")
     assert "Xdut vdd 0 vddd trim4 trim3 trim2 trim1 trim0" in text     # the macro stays
     # a fixture without the block of code sources can't take the register: the bench stops
     broken = fixture.replace("Vc4 c4 0", "Vc4 c4 1")
