@@ -959,3 +959,14 @@ folder, not kept.
     10.4 µA against its 8 µA budget, VDD − NP carries three times the RF, iptat_emi at slow,
     1 MHz triples. The benches measure past the slow mode instead (note 87); the cure stays open
     in doc/review.md (R8, M2).
+89. **The register never ran in a clone whose path had capitals** (issue 13; CI run of b185211).
+    trim_mc's deck named the compiled register by its absolute path in d_cosim's `sim_args`, and
+    ngspice lowercases a deck's text: in the clean clone /tmp/ci13b.Dgxn Icarus was asked for
+    /tmp/ci13b.dgxn/..., printed "Unable to open input file", and the register drove nothing, so
+    every code read as the power-up code 16 and the trim stopped on its own check ("the step
+    I(17)/I(16) − 1 = 0.0000 % has the wrong sign") in all 90 samples. The clone of the run
+    before (/tmp/ci13.0zzx) and every working tree here had lowercase paths, which is why it had
+    not shown. Fix: the deck names the file alone (it runs in the file's folder), and
+    ngspice_dut.FAILED now treats Icarus's "unable to open input file" as a failed run
+    (tests/test_benches.py); trim_mc at tt, two samples, in a clone at /tmp/CapTest: trimmed
+    0.59 / 0.61 %, no such line.
