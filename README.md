@@ -58,12 +58,55 @@ clean clone, 2026-12-24 17:22–18:05 UTC, 43 min wall) **passed: exit 0, `SIGNO
 configurations**. Its run times are no clean measure either: for its first 40 minutes up to eight
 single-threaded scratch probes of the bandgap's settling (issue 13) shared the 8 cores with it.
 
-**Issue 13 (the core's unit array and IPTAT) is on branch `i13`, not on main**: its CI runs
-failed, of a940158 on the whole circuit's settling at slow and the model's device names (design
-note 81), of 507e36a on one slow trim sample still unsettled (+0.023 % against 0.02 %), rout's
-operating point at slow from a shortened seed (taken back), the model bench's time-out, and
-266 CPU-min of benches against the 200 ceiling (design note 85). What it holds and what is open:
-branch i13's design notes 75–86 (86: the model bench's seeds, branch h13e).
+**Issue 13: the core's unit array and IPTAT** (design notes 75–88, doc/review.md rows M1, M2, M4,
+R8 and M-lesser). hr_bgcore's Q1 is 6 unit npn13G2, Q2 48 and IPTAT's copies 30, in one 14 × 9
+common-centroid array with dummies (drawn, DRC and LVS clean); hr_ptat holds the copies'
+collectors near V_BE and gives the IPTAT pin. Its first two CI runs failed (a940158, 507e36a:
+design notes 81 and 85). **The CI run of commit 1c30e5e** (`bash .ci/run`, empty HOME, clean clone,
+2026-12-25 02:01–02:24 UTC, 23 min wall on 8 cores, alone on the machine) **passed: exit 0, `SIGNOFF PASS` for signoff/horiref.toml and signoff/horiref_core.toml**. Its figures, with the rows of issue 13 (drawn leaves extracted, the rest
+schematic):
+
+| row | limit | figure (worst) | where |
+|---|---|---|---|
+| trimmed_1pct / outputs_1p5pct, 30 samples at each corner | ≤ 1 / ≤ 1.5 % | 0.718 / 1.100 % | slow / fast |
+| untrimmed_spread (reported) | — | mean − 3σ −3.74 %, mean + 3σ +3.61 % | tt, 30 samples |
+| total_error | ≤ 5 % | 1.261 % | slow |
+| line_regulation, 30 samples | ≤ 1 % | 0.024 % | slow |
+| output_compliance | ≤ 0.5 % | 0.011 % | fast |
+| emi_shift (and the 0.3 % stretch) | ≤ 1 % | 0.0186 % | tt, 100 MHz |
+| startup, 10 samples a corner | ≤ 1 % | 0.565 % | slow |
+| startup_static | ≤ 15 % | 10.30 % | fast |
+| supply_current | ≤ 100 µA | 45.97 µA | tt |
+| bg_phase_margin / vi_phase_margin | ≥ 45° | 74.2° / 54.7° | fast / slow |
+| model_agreement | ≤ 0.5 pp | 0.0011 pp | fast |
+| model_total_error (stretch) | ≤ 3 % | 2.09 % | slow (met; 3.38 % before the array) |
+| own rows startup_slow_hot (30) / startup_fast_cold (10) | ≤ 1 % | 0.557 / 0.009 % | ss 125 C / ff −40 C |
+| own row startup_static_ff_cold (10) | ≤ 15 % | 11.62 % | ff −40 C |
+| own row model_spread (against doc/records/mc300.txt) | ≤ 3 | 0.726 | tt |
+| iptat_value (nominal part) / iptat_value_mc (30 samples) | ≤ 20 % | 12.20 % / 11.20 % | fast / tt |
+| iptat_slope | 2833–3833 ppm/K | 3195–3290 ppm/K | slow–fast |
+| iptat_linearity / iptat_line | ≤ 1 % | 0.234 / 0.109 % | slow / fast |
+| iptat_compliance / iptat_isolation | ≤ 0.5 / ≤ 0.05 % | 0.0136 / 0.00007 % | fast |
+| iptat_emi | ≤ 1 % | 0.044 % | slow, 100 MHz |
+
+The planted faults fail their rows (4 of 4), ptat_cascode_bias_low (hr_ptat's cascode bias
+dropped) among them. `make mc300` on c0bd693 (doc/records/mc300.txt): 300 samples, none failed,
+trimmed IOUT0 ≤ 0.692 %, worst output 1.340 %, untrimmed σ 1.32 % (2.27 % on main's single-Q1 core);
+IPTAT 299 of 300 inside ±20 % (sample 177 at +20.20 %: k = 6 holds the window at 3σ only,
+signoff/pending). Open: the slow ~30 kHz mode after the start-up (the amplifier's bias loop,
+review rows R8 and M2): the benches measure past it (design note 87); a cure exists on the
+schematic on branch h13f (design note 88), not drawn.
+
+Each bench's run time in that run (single-threaded runs; the sum of each run folder's file-time
+span): emi 36.6 min (9 runs), trim_mc 35.7 (90), model 19.7 (3), startup 15.8 (70), startup_static 12.2
+(13), linereg 8.6 (30), total 4.4 (3), trimdac 4.3, rout 4.2, whole 3.3, kick 2.6, bg_step 1.9,
+stab_vi 1.4, idd 1.2, logic_flow 0.8, stab_bg 0.2: 153.5 CPU-min, and the planted faults' runs
+4.4: 157.9 CPU-min against the 200 ceiling (266 with the model cut short in the run of 507e36a;
+design notes 86 and 87). Its two runs before failed: f8b2186 only on seven rows of signoff/pending
+that it met (removed), b185211 on the register's path in a clone with capitals (design note 89).
+The older runs and tables below are main's before issue 13.
+
+
 The table below is the CI run of 9f49068, before the repairs; the figures of the repairs follow it.
 
 Each bench's run time in the CI run of 1be2a2e (runs are single-threaded; the sum of each run's
@@ -200,7 +243,7 @@ built stands in `signoff/pending`, which CI prints.
 
 The project needs the machine's tools: **signoff** (the sign-off command: it supplies the kit's
 model headers at each corner and judges every row; only a run whose last line is
-`SIGNOFF PASS` is signed off — the last line of each configuration in the CI run of 79ce28c is
+`SIGNOFF PASS` is signed off — the last line of each configuration in the CI run of 1c30e5e is
 `SIGNOFF PASS`; the parts not built yet stand in signoff/pending), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout (its Python module too), Magic and
 netgen (for the sign-off's DRC, LVS and extraction), Python 3 and GNU make.
 

@@ -41,8 +41,8 @@ issue 12) name their runs; "the CI run" there is the one the README names.
 | F3 — start-up on the edge at ss, 125 C, 2.7 V (0.644 % nominal, 0.98 % in 10 samples; the start-up's bias late when hot) | hr_startup: bias chain 4 × 0.5/25 µm, kick proportional to the comparator's current and scaled for CP7, MKR ending it softly, BYPB timing (design notes 54–55); own rows `startup_slow_hot` (ss, 125 C, 2.7 V, 30 samples) and `startup_fast_cold` (ff, −40 C, 3.6 V, 10 samples), limit 1 % | met for the limits, the 0.5 % aim open at hot: startup_slow_hot 0.19–0.93 % (30 samples), startup_fast_cold 0.001–0.026 %, the locked startup row ≤ 0.25 % at every corner (H4's runs on c324d18; the CI run: README); the drawn core's start-up needed hr_bgamp's tail pre-bias and kick ratio (design note 64); a settled start by 30 µs at slow is open (note 64) |
 | F4 — model_agreement could not fail; the population rested on 10 seeds | block σ's from 100 seeds (design note 58); own row `model_spread`: the model's untrimmed σ and slope σ against `make mc300`'s samples, whose record names the circuit it ran on, bound 3 sd of ln r from both counts (design note 59); planted faults halving and doubling σ(VTAP) fail, a stale record gives no figure (tests/test_model_spread.py); `make model-fault` rerun | met: model_spread in the CI run (README) against `make mc300` on b03c8b5 (300 samples, untrimmed σ 2.27 %); the model carries about two thirds of the variance (ratio ~0.82 on 889c6b4's cells, design note 59): open as a finding, inside the bound |
 | F5 — startup_static's zero-state operating point could not see a dead start-up, and died with NaN at ff, −40 C | the operating point replaced by a loop-broken DC sweep of VBG counting the equilibria (one with hr_startup; three with KICK open), the 1 ms ramp kept (design note 56); `kick_left_open` still fails startup_static | met: one equilibrium at every corner; startup_static_ff_cold gives a figure in every sample, 7.45–13.02 % (drawn, 11207fa), its pending row removed; kick_left_open fails startup_static (three equilibria) in the CI run |
-| M1 — one Q1 instance set the bandgap's spread (91 % of σ(VBG) 2.2 %) and would set IPTAT's (σ 15.6 %) | hr_bgcore rebuilt as k = 6 unit npn13G2 for Q1, 48 for Q2 and 30 copies for IPTAT (collectors on PC, hr_ptat's cascode), one 14 × 9 common-centroid array with a dummy ring, drawn, DRC and LVS clean (design notes 76–77); the model's IPTAT term with the copy-to-Q1 area term, tnf, β loading and Early terms (eq. 5, note 75); rows iptat_value, iptat_value_mc, iptat_slope, iptat_linearity, iptat_line, iptat_compliance, iptat_isolation, iptat_emi; planted fault ptat_cascode_bias_low | partly shown: 100 seeds at tt, schematic: σ(VTAP) 2.47 → 1.13 % (2.2 %/√6 = 0.90 % plus the amplifier's offset, note 77), slope σ 82 → 31 ppm/K, σ(IPTAT) 6.35 % (M1: 6.37 %); the model's population total 2.90 → 2.06 % at tt (note 80); IPTAT's own 99.73rd percentile 21.1 %, 99.59 % inside ±20 % (note 80: open); mc300 not rerun on the array, so model_spread is pending |
-| M-lesser, IPTAT — the copies' base current on VA; tnf in IPTAT's slope; hr_ptat's bias before VA floats PC | base current: a budget line in hr_bgcore's comments and the model's β term (note 75); tnf: eq. 5 carries NF(T) (slope 3265 against the transistors' 3270 ppm/K, note 75); PC: a two-diode clamp in hr_ptat (1.10–1.11 V with VA at 0, against the model's vce_max 1.6 V) and ptat.sp's pc_max_v over the ramps (1.102 V at tt) | shown at tt on the schematic (helper h13a's runs, notes 78–79); slow and fast open |
+| M1 — one Q1 instance set the bandgap's spread (91 % of σ(VBG) 2.2 %) and would set IPTAT's (σ 15.6 %) | hr_bgcore rebuilt as k = 6 unit npn13G2 for Q1, 48 for Q2 and 30 copies for IPTAT (collectors on PC, hr_ptat's cascode), one 14 × 9 common-centroid array with a dummy ring, drawn, DRC and LVS clean (design notes 76–77); the model's IPTAT term with the copy-to-Q1 area term, tnf, β loading and Early terms (eq. 5, note 75); rows iptat_value, iptat_value_mc, iptat_slope, iptat_linearity, iptat_line, iptat_compliance, iptat_isolation, iptat_emi; planted fault ptat_cascode_bias_low | partly shown: 100 seeds at tt, schematic: σ(VTAP) 2.47 → 1.13 % (2.2 %/√6 = 0.90 % plus the amplifier's offset, note 77), slope σ 82 → 31 ppm/K, σ(IPTAT) 6.35 % (M1: 6.37 %); the model's population total 2.90 → 2.06 % at tt (note 80); IPTAT's own 99.73rd percentile 21.1 %, 99.59 % inside ±20 % (note 80); `make mc300` on c0bd693: untrimmed σ 1.32 % (2.27 % on the single-Q1 core), IPTAT 299 of 300 inside ±20 % (sample 177 +20.20 %: k = 6 holds the window at 3σ only, k = 8 the open step, signoff/pending); in the CI run of 1c30e5e: model_spread |z| 0.726, iptat_value_mc ≤ 11.2 % (30 samples), the model's population total 2.08–2.09 % (stretch met): met but for IPTAT's 3σ tail |
+| M-lesser, IPTAT — the copies' base current on VA; tnf in IPTAT's slope; hr_ptat's bias before VA floats PC | base current: a budget line in hr_bgcore's comments and the model's β term (note 75); tnf: eq. 5 carries NF(T) (slope 3265 against the transistors' 3270 ppm/K, note 75); PC: a two-diode clamp in hr_ptat (1.10–1.11 V with VA at 0, against the model's vce_max 1.6 V) and ptat.sp's pc_max_v over the ramps (1.102 V at tt) | shown at tt on the schematic (helper h13a's runs, notes 78–79); at every corner with the drawn leaves extracted in the CI run of 1c30e5e: iptat_slope 3195–3290 ppm/K, iptat_line ≤ 0.109 %, iptat_compliance ≤ 0.0136 %, PC's peak over the ramps 0.92–0.97 V (ptat bench, note 84) |
 | M2 — F1's RCs and F2's CP7 in the start-up path | bypass switches closed by hr_startup from power-up until after the kick; the kick scaled with CP7; the bypass leaves the RF on NPF/IBNF unchanged (1.236/1.917 mV with and without the switches, slow, 1 MHz, H1's scratch run) | met with two additions: hr_bgamp's start-up aids MNS and MP7X/SP7 (design note 64), and the later RF-off window of the emi bench; the trim, op and headroom transients run to 70 µs (design note 65). The slow settling at slow was the bias loop's doublet (R8, design note 82): with CC 0.5 pF IOUT0 moves 0.001–0.009 % between 50–60 and 60–70 µs at ss, 27 C, 3.3 V (four samples, drawn; 0.014–0.024 % before), trim_mc at slow settled in 8 samples; but in the CI run of 507e36a slow sample 19 still moved 0.023 % (the same ring, a larger residue: design note 85). The trim and total benches now read each measurement over 70–80 µs against 60–70 µs (design note 87; trim_mc at slow, 20 samples, all settled, sample 19 trimmed 0.60 %), which measures past the ring but does not cure it; a beta-multiplier bias for the tail and M7 removes the doublet and the ring on the schematic (branch h13f, design note 88: startup at slow 0.35–0.53 → 0.007–0.022 %, startup_slow_hot ≤ 0.36 → ≤ 0.067 %), not drawn and over its current budget at ff, 125 C: **open** |
 | M3 — a comparison against CI's 30 trim_mc seeds could not catch a model at half the spread | compared with ≥ 100 samples (mc300), bound from both counts; no 27 C percentile comparison (there was none); design notes 59–60 | met: tests/faults/model_vtap_sigma_half.patch and _double.patch fail (z −8.3, +4.9), the unchanged model passes, a stale record gives no figure (tests/test_model_spread.py) |
-| M4 — rev 4's rows overrun CI's 30 min | the README prints the clean-clone CI's wall time and each bench's CPU; this issue's additions: model bench 100 seeds (~+19 CPU-min), two start-up rows, the clean-tree test | shown: the CI run of 1be2a2e took 29 min wall on 8 cores, its benches' runs 196.6 CPU-min and the planted faults' 2.9 (README: each bench's time), 199.5 against the 200 CPU-min ceiling (design note 72); the rev 4 rows of issues 13–15 are not yet in and need savings first; the model bench's seeds start from the nominal run's node voltages and step up in temperature: 25.2 → 10.0 min at tt, 100 of 100 seeds on the short path at each corner (design note 86, branch h13e; not yet in a CI run): open for them |
+| M4 — rev 4's rows overrun CI's 30 min | the README prints the clean-clone CI's wall time and each bench's CPU; this issue's additions: model bench 100 seeds (~+19 CPU-min), two start-up rows, the clean-tree test | shown: the CI run of 1be2a2e took 29 min wall on 8 cores, its benches' runs 196.6 CPU-min and the planted faults' 2.9 (README: each bench's time), 199.5 against the 200 CPU-min ceiling (design note 72); the rev 4 rows of issues 13–15 are not yet in and need savings first; the model bench's seeds start from the nominal run's node voltages and step up in temperature: 25.2 → 10.0 min at tt, 100 of 100 seeds on the short path at each corner (design note 86, branch h13e); the trim and total benches keep the part powered between measurements and linereg seeds both supplies from one start (design note 87): the CI run of 1c30e5e summed 153.5 CPU-min of bench runs and 4.4 of planted faults, 23 min wall: met for issue 13; issues 14–15 still to come |
