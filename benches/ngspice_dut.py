@@ -31,6 +31,29 @@ FAILED = re.compile(r"(?i)^\s*error|simulation\(s\) aborted|could not be simulat
                     r"timestep too small|too many iterations|unable to open input file")
 
 
+# At a `stop when time = T` ngspice-45 may print "doAnalyses: Too many iterations without
+# convergence" where it otherwise prints "doAnalyses: pause requested", and the run then resumes
+# normally (slow, sample 2 of trim_mc: code 17's IOUT0 over its segment equalled a fresh
+# transient's; design note 87). failures() takes that line as the stop only right after ngspice's
+# own line that a stop at one of the expected times is met.
+STOP_MET = re.compile(r"^\s*\d+\s*:\s*condition met: stop\s+when time = (\S+)\s*$")
+ITERLIM = "doAnalyses: Too many iterations without convergence"
+
+
+def failures(lines: list[str], stops: list[float]) -> list[str]:
+    """The lines of an ngspice output that say a run failed (FAILED), but for the stop's line
+    above when it follows the met condition of a stop at one of `stops` (s)."""
+    bad = []
+    for i, line in enumerate(lines):
+        if not FAILED.search(line):
+            continue
+        met = STOP_MET.match(lines[i - 1]) if i > 0 else None
+        if ITERLIM in line and met and any(abs(float(met.group(1)) - s) < 1e-12 for s in stops):
+            continue
+        bad.append(line)
+    return bad
+
+
 class SimError(RuntimeError):
     """ngspice failed or printed no usable figure."""
 

@@ -36,7 +36,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import ngbatch  # noqa: E402
-from ngspice_dut import FAILED, NO_OP_FALLBACK  # noqa: E402
+from ngspice_dut import NO_OP_FALLBACK, failures  # noqa: E402
 
 # The seeded operating point against the settled start run: outputs within 0.05 %, INP - INN and
 # VA - VB within 50 uV (the start run's own settling residue at 68..70 us is ~10x smaller).
@@ -53,8 +53,6 @@ KEYS = ("ea", "bg", "i0", "i1", "i2", "i3", "ip")
 # after the ramp on (benches/trim_run.py SUPPLY_SEG_US, design note 87); the state is read over its
 # last 2 us, 58..60 us after the ramp
 SUPPLY_SEG_US = 60
-STOP_MET = re.compile(r"^\s*\d+\s*:\s*condition met: stop\s+when time = (\S+)\s*$")
-ITERLIM = "doAnalyses: Too many iterations without convergence"
 SHOW = "".join(f'echo "{n} = $&{n}"\n' for n in ("s_ea", "s_bg", "s_i0", "s_i1", "s_i2", "s_i3", "s_ip"))
 
 
@@ -93,7 +91,8 @@ def seeds(folder: Path, *supplies: float) -> list[tuple[str, dict]]:
             corners += [(ends[k - 1] + 1, supplies[k - 1]), (ends[k - 1] + 3, vdd)]
             pwl = " ".join(f"{c:g}u {v:g}" for c, v in corners)
             control += [f"alter @vdd[pwl] = [ {pwl} ]", f"alter @vload[pwl] = [ {pwl} ]", "resume"]
-        control += [f"wrnodev {name}_{k}.ic", STATE.rstrip()]
+        control += [f"wrnodev {name}_{k}.ic", STATE.rstrip(), "let t_now = time[length(time)-1]",
+                    f'echo "seed{k}_t_now = $&t_now"']
         control += [f"meas tran m_{n} avg s_{n} from={end - 2}u to={end}u" for n in KEYS]
         control += [f'echo "seed{k}_s_{n} = $&m_{n}"' for n in KEYS]
     log = run_stopped(folder, name, circuit(f"PWL(0 0 10u {supplies[0]})") + "\n" + "\n".join(control + [".endc"]),
@@ -106,6 +105,8 @@ def seeds(folder: Path, *supplies: float) -> list[tuple[str, dict]]:
         if len(lines) < 50:
             raise SystemExit(f"op_run: the start run at {vdd} V left only {len(lines)} node voltages")
         v = {key[len(f"seed{k}_"):]: x for key, x in values(log).items() if key.startswith(f"seed{k}_")}
+        if abs(v.get("t_now", -1.0) - ends[k] * 1e-6) > 1e-12:
+            raise SystemExit(f"op_run: the start run stood at {v.get('t_now')} s, not at its stop {ends[k]} us; see {folder}/{name}.log")
         out.append(("\n".join(lines), state(v, f"the start run at {vdd} V")))
     return out
 
@@ -121,14 +122,9 @@ def run_stopped(folder: Path, name: str, text: str, stops: list[float]) -> str:
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)  # signoff bounds a run (its minutes)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    lines = log.splitlines()
-    for i, line in enumerate(lines):
-        if not FAILED.search(line):
-            continue
-        met = STOP_MET.match(lines[i - 1]) if i > 0 else None
-        if ITERLIM in line and met and any(abs(float(met.group(1)) - s) < 1e-12 for s in stops):
-            continue
-        raise SystemExit(f"op_run: the {name} run failed: {line}; see {folder}/{name}.log")
+    bad = failures(log.splitlines(), stops)
+    if bad:
+        raise SystemExit(f"op_run: the {name} run failed: {bad[0]}; see {folder}/{name}.log")
     if done.returncode != 0:
         raise SystemExit(f"op_run: the {name} run failed: {done.returncode}; see {folder}/{name}.log")
     return log

@@ -52,7 +52,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from horiref.trim import TARGET, check_code, trim  # noqa: E402
-from ngspice_dut import FAILED, NgspiceDut, SimError  # noqa: E402
+from ngspice_dut import FAILED, NgspiceDut, SimError, failures  # noqa: E402
 
 # Nets that show the loops' equilibrium (flat names of the whole-circuit fixture).
 EA_INP = "v(xdut.xvi.xea.inpf)"
@@ -94,8 +94,6 @@ C_SOURCES = ("vc4", "vc3", "vc2", "vc1", "vc0")
 CODE_SEG_US = 30
 SUPPLY_SEG_US = 60
 TOTAL_TSTOP_US = 1000       # beyond any sequence of total's segments at one temperature
-STOP_MET = re.compile(r"^\s*\d+\s*:\s*condition met: stop\s+when time = (\S+)\s*$")
-ITERLIM = "doAnalyses: Too many iterations without convergence"
 
 SETTLED = 2e-4              # 0.02 %: the outputs may move no more than this between the two windows
 # IPTAT's own bound: 0.1 %, a tenth of its tightest rows (iptat_line, iptat_linearity: 1 %). At
@@ -271,15 +269,11 @@ class Part(NgspiceDut):
         segment equalled a fresh transient's; design note 87): that line alone is taken as the
         stop, and only right after ngspice's own line that the stop at end_us is met. Any other
         failure line, or a run that does not stand at end_us, raises SimError."""
-        for i, line in enumerate(out):
-            if not FAILED.search(line):
-                continue
-            met = STOP_MET.match(out[i - 1]) if i > 0 else None
-            if (ITERLIM in line and met and end_us < self.tstop
-                    and abs(float(met.group(1)) - end_us * 1e-6) < 1e-12):
-                continue
+        stops = [end_us * 1e-6] if end_us < self.tstop else []
+        bad = failures(out, stops)
+        if bad:
             self.running = None
-            raise SimError(f"code {code}: {line.strip()}")
+            raise SimError(f"code {code}: {bad[0].strip()}")
         now = self.value("time[length(time)-1]")
         if abs(now - end_us * 1e-6) > 1e-12:
             self.running = None

@@ -57,3 +57,22 @@ def test_adapter_refuses_a_failed_analysis(tmp_path):
     with ngspice_dut.NgspiceDut(str(deck), "-i(v1)", analysis="tran 1n 1u uic foo", cwd=str(tmp_path)) as dut:
         with pytest.raises(ngspice_dut.SimError):
             dut.measure(16)
+
+
+def test_a_stop_is_taken_only_after_its_own_condition():
+    """failures(): ngspice-45's "Too many iterations" line at a stop passes only right after the
+    met condition of an expected stop (design note 87); every other failure line is kept."""
+    from ngspice_dut import failures
+    stop = ["1 : condition met: stop  when time = 8e-05", "doAnalyses: Too many iterations without convergence"]
+    assert failures(stop, [80e-6]) == []
+    # the same lines where no stop was expected, or at another time: a failure
+    assert failures(stop, []) == [stop[1]]
+    assert failures(stop, [110e-6]) == [stop[1]]
+    # the line with no stop before it, or after another line: a failure
+    assert failures(stop[1:], [80e-6]) == [stop[1]]
+    assert failures([stop[0], "", stop[1]], [80e-6]) == [stop[1]]
+    # any other failure line right after the stop is kept
+    other = [stop[0], "doAnalyses: TRAN:  Timestep too small; time = 8e-05"]
+    assert failures(other, [80e-6]) == [other[1]]
+    # the register's missing design (design note 89)
+    assert failures(["/tmp/x/horiref_trim_reg.vvp: Unable to open input file."], []) != []
