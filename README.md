@@ -104,6 +104,9 @@ stab_vi 1.4, idd 1.2, logic_flow 0.8, stab_bg 0.2: 153.5 CPU-min, and the plante
 4.4: 157.9 CPU-min against the 200 ceiling (266 with the model cut short in the run of 507e36a;
 design notes 86 and 87). Its two runs before failed: f8b2186 only on seven rows of signoff/pending
 that it met (removed), b185211 on the register's path in a clone with capitals (design note 89).
+The CI run of 365da99 (the stop's ngspice line handled in one place, op_run's stop-time check;
+clean clone, empty HOME, 2026-12-25 02:35–02:59 UTC, 24 min wall) passed as well: exit 0,
+`SIGNOFF PASS` for both configurations, every figure of 1c30e5e's run the same.
 The older runs and tables below are main's before issue 13.
 
 
