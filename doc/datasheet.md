@@ -62,7 +62,7 @@ supply at VDD (the plan's standard next-stage load).
 | IOUT0 after the 27 C, 3.3 V trim | 90 samples (30 a corner) | | | 0.72 | % | extracted, `trim_mc` (0.65 / 0.70 / 0.72 % at tt / slow / fast) |
 | worst output after the trim | 90 samples | | | 1.09 | % | extracted, `trim_mc` (1.09 / 0.83 / 1.08 %) |
 | output matching, IOUTk/IOUT0 − 1 | 90 samples | | | 0.54 | % | extracted, `trim_mc` (D4) |
-| total error after the trim, −40..125 C × 2.7..3.6 V | no mismatch, three corners | | | 0.76 | % | extracted, `total` (0.76 / 0.57 / 0.45 %) |
+| total error after the trim, −40..125 C × 2.7..3.6 V | no mismatch, three corners | | | 1.261 | % | extracted, `total` (at slow; CI run of 1c30e5e) |
 | total error after the trim, with mismatch | 10⁵ model parts a corner, 99.73rd percentile | | | 2.94 | % | model (2.86 / 2.74 / 2.94 %) |
 | yield to ±5 % total error | 10⁵ model parts a corner | | 100 | | % | model |
 | model against transistors, worst total error | three corners | | | 0.001 | pp | model against its own `total` run |
@@ -72,16 +72,16 @@ supply at VDD (the plan's standard next-stage load).
 | supply current, outputs excluded | tt | | 43.8 | | µA | extracted, `idd` |
 | supply current at the trimmed code | 90 samples | 39.2 | | 51.0 | µA | extracted, `trim_mc` |
 | output shift under 300 mV RF, 1 / 10 / 100 MHz | three corners, 3.3 V | | | 0.21 | % | extracted, `emi` (table below) |
-| settling, 20 µs after a 10 µs supply ramp | 30 samples | | | 0.071 | % of final | extracted, `startup` |
+| settling, 20 µs after a 10 µs supply ramp | 10 samples a corner, three corners | | | 0.565 | % of final | extracted, `startup` (at slow; CI run of 1c30e5e) |
 | start-up with no ramp (1 ms supply sweep; zero-state op) | three corners, no mismatch | | | 9.72 | % of 10 µA, untrimmed | extracted, `startup_static` |
 | 0.1–10 Hz output noise | three corners | 423 | 470 (tt) | 531 | ppm peak to peak | model, from `.noise` |
 | bandgap loop phase margin | three corners | 69.8 | | 74.1 | deg | `stab_bg` (hr_bandgap; hr_bgcore, hr_bgamp extracted) |
 | V-to-I loop phase margin, worst of codes 0/16/31 | three corners | 48.2 | | 64.8 | deg | `stab_vi` (hr_vtoi) |
 
-Start-up on fast silicon at −40 C (the project's row startup_static_ff_cold, 15 %): the 1 ms
-supply sweep gives 10.07–14.52 % (untrimmed, 10 samples), but the zero-state operating point of
-9 of its 10 samples does not converge in ngspice, so that row stands unmet in signoff/pending
-(design notes 30, 38 and 41).
+Start-up on fast silicon at −40 C (the project's row startup_static_ff_cold, 15 %): 11.62 %
+worst of 10 samples (untrimmed; `startup_static` at ff, −40 C, CI run of 1c30e5e), met; the
+bench counts the bandgap's equilibria by a loop-broken sweep, which gives a figure in every
+sample (design note 56).
 
 ## Trim procedure
 
@@ -149,8 +149,9 @@ noise.
 ## Start-up
 
 A start-up circuit kicks the bandgap at power-up and stops once VBG is up (at ff, −40 C it ends
-the kick at VDD ≈ 1.42 V, design note 38). After a 10 µs ramp every output is within 0.071 % of
-its final value 20 µs after the ramp's end (30 samples, `startup`); the same bench at the seven
+the kick at VDD ≈ 1.42 V, design note 38). After a 10 µs ramp every output is within 0.565 % of
+its final value 20 µs after the ramp's end (worst of 10 samples a corner, at slow; `startup`, CI
+run of 1c30e5e); the same bench at the seven
 crossings of the specification's ranges gives at most 0.98 % (ss, 125 C, 2.7 V; schematic,
 `make crossings`, doc/records/). With a 1 ms ramp, which gives the core no capacitive push, the
 outputs reach their final value at every corner (`make startup-slow`, commit feb7126, schematic:
