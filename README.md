@@ -107,6 +107,10 @@ that it met (removed), b185211 on the register's path in a clone with capitals (
 The CI run of 365da99 (the stop's ngspice line handled in one place, op_run's stop-time check;
 clean clone, empty HOME, 2026-12-25 02:35–02:59 UTC, 24 min wall) passed as well: exit 0,
 `SIGNOFF PASS` for both configurations, every figure of 1c30e5e's run the same.
+The CI run of 2a1a3fc (issue 22, documents only; clean clone, empty HOME, 2026-12-25 10:35–10:57
+UTC, 22 min wall) passed as well, with the same figures: exit 0, `SIGNOFF PASS` for both
+configurations; bench runs 150.9 CPU-min and the planted faults' 3.3 (the sum of each run folder's
+file-time span). doc/datasheet.md takes its figures, per corner, from that run.
 The older runs and tables below are main's before issue 13.
 
 

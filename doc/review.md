@@ -46,4 +46,4 @@ issue 12) name their runs; "the CI run" there is the one the README names.
 | M2 — F1's RCs and F2's CP7 in the start-up path | bypass switches closed by hr_startup from power-up until after the kick; the kick scaled with CP7; the bypass leaves the RF on NPF/IBNF unchanged (1.236/1.917 mV with and without the switches, slow, 1 MHz, H1's scratch run) | met with two additions: hr_bgamp's start-up aids MNS and MP7X/SP7 (design note 64), and the later RF-off window of the emi bench; the trim, op and headroom transients run to 70 µs (design note 65). The slow settling at slow was the bias loop's doublet (R8, design note 82): with CC 0.5 pF IOUT0 moves 0.001–0.009 % between 50–60 and 60–70 µs at ss, 27 C, 3.3 V (four samples, drawn; 0.014–0.024 % before), trim_mc at slow settled in 8 samples; but in the CI run of 507e36a slow sample 19 still moved 0.023 % (the same ring, a larger residue: design note 85). The trim and total benches now read each measurement over 70–80 µs against 60–70 µs (design note 87; trim_mc at slow, 20 samples, all settled, sample 19 trimmed 0.60 %), which measures past the ring but does not cure it; a beta-multiplier bias for the tail and M7 removes the doublet and the ring on the schematic (branch h13f, design note 88: startup at slow 0.35–0.53 → 0.007–0.022 %, startup_slow_hot ≤ 0.36 → ≤ 0.067 %), not drawn and over its current budget at ff, 125 C: **open** |
 | M3 — a comparison against CI's 30 trim_mc seeds could not catch a model at half the spread | compared with ≥ 100 samples (mc300), bound from both counts; no 27 C percentile comparison (there was none); design notes 59–60 | met: tests/faults/model_vtap_sigma_half.patch and _double.patch fail (z −8.3, +4.9), the unchanged model passes, a stale record gives no figure (tests/test_model_spread.py) |
 | M4 — rev 4's rows overrun CI's 30 min | the README prints the clean-clone CI's wall time and each bench's CPU; this issue's additions: model bench 100 seeds (~+19 CPU-min), two start-up rows, the clean-tree test | shown: the CI run of 1be2a2e took 29 min wall on 8 cores, its benches' runs 196.6 CPU-min and the planted faults' 2.9 (README: each bench's time), 199.5 against the 200 CPU-min ceiling (design note 72); the rev 4 rows of issues 13–15 are not yet in and need savings first; the model bench's seeds start from the nominal run's node voltages and step up in temperature: 25.2 → 10.0 min at tt, 100 of 100 seeds on the short path at each corner (design note 86, branch h13e); the trim and total benches keep the part powered between measurements and linereg seeds both supplies from one start (design note 87): the CI run of 1c30e5e summed 153.5 CPU-min of bench runs and 4.4 of planted faults, 23 min wall: met for issue 13; issues 14–15 still to come |
-| Datasheet — figures of an earlier circuit (CI run of 9f49068) | the table and Start-up section from one current CI run, named | mended: settling 0.071 → 0.565 %, total error 0.76 → 1.261 % (slow; CI run of 1c30e5e) |
+| Datasheet — figures of an earlier circuit (CI run of 9f49068) | every figure from one current CI run, named | mended, from the CI run of 2a1a3fc: settling 0.071 → 0.565 %, total error 0.76 → 1.261 % (slow) |
