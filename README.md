@@ -110,7 +110,9 @@ clean clone, empty HOME, 2026-12-25 02:35–02:59 UTC, 24 min wall) passed as we
 The CI run of 2a1a3fc (issue 22, documents only; clean clone, empty HOME, 2026-12-25 10:35–10:57
 UTC, 22 min wall) passed as well, with the same figures: exit 0, `SIGNOFF PASS` for both
 configurations; bench runs 150.9 CPU-min and the planted faults' 3.3 (the sum of each run folder's
-file-time span). doc/datasheet.md takes its figures, per corner, from that run.
+file-time span): trim_mc 38.0, emi 37.1, model 17.3, startup 14.6, startup_static 12.3, linereg
+8.0, total 4.3, rout 4.2, trimdac 4.1, whole 3.0, kick 2.6, bg_step 2.4, stab_vi 1.2, idd 1.0,
+logic_flow 0.5, stab_bg 0.2. doc/datasheet.md takes its figures, per corner, from that run.
 The older runs and tables below are main's before issue 13.
 
 

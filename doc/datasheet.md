@@ -13,7 +13,7 @@ kit's stock OpenROAD flow. Unless a row names another run, a figure is from **th
 2a1a3fc** (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-25 10:35–10:57 UTC: `SIGNOFF
 PASS` for signoff/horiref.toml and signoff/horiref_core.toml). Its circuit is that of the CI runs
 of 1c30e5e and 365da99 (the commits since change the benches' handling of ngspice's failure lines,
-a test and documents only), and every figure that the README gives from those runs is the same in
+a test, the pending list's comments and documents only), and every figure that the README gives from those runs is the same in
 it. Corners: tt (3.3 V, 27 C), slow (ss with wcs passives, 2.7 V, −40 C), fast (ff with bcs
 passives, 3.6 V, 125 C); mismatch rows with fixed-seed samples, as many as each row says.
 
@@ -146,7 +146,7 @@ there carries part of the output's ripple as well as its rectified shift.
 0.1–10 Hz output noise 499 ppm peak to peak at tt (442 slow, 566 fast; 6.6 × rms; model from
 `.noise` of hr_bandgap, the V-to-I loop and hr_dist). At 0.1 Hz 99.8 % of it is MOS flicker
 noise (99.77 % of VTAP's, 99.88 % of the loop's, tt): VTAP 58.9 µV/√Hz at 0.1 Hz against
-0.49 µV/√Hz at 10 kHz (tt). Design note 46 traced VTAP's flicker noise, on the amplifier of that
+0.49 µV/√Hz at 10 kHz (tt). Design note 46 traced this flicker noise, on the amplifier of that
 time, mostly to hr_bgamp's first stage (its 2 µm/16 µm NMOS mirror and 32 µm/8 µm pMOS pair,
 sizes unchanged since); this run does not break it down by device. The rppd resistors' 1/f term
 is present and small (0.20 % of VTAP's and 0.12 % of the loop's 0.1 Hz noise; it falls by 304
@@ -157,21 +157,22 @@ transient figure above holds noise.
 
 ## Start-up
 
-A start-up circuit kicks the bandgap at power-up and stops once VBG is up (at ff, −40 C it ends
-the kick at VDD ≈ 1.42 V, design note 38). After a 10 µs ramp of VDD and the outputs' load
-supply (VDDD present, code 16) every output is within 0.565 % of its final value (its 60–70 µs
-average) 20 µs after the ramp's end: worst of 10 samples a corner, at slow (0.156 % at tt,
-0.056 % at fast; `startup`). The project's own rows give 0.175–0.557 % in 30 samples at ss,
-125 C, 2.7 V (startup_slow_hot; sample 24 is over the project's 0.5 % aim) and 0.004–0.009 % in
-10 samples at ff, −40 C, 3.6 V (startup_fast_cold), against 1 %. Most of what is left at 30 µs
-is the slow ~30 kHz mode after the start-up, set by the bandgap amplifier's bias loop (design
-notes 82, 85 and 87; open in doc/review.md, R8 and M2): with a beta-multiplier bias in its place
-(branch h13f, schematic, not adopted) the same bench at slow read 0.007–0.022 % (design note 88).
-On older circuits: the same bench at the seven crossings of the specification's ranges gave at
-most 0.98 % (ss, 125 C, 2.7 V; schematic, `make crossings` on 958ef23, doc/records/), and with a
-1 ms ramp, which gives the core no capacitive push, the outputs reached their final value at
-every corner (`make startup-slow`, commit feb7126, schematic: settled within 4·10⁻⁷ % 20 µs
-after the ramp); neither has been run on the current circuit.
+A start-up circuit kicks the bandgap at power-up and stops once VBG is up (at ff, −40 C it ends the
+kick at VDD ≈ 1.42 V, design note 38). After a 10 µs ramp of VDD and the outputs' load supply (VDDD
+present, code 16) every output is within 0.565 % of its final value (its 60–70 µs average) 20 µs
+after the ramp's end: worst of 10 samples a corner, at slow (0.156 % at tt, 0.056 % at fast;
+`startup`). The project's own rows give 0.175–0.557 % in 30 samples at ss, 125 C, 2.7 V
+(startup_slow_hot; samples 9, 24 and 26, at 0.510–0.557 %, are over the project's 0.5 % aim) and
+0.004–0.009 % in 10 samples at ff, −40 C, 3.6 V (startup_fast_cold), against 1 %. What is left at
+30 µs is mostly the slow ~30 kHz mode after the start-up, set by the bandgap amplifier's bias loop
+(design notes 82, 85 and 87; open in doc/review.md, R8 and M2): on the schematic the same bench at
+slow read 0.35–0.53 % with that loop and 0.007–0.022 % with a beta-multiplier bias in its place (10
+samples each; branch h13f, not adopted; design note 88). On older circuits: the same bench at the
+seven crossings of the specification's ranges gave at most 0.98 % (ss, 125 C, 2.7 V; schematic,
+`make crossings` on 958ef23, doc/records/), and with a 1 ms ramp, which gives the core no
+capacitive push, the outputs reached their final value at every corner (`make startup-slow`, commit
+feb7126, schematic: settled within 4·10⁻⁷ % 20 µs after the ramp); neither has been run on the
+current circuit.
 
 ![start-up](plot_startup.png)
 

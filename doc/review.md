@@ -38,7 +38,7 @@ issue 12) name their runs; "the CI run" there is the one the README names.
 | Crossings of the specification's ranges | `make crossings` (sweeps/crossings.toml, doc/records/crossings.txt, schematic): whole, startup (10 samples), stab_bg, stab_vi, emi (1 and 100 MHz, 3.3 V), headroom at ss −40 C 3.6 V, ff 125 C 2.7 V, ss with bcs passives, ff with wcs, sf −40 C 2.7 V, fs 125 C 2.7 V, ss 125 C 2.7 V | every block works at every crossing; stab_bg had no operating point at ss, −40 C, 3.6 V in `make crossings`: its bench now has 1 pS rshunt (design note 39) and `make crossings-stab-bg` (doc/records/crossings-stab_bg.txt) gives 70.7–76.4° at all seven; startup 0.98 % at ss, 125 C, 2.7 V (design note 37) |
 | F1 — the EA's offset at 1 MHz set by its tail gate, which the EMI model left out (failing case: slow, 1 MHz, 18.5 mV on VDD − IBN, transient −0.56 mV against the printed 0.06 mV; severity: the model could not predict the mechanism that set the offset) | hr_ea's MT/MAT/MPB1/MPB2 and hr_bgamp's MPT gates behind 16 × rppd 0.5/96 µm (body on the VDD well) and a 42 µm cap_cmim to VDD (corner ≤ 94 kHz at every corner, design notes 49–50), each bypassed by a PMOS on BYPB; both leaves redrawn (`signoff run signoff/horiref_core.toml`: DRC 0, LVS match); horiref/emi.py's tail-gate term and signed eq. 2.3 (design note 53), tested against the tanh law with two planted model faults failing (tests/test_emi.py, tests/faults/emi_tail_gate_*.patch); the `emi` record prints VDD − IBN/IBNF/NP/NPF/P7 and VBG's RF; `make emi-model` (doc/records/emi-model.txt) | shown: at 1 MHz VDD − IBNF 1.9–2.2 mV against VDD − IBN 13 mV, VDD − NPF 1.2–1.5 mV against VDD − NP 7–8 mV (`make emi-model`, b03c8b5); every transient EA offset has the model's sign and lies under its magnitude, but only 3 of 9 points lie within the factor-2 band (the C_T term runs 2–7.5× high; design note 67): open for the C_T term |
 | F2 — the 1 MHz shift was the drawn amplifier's M7 gate (slow, 1 MHz: extracted 0.209 % against 0.060 % on the schematic; VBG carried 33 mV of RF) | P7 drawn on M7's gate bar, one vertical out, its track between NP and a VDD shield on the OUT side; CP7 0.34 → 3.9 pF (51 µm cap_cmim over the VDD well): P7's couplings OUT 15.3, VSS 12.3, KICK 8.2 fF against 3.9 pF; `stab_bg`, `bg_step` rerun; `emi` at 1 MHz at the three corners and `make crossings` on the drawn core (sweeps/crossings.toml now extracts the drawn leaves); design note 36 corrected (crossover 96–148 kHz, 1 MHz outside it), README and datasheet | met: 1 MHz shift 0.006/0.004/0.011 % at tt/slow/fast (`make emi-model`; was 0.209 % at slow), with the emi bench's RF-off window moved to 40–50 µs (design note 64); the seven crossings at 1 MHz on the drawn core: 0.001–0.030 % (`make crossings-emi` on c04e866, doc/records/crossings-emi.txt, design note 71) |
-| F3 — start-up on the edge at ss, 125 C, 2.7 V (0.644 % nominal, 0.98 % in 10 samples; the start-up's bias late when hot) | hr_startup: bias chain 4 × 0.5/25 µm, kick proportional to the comparator's current and scaled for CP7, MKR ending it softly, BYPB timing (design notes 54–55); own rows `startup_slow_hot` (ss, 125 C, 2.7 V, 30 samples) and `startup_fast_cold` (ff, −40 C, 3.6 V, 10 samples), limit 1 % | met for the limits, the 0.5 % aim open at hot: startup_slow_hot 0.19–0.93 % (30 samples), startup_fast_cold 0.001–0.026 %, the locked startup row ≤ 0.25 % at every corner (H4's runs on c324d18; the CI run: README); the drawn core's start-up needed hr_bgamp's tail pre-bias and kick ratio (design note 64); a settled start by 30 µs at slow is open (note 64). In the CI run of 1c30e5e (the unit array): startup_slow_hot 0.175–0.557 % (30 samples; sample 24 over the 0.5 % aim), startup_fast_cold 0.004–0.009 %, the locked startup row ≤ 0.565 % (slow, sample 3): the limits met, the aim still open; the slow mode behind it (R8, M2) is gone on the schematic with helper h13f's bias (startup_slow_hot ≤ 0.067 %, design note 88), not drawn |
+| F3 — start-up on the edge at ss, 125 C, 2.7 V (0.644 % nominal, 0.98 % in 10 samples; the start-up's bias late when hot) | hr_startup: bias chain 4 × 0.5/25 µm, kick proportional to the comparator's current and scaled for CP7, MKR ending it softly, BYPB timing (design notes 54–55); own rows `startup_slow_hot` (ss, 125 C, 2.7 V, 30 samples) and `startup_fast_cold` (ff, −40 C, 3.6 V, 10 samples), limit 1 % | met for the limits, the 0.5 % aim open at hot: startup_slow_hot 0.19–0.93 % (30 samples), startup_fast_cold 0.001–0.026 %, the locked startup row ≤ 0.25 % at every corner (H4's runs on c324d18; the CI run: README); the drawn core's start-up needed hr_bgamp's tail pre-bias and kick ratio (design note 64); a settled start by 30 µs at slow is open (note 64). In the CI run of 1c30e5e (the unit array): startup_slow_hot 0.175–0.557 % (30 samples; samples 9, 24 and 26 over the 0.5 % aim, 0.510–0.557 %, as read in the CI run of 2a1a3fc, the same circuit), startup_fast_cold 0.004–0.009 %, the locked startup row ≤ 0.565 % (slow, sample 3): the limits met, the aim still open; the slow mode behind it (R8, M2) is gone on the schematic with helper h13f's bias (startup_slow_hot ≤ 0.067 %, design note 88), not drawn |
 | F4 — model_agreement could not fail; the population rested on 10 seeds | block σ's from 100 seeds (design note 58); own row `model_spread`: the model's untrimmed σ and slope σ against `make mc300`'s samples, whose record names the circuit it ran on, bound 3 sd of ln r from both counts (design note 59); planted faults halving and doubling σ(VTAP) fail, a stale record gives no figure (tests/test_model_spread.py); `make model-fault` rerun | met: model_spread in the CI run (README) against `make mc300` on b03c8b5 (300 samples, untrimmed σ 2.27 %); the model carries about two thirds of the variance (ratio ~0.82 on 889c6b4's cells, design note 59): open as a finding, inside the bound |
 | F5 — startup_static's zero-state operating point could not see a dead start-up, and died with NaN at ff, −40 C | the operating point replaced by a loop-broken DC sweep of VBG counting the equilibria (one with hr_startup; three with KICK open), the 1 ms ramp kept (design note 56); `kick_left_open` still fails startup_static | met: one equilibrium at every corner; startup_static_ff_cold gives a figure in every sample, 7.45–13.02 % (drawn, 11207fa), its pending row removed; kick_left_open fails startup_static (three equilibria) in the CI run |
 | M1 — one Q1 instance set the bandgap's spread (91 % of σ(VBG) 2.2 %) and would set IPTAT's (σ 15.6 %) | hr_bgcore rebuilt as k = 6 unit npn13G2 for Q1, 48 for Q2 and 30 copies for IPTAT (collectors on PC, hr_ptat's cascode), one 14 × 9 common-centroid array with a dummy ring, drawn, DRC and LVS clean (design notes 76–77); the model's IPTAT term with the copy-to-Q1 area term, tnf, β loading and Early terms (eq. 5, note 75); rows iptat_value, iptat_value_mc, iptat_slope, iptat_linearity, iptat_line, iptat_compliance, iptat_isolation, iptat_emi; planted fault ptat_cascode_bias_low | partly shown: 100 seeds at tt, schematic: σ(VTAP) 2.47 → 1.13 % (2.2 %/√6 = 0.90 % plus the amplifier's offset, note 77), slope σ 82 → 31 ppm/K, σ(IPTAT) 6.35 % (M1: 6.37 %); the model's population total 2.90 → 2.06 % at tt (note 80); IPTAT's own 99.73rd percentile 21.1 %, 99.59 % inside ±20 % (note 80); `make mc300` on c0bd693: untrimmed σ 1.32 % (2.27 % on the single-Q1 core), IPTAT 299 of 300 inside ±20 % (sample 177 +20.20 %: k = 6 holds the window at 3σ only, k = 8 the open step, signoff/pending); in the CI run of 1c30e5e: model_spread |z| 0.726, iptat_value_mc ≤ 11.2 % (30 samples), the model's population total 2.08–2.09 % (stretch met): met but for IPTAT's 3σ tail |
