@@ -13,9 +13,10 @@ kit's stock OpenROAD flow. Unless a row names another run, a figure is from **th
 2a1a3fc** (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-25 10:35–10:57 UTC: `SIGNOFF
 PASS` for signoff/horiref.toml and signoff/horiref_core.toml). Its circuit is that of the CI runs
 of 1c30e5e and 365da99 (the commits since change the benches' handling of ngspice's failure lines,
-a test, the pending list's comments and documents only), and every figure that the README gives from those runs is the same in
-it. Corners: tt (3.3 V, 27 C), slow (ss with wcs passives, 2.7 V, −40 C), fast (ff with bcs
-passives, 3.6 V, 125 C); mismatch rows with fixed-seed samples, as many as each row says.
+a test, the pending list's comments and documents only), and every figure that the README gives
+from those runs is the same in it. Corners: tt (3.3 V, 27 C), slow (ss with wcs passives, 2.7 V,
+−40 C), fast (ff with bcs passives, 3.6 V, 125 C); mismatch rows with fixed-seed samples, as many
+as each row says.
 
 ## Pins
 
